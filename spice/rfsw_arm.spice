@@ -1,0 +1,41 @@
+* rfsw_arm: cross-biased series arm, three floated devices in their own isolated p-wells
+.subckt rfsw_arm a b d s g c vdd vss
+
+* blocking capacitors, 1.0 pF: 5.8 ohm at 27.5 GHz, tuned out by the port inductors
+XCBA a d cap_cmim w=26u l=26u
+XCBB s b cap_cmim w=26u l=26u
+
+* stack of three, each 3 x 33 um (R_on and C_off of one 33 um device)
+* 33 um, not 110 um: each floated p-well's junctions load the through path, and the
+* matching inductors can absorb no more than about 110 fF of shunt capacitance at 28 GHz
+* 20 fingers of 5 um; junction areas from the kit's formula for an even finger count
+XM1 d  g1 n1 p1 sg13_lv_nmos w=100u l=0.13u ng=20
+XM2 n1 g2 n2 p2 sg13_lv_nmos w=100u l=0.13u ng=20
+XM3 n2 g3 s  p3 sg13_lv_nmos w=100u l=0.13u ng=20
+
+* gate resistors, 10 kohm each: about 0.16 pF of gate, 1.6 ns
+XRG1 g g1 vss rhigh w=1u l=7u
+XRG2 g g2 vss rhigh w=1u l=7u
+XRG3 g g3 vss rhigh w=1u l=7u
+
+* channel bias, 6.8 kohm on every channel node
+XRB1 c d  vss rppd w=1u l=26u
+XRB2 c n1 vss rppd w=1u l=26u
+XRB3 c n2 vss rppd w=1u l=26u
+XRB4 c s  vss rppd w=1u l=26u
+
+* own isolated p-well per device, 12 x 14 um: two rows of 10 fingers inside a ptap ring
+XIB1 p1 w1 vss isolbox w=12u l=14u
+XIB2 p2 w2 vss isolbox w=12u l=14u
+XIB3 p3 w3 vss isolbox w=12u l=14u
+
+* body to ground, 10 kohm: over 50x the body junctions' reactance
+XRBD1 p1 vss vss rhigh w=1u l=7u
+XRBD2 p2 vss vss rhigh w=1u l=7u
+XRBD3 p3 vss vss rhigh w=1u l=7u
+
+* deep n-well to VDD, 10 kohm
+XRNW1 w1 vdd vss rhigh w=1u l=7u
+XRNW2 w2 vdd vss rhigh w=1u l=7u
+XRNW3 w3 vdd vss rhigh w=1u l=7u
+.ends rfsw_arm
