@@ -5,7 +5,7 @@ CORNER  := tt_1p20V_27C
 BENCHES := sparam p1db wake_tx wake_rx frame idd
 PYTHON  ?= python3
 
-.PHONY: all netlist benches test signoff check clean
+.PHONY: all netlist benches cpu test signoff check clean
 
 all: netlist benches
 
@@ -24,6 +24,10 @@ benches: netlist
 	@for b in $(BENCHES); do \
 	  signoff sim $(CONFIG) $$b --corner $(CORNER) || exit 1; \
 	done
+
+# CPU seconds of every bench at every corner (outside CI)
+cpu: netlist
+	scripts/bench_cpu.sh
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -1,0 +1,29 @@
+#!/usr/bin/env bash
+# CPU seconds of each bench at each corner, one signoff sim each, JOBS at a time.
+# Prints "bench corner cpu_s figures" rows; a failed run prints FAILED and the script exits 1.
+set -u
+config=signoff/tinyrfswitch.toml
+jobs=${JOBS:-4}
+benches=${BENCHES:-"sparam p1db wake_tx wake_rx frame idd"}
+corners=${CORNERS:-"tt_1p20V_27C ss_1p08V_125C ff_1p32V_m40C ss_1p08V_m40C"}
+out=build/cpu
+mkdir -p "$out"
+
+run_one() {
+  local bench=$1 corner=$2 dir=$out/$1.$2
+  rm -rf "$dir"
+  if /usr/bin/time -f "%U %S" -o "$dir.time" \
+       signoff sim "$config" "$bench" --corner "$corner" --samples 0 --out "$dir" > "$dir.log" 2>&1; then
+    read -r user sys < "$dir.time"
+    printf '%-8s %-14s %7.1f  %s\n' "$bench" "$corner" "$(echo "$user + $sys" | bc)" \
+      "$(grep -m1 "^$bench $corner" "$dir.log" | cut -d: -f2-)"
+  else
+    printf '%-8s %-14s FAILED (see %s.log)\n' "$bench" "$corner" "$dir"
+    return 1
+  fi
+}
+export -f run_one
+export config out
+
+for bench in $benches; do for corner in $corners; do echo "$bench $corner"; done; done |
+  xargs -P "$jobs" -L 1 bash -c 'run_one "$0" "$1"'
