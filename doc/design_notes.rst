@@ -37,7 +37,8 @@ Uneven division across the off stack
    ground, so the ANT-side device took 0.94 V of the swing and the others 0.41 and 0.23 V.
    Graded capacitors across the devices (65, 35 and 20 fF) evened the division to about
    0.5 V each but still left 1.92 V of drain-body stress and added 0.25 dB of loss (3.14 dB at
-   ss_1p08V_125C), so they were not kept. The stress row stays open (see signoff/pending).
+   ss_1p08V_125C), so they were not kept. Five more attempts are recorded in "Off-arm device
+   stress: recorded attempts"; the stress row stays open.
 
 Isolation inductor out of band
    L_IE of 5 nH first resonated near 40 GHz because the cross-biased stack's C_off is only

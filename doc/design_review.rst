@@ -52,7 +52,7 @@ First review
        voltage of about 2.08 V against the kit's 1.6 V MOS limit.
      - A stack of n devices, each n times as wide. p1db prints vstress_v and the project's own
        stress row holds it to 1.6 V at every corner. See also S1 below.
-     - p1db's vstress_v and the stress row. Covered.
+     - p1db's vstress_v and the stress row. Covered; the row is open (see S1).
    * - R5
      - serious
      - Stepping the tone every 10 carrier cycles leaves the floated gate, body and channel
@@ -126,4 +126,7 @@ Second review
        body follows its own drain and source. Drain-body stress is budgeted as
        VDD + A/(2n) beside the gate-drain figure, and n is chosen from the larger.
      - p1db's vstress_v, which includes every device's drain-body and source-body voltage,
-       and the stress row. Covered.
+       and the stress row. Covered, and the fix is in the arm, but the row is still open at
+       2.18 V (ff_1p32V_m40C, schematic): the floated bodies follow only about 64% of their
+       devices' midpoints and the off stack divides unevenly. The attempts are recorded in
+       "Off-arm device stress: recorded attempts".

@@ -9,6 +9,8 @@ from pathlib import Path
 
 import numpy as np
 
+import wrdata
+
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "tb" / "p1db.sp"
 STDCELL = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
@@ -34,10 +36,31 @@ ARMS = {
 }
 
 
+STACK = 3
+
+
+def stack_devices(netlist_text):
+    """Count the MOS devices of rfsw_arm in a netlist; the stress probes name exactly STACK."""
+    inside, count, seen = False, 0, False
+    for line in netlist_text.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt" and len(words) > 1 and words[1] == "rfsw_arm":
+            inside, seen = True, True
+        elif words[0].lower().startswith(".ends"):
+            inside = False
+        elif inside and "sg13_lv_nmos" in words:
+            count += 1
+    if not seen:
+        raise ValueError("no rfsw_arm subcircuit in the netlist: the stress probes can't be placed")
+    return count
+
+
 def devices():
     for arm, (drain, source, inner) in ARMS.items():
         chain = [drain, f"{inner}.n1", f"{inner}.n2", source]
-        for k in range(3):
+        for k in range(STACK):
             yield (f"{arm}.m{k + 1}", f"v({chain[k]})", f"v({inner}.g{k + 1})",
                    f"v({chain[k + 1]})", f"v({inner}.p{k + 1})")
 
@@ -48,22 +71,12 @@ def source_peak(power_dbm):
 
 
 def read_level(path):
-    """Time and named vectors from an ngspice wrdata file (wr_singlescale, wr_vecnames)."""
-    with open(path) as handle:
-        header = handle.readline().split()
-        rows = [line.split() for line in handle if line.strip()]
-    if not header or header[0] != "time":
-        raise ValueError(f"{path}: no time column in the header")
-    if len(rows) < 2:
+    """Time and named vectors of one level's wrdata file."""
+    header, data = wrdata.read(path, "time")
+    if len(data) < 2:
         raise ValueError(f"{path}: no data")
-    try:
-        data = np.array([[float(x) for x in row] for row in rows])
-    except ValueError as error:
-        raise ValueError(f"{path}: unparsed line ({error})") from error
-    if data.ndim != 2 or data.shape[1] != len(header):
-        raise ValueError(f"{path}: rows do not match the header")
-    if not np.all(np.isfinite(data)) or np.any(np.diff(data[:, 0]) <= 0):
-        raise ValueError(f"{path}: non-finite values or time not increasing")
+    if np.any(np.diff(data[:, 0]) <= 0):
+        raise ValueError(f"{path}: time not increasing")
     return data[:, 0], {name.lower(): data[:, k] for k, name in enumerate(header) if k}
 
 
@@ -204,6 +217,9 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
+    stacked = stack_devices(Path(netlist).read_text())
+    if stacked != STACK:
+        raise ValueError(f"rfsw_arm has {stacked} devices, the stress probes name {STACK}")
     results = {}
 
     def measure(power_dbm):

@@ -6,6 +6,8 @@ import sys
 
 import numpy as np
 
+import wrdata
+
 TONE_HZ = 28e9
 SAMPLES_PER_PERIOD = 32
 TOLERANCE_DB = 0.2
@@ -17,22 +19,13 @@ class MeasureError(Exception):
 
 
 def read_wrdata(path):
-    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
-    if not os.path.isfile(path):
-        raise MeasureError(f"{path}: no such file")
-    with open(path) as handle:
-        lines = [line.split() for line in handle if line.strip()]
-    if len(lines) < 3:
-        raise MeasureError(f"{path}: too few lines")
-    names = lines[0]
+    """Columns of the wake bench's wrdata file: time, the port, the wake edge."""
     try:
-        rows = np.array([[float(word) for word in line] for line in lines[1:]])
-    except ValueError as error:
-        raise MeasureError(f"{path}: unparsed line ({error})") from None
-    if rows.ndim != 2 or rows.shape[1] != len(names) or len(names) < 3:
+        names, rows = wrdata.read(path, "time")
+    except (OSError, ValueError) as error:
+        raise MeasureError(str(error)) from None
+    if len(rows) < 2 or len(names) < 3:
         raise MeasureError(f"{path}: expected time, port and edge columns under a name line")
-    if not np.all(np.isfinite(rows)):
-        raise MeasureError(f"{path}: non-finite value")
     return {name: rows[:, index] for index, name in enumerate(names)}, names
 
 

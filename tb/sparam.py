@@ -6,6 +6,8 @@ import sys
 import numpy as np
 import skrf
 
+import wrdata
+
 PORTS = ("ant", "tx", "rx")
 STATES = ("tx", "rx")
 CONTROLS = ("gt", "ct", "gr", "cr")
@@ -21,21 +23,9 @@ TABLE = {
 
 
 def read_wrdata(path, names):
-    """Frequency and complex vectors from an ngspice wrdata file (wr_singlescale, wr_vecnames)."""
-    with open(path) as handle:
-        header = handle.readline().split()
-        rows = [line.split() for line in handle if line.strip()]
-    if not header or header[0] != "frequency":
-        raise ValueError(f"{path}: no frequency column in the header")
+    """Frequency and complex vectors from an AC run's wrdata file."""
+    header, data = wrdata.read(path, "frequency")
     columns = header[1:]
-    if not rows:
-        raise ValueError(f"{path}: no data")
-    try:
-        data = np.array([[float(x) for x in row] for row in rows])
-    except ValueError as error:
-        raise ValueError(f"{path}: unparsed line ({error})") from error
-    if data.ndim != 2 or data.shape[1] != len(header):
-        raise ValueError(f"{path}: rows do not match the header")
     vectors = {}
     for name in names:
         where = [k for k, column in enumerate(columns) if column.lower() == name.lower()]

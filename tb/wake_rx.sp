@@ -1,35 +1,6 @@
 * wake_rx: wake from power-down into RX, one cycle out of TX
-.include spice/rfsw_core.spice
-.include spice/ind_q.spice
-.include spice/rfsw_rf.spice
-.include build/rfsw_seq.spice
-.include spice/rfsw_top.spice
-
-* -20 dBm available at 28 GHz: 63.2 mV open circuit behind 50 ohm
-.param ftone=28e9 atone=63.2m
-.param tper=10n tedge=50p
-
-Vdd vdd 0 {vdd}
-Xdut ant tx rx clk rst_n pd sel_tx idle vdd 0 rfsw_top
-
-* RF ports
-Vtone tone 0 SIN(0 {atone} {ftone})
-Rtone tone ant 50
-Rtx tx 0 50
-Rrx rx 0 50
-
-* clock rises at 5 ns + k 10 ns
-Vclk clks 0 PULSE(0 {vdd} {0.5*tper-0.5*tedge} {tedge} {tedge} {0.5*tper-tedge} {tper})
-Rclk clks clk 50
-
-* pd and sel_tx from 50 ohm sources with 50 ps edges, 0.2 ns after a clock edge as a frame controller's flops would move them
-* TX from reset, pd high for the cycle after 35 ns, wake edge at 45.2 ns
-Vrst rsts 0 PWL(0 0 2n 0 {2n+tedge} {vdd})
-Rrst rsts rst_n 50
-Vpd pds 0 PWL(0 0 35.2n 0 {35.2n+tedge} {vdd} 45.2n {vdd} {45.2n+tedge} 0)
-Rpd pds pd 50
-Vsel sels 0 PWL(0 {vdd} 35.2n {vdd} {35.2n+tedge} 0)
-Rsel sels sel_tx 50
+.param sel_from={vdd} sel_to=0
+.include tb/wake.inc
 
 .save v(rx) v(pd)
 .control

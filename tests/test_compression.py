@@ -165,3 +165,27 @@ def test_missing_node_fails():
     del vectors["v(xrf.xcore.xtx.p2)"]
     with pytest.raises(KeyError):
         compression.stress(vectors)
+
+
+ARM_OF = """.subckt rfsw_arm a b d s g c vdd vss
+{devices}XRB1 c d vss rppd w=1u l=26u
+.ends rfsw_arm
+.subckt other x y
+XM9 x y x y sg13_lv_nmos w=1u l=0.13u
+.ends other
+"""
+
+
+def arm_netlist(count):
+    line = "XM{k} n{k} g{k} n{j} p{k} sg13_lv_nmos w=100u l=0.13u ng=20\n"
+    return ARM_OF.format(devices="".join(line.format(k=k, j=k + 1) for k in range(count)))
+
+
+def test_stack_count_known():
+    assert compression.stack_devices(arm_netlist(3)) == 3
+    assert compression.stack_devices(arm_netlist(4)) == 4
+
+
+def test_stack_count_without_arm_fails():
+    with pytest.raises(ValueError):
+        compression.stack_devices("* flat netlist\nXM1 a b c d sg13_lv_nmos w=1u l=0.13u\n")

@@ -53,7 +53,42 @@ period before pd falls.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic (rfsw_core as hand-written SPICE with estimated wire
+loads, the sequencer as the kit's transistor netlists of its cells), made by `make check`
+(`signoff run signoff/tinyrfswitch.toml`) on 2026-12-22 in a clean clone of commit RUNCOMMIT.
+Nothing is drawn or extracted yet, so no figure comes from an extracted core, and the model is
+not built. "Worst" is the worst of the four corners.
+
+| Row | Limit | tt_1p20V_27C | Worst, at corner | Design target at tt |
+|---|---|---|---|---|
+| Insertion loss ANT-TX, 27.5-30 GHz | <= 3.0 dB | 2.36 dB | 2.85 dB, ss_1p08V_125C | <= 2.0 dB: missed |
+| Insertion loss ANT-RX, 27.5-30 GHz | <= 3.0 dB | 2.36 dB | 2.85 dB, ss_1p08V_125C | <= 2.0 dB: missed |
+| TX-RX isolation, either state, band | >= 18 dB | 29.2 dB | 29.1 dB, ff_1p32V_m40C | |
+| Isolation at 28 GHz (stretch) | >= 25 dB | 29.5 dB | 29.4 dB, ff_1p32V_m40C | >= 28 dB: met |
+| Return loss, ANT and selected port | >= 10 dB | 13.6 dB | 13.0 dB, ss_1p08V_125C | >= 13 dB: met |
+| Input P1dB, ANT-TX, 28 GHz | >= 12 dBm | >= 15 dBm (lower bound) | >= 15 dBm (lower bound), ss corners | >= 15 dBm: met as a bound |
+| Device stress at 12 dBm (own row) | <= 1.6 V | 2.08 V | 2.18 V, ff_1p32V_m40C | <= 1.5 V: missed, open |
+| Wake-up into TX | <= 50 ns | 25.2 ns | 32.6 ns, ss_1p08V_m40C | <= 36 ns: met |
+| Wake-up into RX | <= 50 ns | 25.2 ns | 32.5 ns, ss_1p08V_m40C | <= 36 ns: met |
+| Frame mode errors | 0 | 0 | 0, every corner | |
+| Both-arms-on margin | >= 0 mV | 803 mV | 617 mV, ss_1p08V_125C | >= 300 mV: met |
+| Both-arms-on margin, 10 mismatch samples at tt | >= 0 mV | 800 to 803 mV | 800 mV, sample 6 | >= 300 mV: met |
+| Static current, active, clock stopped | <= 2 uA (tt) | 0.015 uA | | <= 1 uA: met |
+| Static current, power-down, 125 C | <= 5 uA | 0.13 uA | 0.72 uA, ff_1p32V_m40C | <= 2.5 uA: met |
+
+The P1dB figures are lower bounds. At the highest level that ran, the gain had dropped from its
+0 dBm value by 0.06 dB (ff_1p32V_m40C, 18 dBm) to 0.40 dB (ss_1p08V_125C, 15 dBm), and the next
+level stopped ngspice ("timestep too
+small": 18 dBm at tt and the slow corners, 21 dBm at ff_1p32V_m40C), with the off device's
+drain-body junction far past the kit's limit. The device stress row is open and listed in
+signoff/pending; its attempts are in "Off-arm device stress: recorded attempts" under doc/.
+The present arm holds 1.6 V at ff_1p32V_m40C only up to about 2.5 dBm of input.
+
+CPU seconds of each bench at each corner (one ngspice thread each, `make cpu`, same commit):
+
+CPUTABLE
+
+`.ci/run` took CIWALL s of wall time on 8 cores.
 
 ## Commands
 
