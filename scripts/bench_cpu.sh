@@ -1,6 +1,6 @@
 #!/usr/bin/env bash
 # CPU seconds of each bench at each corner, one signoff sim each, JOBS at a time.
-# Prints "bench corner cpu_s figures" rows; a failed run prints FAILED and the script exits 1.
+# Prints "bench corner cpu_s figures" rows; a run with no figures prints FAILED and the script exits 1.
 set -u
 config=signoff/tinyrfswitch.toml
 jobs=${JOBS:-4}
@@ -10,17 +10,18 @@ out=build/cpu
 mkdir -p "$out"
 
 run_one() {
-  local bench=$1 corner=$2 dir=$out/$1.$2
+  local bench=$1 corner=$2 dir=$out/$1.$2 figures
   rm -rf "$dir"
-  if /usr/bin/time -f "%U %S" -o "$dir.time" \
-       signoff sim "$config" "$bench" --corner "$corner" --samples 0 --out "$dir" > "$dir.log" 2>&1; then
-    read -r user sys < "$dir.time"
-    printf '%-8s %-14s %7.1f  %s\n' "$bench" "$corner" "$(echo "$user + $sys" | bc)" \
-      "$(grep -m1 "^$bench $corner" "$dir.log" | cut -d: -f2-)"
-  else
+  # signoff sim exits non-zero on a missed row too: a run counts as failed only without figures
+  /usr/bin/time -f "%U %S" -o "$dir.time" \
+    signoff sim "$config" "$bench" --corner "$corner" --samples 0 --out "$dir" > "$dir.log" 2>&1
+  figures=$(grep -m1 "^$bench $corner:" "$dir.log" | cut -d: -f2-)
+  if [ -z "$figures" ] || [ ! -s "$dir.time" ]; then
     printf '%-8s %-14s FAILED (see %s.log)\n' "$bench" "$corner" "$dir"
     return 1
   fi
+  read -r user sys < <(tail -n 1 "$dir.time")
+  printf '%-8s %-14s %7.1f  %s\n' "$bench" "$corner" "$(echo "$user + $sys" | bc)" "$figures"
 }
 export -f run_one
 export config out

@@ -55,7 +55,7 @@ period before pd falls.
 
 Every figure below is from the schematic (rfsw_core as hand-written SPICE with estimated wire
 loads, the sequencer as the kit's transistor netlists of its cells), made by `make check`
-(`signoff run signoff/tinyrfswitch.toml`) on 2026-12-22 in a clean clone of commit RUNCOMMIT.
+(`signoff run signoff/tinyrfswitch.toml`) on 2026-12-22 in a clean clone of commit c729d76.
 Nothing is drawn or extracted yet, so no figure comes from an extracted core, and the model is
 not built. "Worst" is the worst of the four corners.
 
@@ -78,17 +78,27 @@ not built. "Worst" is the worst of the four corners.
 
 The P1dB figures are lower bounds. At the highest level that ran, the gain had dropped from its
 0 dBm value by 0.06 dB (ff_1p32V_m40C, 18 dBm) to 0.40 dB (ss_1p08V_125C, 15 dBm), and the next
-level stopped ngspice ("timestep too
-small": 18 dBm at tt and the slow corners, 21 dBm at ff_1p32V_m40C), with the off device's
-drain-body junction far past the kit's limit. The device stress row is open and listed in
+level stopped ngspice with "timestep too small" (18 dBm at tt and the slow corners, 21 dBm at
+ff_1p32V_m40C), with the off device's drain-body junction far past the kit's limit. The device stress row is open and listed in
 signoff/pending; its attempts are in "Off-arm device stress: recorded attempts" under doc/.
 The present arm holds 1.6 V at ff_1p32V_m40C only up to about 2.5 dBm of input.
 
-CPU seconds of each bench at each corner (one ngspice thread each, `make cpu`, same commit):
+CPU seconds of each bench at each corner (one ngspice thread each, `make cpu` on the same
+circuits, commit 2c69774):
 
-CPUTABLE
+| Bench | tt_1p20V_27C | ss_1p08V_125C | ff_1p32V_m40C | ss_1p08V_m40C | CPU target |
+|---|---|---|---|---|---|
+| sparam | 2.2 | 2.7 | 2.7 | 2.9 | 120 |
+| p1db | 140 | 134 | 176 | 135 | 120: missed |
+| wake_tx | 441 | 454 | 398 | 457 | 480 |
+| wake_rx | 426 | 443 | 409 | 444 | 480 |
+| frame, one sample | 192 | 173 | 173 | 171 | 180: missed at tt |
+| idd (27 C and 125 C at tt, 125 C elsewhere) | 67 | 51 | 63 | 50 | 120 |
 
-`.ci/run` took CIWALL s of wall time on 8 cores.
+These are user plus system seconds of each `signoff sim` with six runs at a time on 8 cores, so
+they include some slowing from the shared machine.
+
+`.ci/run` took 921 s of wall time on 8 cores in that clean clone, against a 30-minute aim.
 
 ## Commands
 
