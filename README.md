@@ -55,7 +55,8 @@ period before pd falls.
 
 Every figure below is from the schematic (rfsw_core as hand-written SPICE with estimated wire
 loads, the sequencer as the kit's transistor netlists of its cells), made by `make check`
-(`signoff run signoff/tinyrfswitch.toml`) on 2026-12-22 in a clean clone of commit c729d76.
+(`signoff run signoff/tinyrfswitch.toml`) on 2026-12-23 in a clean clone of commit eb591d5 (an earlier clean run of c729d76 on the same
+circuits gave the same figures).
 Nothing is drawn or extracted yet, so no figure comes from an extracted core, and the model is
 not built. "Worst" is the worst of the four corners.
 
@@ -98,7 +99,8 @@ circuits, commit 2c69774):
 These are user plus system seconds of each `signoff sim` with six runs at a time on 8 cores, so
 they include some slowing from the shared machine.
 
-`.ci/run` took 921 s of wall time on 8 cores in that clean clone, against a 30-minute aim.
+`.ci/run` took 870 s of wall time on 8 cores in that clean clone of eb591d5, against a
+30-minute aim.
 
 ## Commands
 
