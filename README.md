@@ -13,19 +13,19 @@ break-before-make sequencer in standard cells drives the four bias lines.
 ## Block diagram
 
 ```
-             L_ANT 220 pH           ant_j
-  ANT o-----[ind_q]-----------+-----------------------+
-                              |                       |
-                   +----------+---------+  +----------+---------+
-                   | rfsw_arm (TX)      |  | rfsw_arm (RX)      |
-                   | C_B - 3 x nmos - C_B  | C_B - 3 x nmos - C_B
-                   |   L_IE 5 nH across |  |   L_IE 5 nH across |
-                   +----------+---------+  +----------+---------+
-                              |                       |
-  TX  o-----[ind_q]-----------+     RX o--[ind_q]-----+
-             L_TX 215 pH                 L_RX 215 pH
+            L_ANT 220 pH            ant_j
+ ANT o-----[ind_q]------------+------------------------+
+                              |                        |
+                 +------------+-----------+ +----------+-------------+
+                 | rfsw_arm (TX)          | | rfsw_arm (RX)          |
+                 | C_B - 3 x nmos - C_B   | | C_B - 3 x nmos - C_B   |
+                 | L_IE 5 nH across stack | | L_IE 5 nH across stack |
+                 +------------+-----------+ +----------+-------------+
+                              |                        |
+ TX  o-----[ind_q]------------+   RX o-----[ind_q]-----+
+            L_TX 215 pH                   L_RX 215 pH
 
-  clk rst_n pd sel_tx --> rfsw_seq (sg13g2_stdcell) --buf_4--> g_tx c_tx g_rx c_rx ; idle
+ clk rst_n pd sel_tx --> rfsw_seq (sg13g2_stdcell) --> 4 x buf_4 --> g_tx c_tx g_rx c_rx; idle
 ```
 
 | Block | File | What it holds |
@@ -55,10 +55,10 @@ period before pd falls.
 
 Every figure below is from the schematic (rfsw_core as hand-written SPICE with estimated wire
 loads, the sequencer as the kit's transistor netlists of its cells), made by `make check`
-(`signoff run signoff/tinyrfswitch.toml`) on 2026-12-23 in a clean clone of commit eb591d5 (an earlier clean run of c729d76 on the same
-circuits gave the same figures).
-Nothing is drawn or extracted yet, so no figure comes from an extracted core, and the model is
-not built. "Worst" is the worst of the four corners.
+(`signoff run signoff/tinyrfswitch.toml`) on 2026-12-23 in a clean clone of commit eb591d5. An
+earlier clean run of c729d76, on the same circuits, gave the same figures. Nothing is drawn or
+extracted yet, so no figure comes from an extracted core, and the model is not built. "Worst"
+is the worst of the four corners.
 
 | Row | Limit | tt_1p20V_27C | Worst, at corner | Design target at tt |
 |---|---|---|---|---|
@@ -106,7 +106,8 @@ they include some slowing from the shared machine.
 
 `make` builds the sequencer's gate netlist from its RTL and runs the main benches at the typical
 corner. `make check` is the test command: it builds from source, runs the measurement tests with
-pytest and then `signoff run signoff/tinyrfswitch.toml`, whole.
+pytest and then `signoff run signoff/tinyrfswitch.toml`, whole. `make cpu` (outside CI, needs GNU
+time and bc) measures the CPU seconds of every bench at every corner.
 
 The project needs the `signoff` command (the sign-off tool on the design machine), with ngspice
 45, Yosys with read_slang and the IHP SG13G2 kit under `PDK_ROOT`. Only `SIGNOFF PASS` on the last
