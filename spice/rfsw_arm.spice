@@ -13,29 +13,31 @@ XM1 d  g1 n1 p1 sg13_lv_nmos w=100u l=0.13u ng=20
 XM2 n1 g2 n2 p2 sg13_lv_nmos w=100u l=0.13u ng=20
 XM3 n2 g3 s  p3 sg13_lv_nmos w=100u l=0.13u ng=20
 
-* gate resistors, 10 kohm each: about 0.16 pF of gate, 1.6 ns
-XRG1 g g1 vss rhigh w=1u l=7u
-XRG2 g g2 vss rhigh w=1u l=7u
-XRG3 g g3 vss rhigh w=1u l=7u
+* gate resistors, about 27 kohm each at minimum width: the resistor's own body
+* capacitance loads the floated gate less than at 1 um, and the wake allows it
+XRG1 g g1 vss rhigh w=0.5u l=10u
+XRG2 g g2 vss rhigh w=0.5u l=10u
+XRG3 g g3 vss rhigh w=0.5u l=10u
 
-* channel bias, 6.8 kohm on every channel node
-XRB1 c d  vss rppd w=1u l=26u
-XRB2 c n1 vss rppd w=1u l=26u
-XRB3 c n2 vss rppd w=1u l=26u
-XRB4 c s  vss rppd w=1u l=26u
+* channel bias, 6.8 kohm on every channel node, at minimum width: a third of the
+* body capacitance of 1 um, which loads the RF path directly
+XRB1 c d  vss rppd w=0.5u l=13u
+XRB2 c n1 vss rppd w=0.5u l=13u
+XRB3 c n2 vss rppd w=0.5u l=13u
+XRB4 c s  vss rppd w=0.5u l=13u
 
 * own isolated p-well per device, 12 x 14 um: two rows of 10 fingers inside a ptap ring
 XIB1 p1 w1 vss isolbox w=12u l=14u
 XIB2 p2 w2 vss isolbox w=12u l=14u
 XIB3 p3 w3 vss isolbox w=12u l=14u
 
-* body to ground, 10 kohm: over 50x the body junctions' reactance
-XRBD1 p1 vss vss rhigh w=1u l=7u
-XRBD2 p2 vss vss rhigh w=1u l=7u
-XRBD3 p3 vss vss rhigh w=1u l=7u
+* body to ground, about 38 kohm: the body must float at 28 GHz, and it never switches
+XRBD1 p1 vss vss rhigh w=0.5u l=14u
+XRBD2 p2 vss vss rhigh w=0.5u l=14u
+XRBD3 p3 vss vss rhigh w=0.5u l=14u
 
-* deep n-well to VDD, 10 kohm
-XRNW1 w1 vdd vss rhigh w=1u l=7u
-XRNW2 w2 vdd vss rhigh w=1u l=7u
-XRNW3 w3 vdd vss rhigh w=1u l=7u
+* deep n-well to VDD, about 38 kohm, static
+XRNW1 w1 vdd vss rhigh w=0.5u l=14u
+XRNW2 w2 vdd vss rhigh w=0.5u l=14u
+XRNW3 w3 vdd vss rhigh w=0.5u l=14u
 .ends rfsw_arm
