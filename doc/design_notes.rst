@@ -52,6 +52,85 @@ Full-power tone stepped in at t = 0
    level now ramps its tone up over 2 ns. ngspice still stops at 18 dBm at tt and 21 dBm at
    ff_1p32V_m40C, where the off device's drain-body junction is far past the kit's limit.
 
+Insertion loss at the crossings
+   At ss MOS with bcs resistors and capacitors, 1.08 V and 125 C, insertion loss was
+   3.05 dB on the schematic, over the 3.0 dB limit, against 2.85 dB at ss_1p08V_125C. The
+   resistor corner alone made the difference (3.02 dB with bcs resistors and wcs
+   capacitors, 2.87 dB the other way round). The kit's rppd and rhigh carry their body's
+   capacitance to the substrate, and rhigh at bcs is 40% lower than at wcs, so the bias
+   network loads and shunts every floated node harder. Each lever was run with sparam at
+   that crossing (ss_bcs_1p08V_125C in crossings/crossings.toml) and at tt_1p20V_27C, alone
+   against the first circuit:
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 52 16 16 16
+
+      * - Lever
+        - IL crossing (dB)
+        - IL tt (dB)
+        - RL tt (dB)
+      * - First circuit: R_G, R_BD, R_NW 10 kohm at 1 um; R_B 6.8 kohm rppd at 1 um
+        - 3.046
+        - 2.359
+        - 13.6
+      * - Body resistors 40 kohm at 0.5 um
+        - 2.970
+        - 2.321
+        - 13.5
+      * - n-well resistors 40 kohm at 0.5 um
+        - 2.999
+        - 2.337
+        - 13.5
+      * - Gate resistors 20 kohm at 0.5 um
+        - 2.949
+        - 2.292
+        - 13.7
+      * - Channel resistors 6.8 kohm at 0.5 um (half length)
+        - 2.923
+        - 2.247
+        - 15.3
+      * - Channel resistors 13.6 kohm at 0.5 um
+        - 2.864
+        - 2.189
+        - 14.2
+      * - All four: body and n-well 40 kohm, gate 10 kohm, channel 6.8 kohm, all at 0.5 um
+        - 2.758
+        - 2.155
+        - 15.4
+      * - As above, body and n-well 80 kohm
+        - 2.777
+        - 2.178
+        - 14.9
+      * - Body and n-well 40 kohm, gate 20 kohm, channel 6.8 kohm
+        - 2.697
+        - 2.117
+        - 15.2
+      * - Body and n-well 40 kohm, gate 27 kohm, channel 6.8 kohm (kept)
+        - 2.682
+        - 2.110
+        - 15.0
+      * - Body and n-well 40 kohm, gate 40 kohm, channel 6.8 kohm
+        - 2.677
+        - 2.112
+        - 14.8
+      * - Body and n-well 40 kohm, gate 14 kohm, channel 10.4 kohm
+        - 2.672
+        - 2.081
+        - 14.7
+      * - Body and n-well 40 kohm, gate 20 kohm, channel 13.6 kohm
+        - 2.638
+        - 2.059
+        - 14.1
+
+   Past 40 kohm the longer resistor's own capacitance outweighs its higher resistance. The
+   channel resistors also set the wake, so wake_tx was run at ss_1p08V_m40C for three of
+   the sets: 37.5 ns with the gate at 20 kohm and the channel at 6.8 kohm, 41.0 ns with
+   14 and 10.4 kohm, and 46.1 ns with 20 and 13.6 kohm, against 32.6 ns for the first
+   circuit. The kept set holds the channel resistors at 6.8 kohm and takes the gate to
+   27 kohm, which costs little wake because the gate settles faster than the channel. All
+   figures are from the schematic, ``signoff sim`` on 2026-12-23.
+
 Whole circuit
 -------------
 

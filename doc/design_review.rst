@@ -130,3 +130,99 @@ Second review
        2.18 V (ff_1p32V_m40C, schematic): the floated bodies follow only about 64% of their
        devices' midpoints and the off stack divides unevenly. The attempts are recorded in
        "Off-arm device stress: recorded attempts".
+
+Review of the first circuit
+---------------------------
+
+The landed first circuit (netlists, benches and a clean-clone CI log) was read once more and
+measured with short runs at tt and at the crossings of the specification's ranges, looking for
+faults in the work that draws and extracts the core. F8 and F9 belong to the model, flow and
+datasheet work and wait for it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 40 30 26
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - F1
+     - serious
+     - At ss MOS with bcs resistors and capacitors, 1.08 V and 125 C, insertion loss is
+       3.05 dB on the schematic, over the 3.0 dB limit (2.85 dB at ss_1p08V_125C). The bcs
+       resistors alone add 0.17 dB, because the kit's rppd and rhigh carry their body's
+       capacitance to the substrate and their lower resistance shunts the floated nodes
+       harder.
+     - Bias resistors at minimum width, gate resistors about 27 kohm, body and n-well
+       resistors about 38 kohm, channel resistors kept at 6.8 kohm for the wake. IL at that
+       crossing is 2.68 dB on the schematic ("Insertion loss at the crossings" in the
+       design notes).
+     - The own rows il_ant_tx and il_ant_rx of signoff/rfsw_core.toml at the corner
+       ss_bcs_1p08V_125C, on the extracted core; "Corner crossings". Covered.
+   * - F2
+     - serious
+     - Deleting all 72 fF of rfsw_rf's estimated wire loads once the core is drawn would
+       also drop the leads from the core's pins to the lumped coils, which lie outside the
+       drawn outline: 0.21 dB of IL at tt would be credited to the layout.
+     - Only what the drawn core carries is removed. The leads stay in rfsw_rf with their
+       estimate beside them, on both the schematic and the extracted side.
+     - sparam on the extracted core against ``--schematic``, the same lead loads on both.
+       Covered.
+   * - F3
+     - serious
+     - A layout fault declared in the models configuration is refused (LVS runs only in a
+       configuration of kind analog), and in the analog one a patch to the layout script
+       alone leaves the clean GDS in the fault's copy, so nothing fails.
+     - The fault rx_gate_strap is declared in signoff/rfsw_core.toml with a build that
+       remakes the GDS and the extracted netlist, and fails on lvs.
+     - The faults check of signoff/rfsw_core.toml. Covered.
+   * - F4
+     - serious
+     - Tried as a new user would in a clean clone, ``make`` stops after p1db, because
+       ``signoff sim`` exits non-zero on the missed stress row. On a fresh machine neither
+       README command installs scikit-rf.
+     - requirements.txt, installed by both commands before use; ``make`` runs every main
+       bench side by side, prints every figure and the rows missed, and fails only where a
+       bench printed nothing; ``make check`` runs every configuration in signoff/.
+     - A clean-clone run of both commands. Covered.
+   * - F5
+     - serious
+     - At 12 dBm the off arm's ANT-side device sees 2.18 V drain-body (TX,
+       ff_1p32V_m40C), and in power-down 2.80 V drain-body, 2.18 V gate-drain and 1.70 V
+       drain-source (tt). Body resistors returned to the channel line move the worst pair
+       to gate-drain at 1.93 V and cost 0.07 dB of IL and 0.9 dB of RL. Cross-biasing
+       leaves 0.28 V of RF per pair at 1.32 V.
+     - Out of reach in this architecture: the stress row carries its seven attempts'
+       records as ``out_of_reach`` and stays printed as unmet. The datasheet gives maximum
+       input ratings in TX and in power-down.
+     - p1db's vstress_v and the stress row; the ratings sweep waits for the datasheet.
+   * - F6
+     - moderate
+     - ``.ci/run`` took 1565 s and 189 CPU minutes on a loaded machine, the wake benches
+       6,135 of 11,467 job-seconds, and drawing, extraction and faults add to it.
+     - The crossings stay outside the models configuration; the wake benches are trimmed;
+       the CPU of every bench is recorded with a budget; a wall time over 1,800 s is
+       written down as a missed aim.
+     - ``make cpu`` and the CI wall time in the README. Covered.
+   * - F7
+     - minor
+     - frame's mode_errors and margin_mv are computed in ngspice's control language with
+       no test.
+     - The measures move into tb/frame.py with tests of known answers, both orders of each
+       worst and garbled input.
+     - pytest (tests/test_frame.py). Covered.
+   * - F8
+     - minor
+     - The stock flow adds port buffers after the named drivers, so the routed sequencer
+       differs from the netlist that the transistor benches simulate, and nothing compares
+       them.
+     - Keep the named drivers with no port buffers; the flow script compares the routed
+       netlist with the simulated one.
+     - The flow bench. Waits (not built).
+   * - F9
+     - minor
+     - The absolute-maximum input sweep has no make target or record.
+     - ``make ratings``, run outside CI, with its figures recorded in the datasheet.
+     - The datasheet's ratings. Waits (not built).

@@ -3,80 +3,102 @@ Off-arm device stress: recorded attempts
 
 The project's own stress row holds the largest terminal-pair voltage of any arm device at
 12 dBm input in the TX state to the kit's MOS limit of 1.6 V at every corner. The p1db bench
-prints it as vstress_v. The design keeps the cross-biased arm of three stacked sg13_lv_nmos,
-each in its own isolated p-well with its own body and n-well resistors, and the row stays open
-in signoff/pending. Every figure below is from the schematic, with p1db at 12 dBm and sparam,
-run through ``signoff sim`` on 2026-12-22. The worst pair is in every case the drain-body
-junction of the off RX arm's ANT-side device.
+prints it as vstress_v. Seven attempts have failed to bring it under the limit, and the row is
+recorded as out of reach in this architecture at 12 dBm and 1.32 V. It stays in signoff/pending
+and is printed as unmet with its figure on every run. The datasheet will give maximum input
+ratings in the TX state and in power-down in its place.
 
-Why the row is hard
--------------------
+Why the row is out of reach
+---------------------------
 
 Cross-biasing puts VDD across drain-body, gate-drain, gate-source and source-body of every
 off device before any RF arrives, so at ff_1p32V_m40C only 0.28 V of RF may appear across
 any pair. At 12 dBm the stack ends swing about 1.5 V peak inside the match. Every inner node
 of the off stack carries its well's capacitance to ground (about 0.8 times C_off), so the
-division over the three devices is uneven (0.94, 0.41 and 0.23 V at tt). The floated gate and
-body move together and sit at about 64% of the device midpoint, because the isolbox's two
-junctions in series pull the body toward ground. Holding 1.6 V would need each device's
-drain-source swing under about 0.56 V with gate and body within 0.03 V of its midpoint. The
-present arm meets 1.6 V at ff_1p32V_m40C only up to about 2.5 dBm input (1.62 V at 3 dBm).
-The on arm's gate-body pair is also over the limit (1.77 V at ff_1p32V_m40C, 1.65 V at tt),
-although it is never the worst pair.
+division over the three devices is uneven (0.94, 0.41 and 0.23 V at tt in the first circuit).
+The floated gate follows 64 to 77% of its device's midpoint and the floated body about 64%,
+because the isolbox's two junctions in series pull the body toward ground. Holding 1.6 V
+would need each device's drain-source swing under about 0.56 V with gate and body within
+0.03 V of its midpoint.
+
+Both halves of that need cost loss. Even division takes capacitors across the devices or
+graded widths (attempts 1 and 5), which add 0.1 to 0.3 dB at ss_1p08V_125C, and the
+insertion-loss limit of 3.0 dB has no such margin once the core is extracted. Tighter
+gate and body following needs more capacitance from gate and body to the channel (attempt 4)
+or a body returned to the channel line (attempt 7), and each moves the worst pair to
+another junction rather than removing it. More devices (attempt 2) grow the well area with
+n times W.
 
 Attempts
 --------
 
+Each attempt has a record of its own beside this page, named in the stress row's
+``out_of_reach``. Figures are from the schematic, p1db at 12 dBm and sparam, through
+``signoff sim``.
+
 .. list-table::
    :header-rows: 1
-   :widths: 30 14 14 14 28
+   :widths: 34 16 16 14 20
 
    * - Change against the kept design
      - vstress_v ff / tt (V)
      - IL tt / ss_1p08V_125C (dB)
      - RL tt / ss (dB)
      - Outcome
-   * - Kept design: n = 3, 100 um each, 12 x 14 um wells
+   * - First circuit: n = 3, 100 um each, 12 x 14 um wells
      - 2.180 / 2.080
      - 2.36 / 2.85
      - 13.6 / 13.0
-     - row open
-   * - 1. Graded capacitors across the off devices (65, 35, 20 fF)
+     - the reference for attempts 1 to 7
+   * - 1. Graded capacitors across the off devices
      - 1.92 (tt)
      - 3.14 at ss
-     - not kept
-     - division evened, loss over the limit; rejected
-   * - 2. n = 4, 133 um each, wells 14 x 16 um, port inductors retuned (swept)
+     - not run
+     - loss over the limit
+   * - 2. n = 4, 133 um each
      - 2.069 / 1.958
      - 3.28 / 3.84
      - 7.8 / 7.8
-     - well area grows with n times W; rejected
+     - wells load the path
    * - 3. Wells cut to 10 x 12 um
      - 2.117 / 2.017
      - 2.24 / 2.72
      - 15.8 / 14.8
-     - better on every row, but not shown to be drawable (62 um2 of fingers and a ptap ring
-       inside 7.9 x 9.9 um); waits for the layout
-   * - 4. As 3, plus a 5 x 5 um cap_cmim from each gate to its body
+     - taken up by the layout
+   * - 4. As 3, plus gate-body capacitors
      - 2.035 / 1.935
      - 2.33 / 2.80
      - 14.5 / 13.8
-     - the body rises but the gate falls; helps only the on arm's gate-body pair
-   * - 5. As 3, devices graded 150 / 100 / 75 um from the ANT side, wells sized to them
+     - best figure, not kept
+   * - 5. As 3, devices graded 150 / 100 / 75 um
      - 2.017 (ff)
      - 2.43 / 2.93
      - 13.0 / 12.2
-     - division evened, body lag remains; loss over the 2.85 dB budget at ss
-   * - 6. n-well resistors 50 kohm in place of 10 kohm
+     - loss too high
+   * - 6. n-well resistors 50 kohm
      - 2.197 (ff)
      - not run
      - not run
-     - the n-well is held by its capacitance to substrate, not by the resistor; rejected
+     - no effect
+   * - 7. Body resistors to the channel line c
+     - 1.93 (ff, gate-drain)
+     - +0.07 at tt
+     - -0.9 at tt
+     - worst pair moves
+   * - Kept design after the loss repair (minimum-width bias resistors, higher gate, body
+       and n-well resistors; "Insertion loss at the crossings" in the design notes)
+     - 2.194 / 2.095
+     - 2.11 / 2.58
+     - 15.0 / 14.0
+     - row out of reach
 
-Where this leaves the design
-----------------------------
+The kept design's figures are from ``signoff sim signoff/tinyrfswitch.toml p1db`` at
+ff_1p32V_m40C and tt_1p20V_27C and sparam at tt_1p20V_27C and ss_1p08V_125C, schematic, on
+2026-12-23 (commit 6c9c44b). The worst pair is the drain-body junction of the off RX arm's
+ANT-side device. The first circuit held 1.6 V at ff_1p32V_m40C only up to about 2.5 dBm of
+input. The on arm's gate-body pair is also over the limit (1.77 V at ff_1p32V_m40C in the
+first circuit), although it is never the worst pair.
 
-Within the fixed cross-bias, none of the six attempts brings the stress under 1.6 V, and the
-best (attempt 4, 2.04 V) costs return loss. A fix needs another way to float the bodies or to
-bias the off channel, or an absolute-maximum input rating on the datasheet well below 12 dBm.
-That is an architecture change and gets a design review of its own before it is made.
+A fix needs another way to float the bodies or to bias the off channel, such as the
+dual-supply variant with a negative gate bias. That is an architecture change and gets a
+design review of its own before it is made.
