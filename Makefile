@@ -4,8 +4,11 @@ CONFIG  := signoff/tinyrfswitch.toml
 CORNER  := tt_1p20V_27C
 BENCHES := sparam p1db wake_tx wake_rx frame idd
 PYTHON  ?= python3
+# the layout scripts need the klayout module, which $PYTHON_EXE has
+KLAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
+KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all netlist benches cpu test signoff check clean
+.PHONY: all netlist benches cpu test signoff check clean layout layout-plot drc lvs
 
 all: netlist benches
 
@@ -36,6 +39,35 @@ signoff: netlist
 	signoff run $(CONFIG)
 
 check: netlist test signoff
+
+# drawn switch core: build/layout/rfsw_core.gds (never committed)
+layout: build/layout/rfsw_core.gds
+
+build/layout/rfsw_core.gds: layout/rfsw_core.py spice/rfsw_arm.spice
+	$(KLAYOUT_PYTHON) layout/rfsw_core.py -o $@
+
+# picture of the drawn core for the README
+layout-plot: doc/rfsw_core_layout.png
+
+doc/rfsw_core_layout.png: build/layout/rfsw_core.gds layout/plot_layout.py
+	$(KLAYOUT_PYTHON) layout/plot_layout.py $< $@ --width 1400
+
+# the kit's KLayout DRC: main and extra (maximal) rules, one thread; density aside (a finished chip's)
+drc: build/layout/rfsw_core.gds
+	rm -rf build/layout/drc
+	python3 $(KIT_KLAYOUT)/tech/drc/run_drc.py --path=$< --topcell=rfsw_core --mp=1 --no_density \
+	  --run_dir=build/layout/drc > build/layout/drc.log 2>&1 || true
+	@grep -E "DRC Check (Passed|Failed)|Violated rules" build/layout/drc.log || echo "DRC: no verdict in build/layout/drc.log"
+	@grep -q "DRC Check Passed" build/layout/drc.log
+
+# the kit's KLayout LVS against spice/rfsw_core.spice, written as the deck reads it
+lvs: build/layout/rfsw_core.gds
+	$(PYTHON) layout/lvs_netlist.py spice/rfsw_core.spice -o build/layout/rfsw_core.lvs.spice
+	rm -rf build/layout/lvs
+	python3 $(KIT_KLAYOUT)/tech/lvs/run_lvs.py --layout=$< --netlist=build/layout/rfsw_core.lvs.spice \
+	  --topcell=rfsw_core --run_dir=build/layout/lvs > build/layout/lvs.log 2>&1 || true
+	@grep -E "Outcome" build/layout/lvs.log || echo "LVS: no verdict in build/layout/lvs.log"
+	@grep -q "Comparison mode: PASS" build/layout/lvs.log
 
 clean:
 	rm -rf build

@@ -26,10 +26,13 @@ XRB2 c n1 vss rppd w=0.5u l=13u
 XRB3 c n2 vss rppd w=0.5u l=13u
 XRB4 c s  vss rppd w=0.5u l=13u
 
-* own isolated p-well per device, 12 x 14 um: two rows of 10 fingers inside a ptap ring
-XIB1 p1 w1 vss isolbox w=12u l=14u
-XIB2 p2 w2 vss isolbox w=12u l=14u
-XIB3 p3 w3 vss isolbox w=12u l=14u
+* own isolated p-well per device, 8.28 x 14.31 um as drawn: the 20 fingers in one row (10.5 x 5 um)
+* and a P+ body strip beside them, every Activ 0.59 um inside the p-well (nmosi.b: 1.24 um inside
+* the nBuLay, which the PCell draws 0.65 um beyond the p-well), in the PCell's 1.05 um n-well ring;
+* two rows of 10 in a P+ ring took 12 x 14 um, and the smaller well loads the through path less
+XIB1 p1 w1 vss isolbox w=8.28u l=14.31u
+XIB2 p2 w2 vss isolbox w=8.28u l=14.31u
+XIB3 p3 w3 vss isolbox w=8.28u l=14.31u
 
 * body to ground, about 38 kohm: the body must float at 28 GHz, and it never switches
 XRBD1 p1 vss vss rhigh w=0.5u l=14u
