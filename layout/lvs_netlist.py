@@ -22,10 +22,9 @@ def lines(path):
         if words and words[0].lower() in (".include", ".inc"):
             yield from lines(Path(path).parent / words[1].strip("'\""))
             continue
-        if words and words[0][0] in "xX" and len(words) > 1:
-            model = next((w for w in words[1:] if "=" not in w and w.lower() in LETTER), None)
-            if model:
-                line = LETTER[model.lower()] + words[0][1:] + line[len(words[0]):]
+        plain = [word for word in words if "=" not in word]
+        if len(plain) > 2 and plain[0][0] in "xX" and plain[-1].lower() in LETTER:
+            line = line.replace(words[0], LETTER[plain[-1].lower()] + words[0][1:], 1)
         yield line
 
 
