@@ -50,7 +50,7 @@ build/layout/rfsw_core.gds: layout/rfsw_core.py spice/rfsw_arm.spice
 layout-plot: doc/rfsw_core_layout.png
 
 doc/rfsw_core_layout.png: build/layout/rfsw_core.gds layout/plot_layout.py
-	$(KLAYOUT_PYTHON) layout/plot_layout.py $< $@ --width 1400
+	$(KLAYOUT_PYTHON) layout/plot_layout.py $< $@ --width 1400 --texts
 
 # the kit's KLayout DRC: main and extra (maximal) rules, one thread; density aside (a finished chip's)
 drc: build/layout/rfsw_core.gds

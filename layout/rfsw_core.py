@@ -252,7 +252,7 @@ def make_arm(col):
     box(arm, "TM2", 0.0, -4.0, plate_a[2] - 4.0, EDGE[1])
     vias(arm, "TV2", plate_a[0], -3.5, plate_a[2] - 5.0, plate_a[3], 0.90, 1.06)
     # control and supply straps to the edges: g on Metal3 and c on Metal4 up, vss on Metal3 and vdd on Metal4 down
-    xs = {"g": x1 + 21.0, "c": x1 + 23.0, "vss": x1 + 21.0, "vdd": x1 + 23.0}
+    xs = {"g": x1 + 19.0, "c": x1 + 25.0, "vss": x1 + 19.0, "vdd": x1 + 25.0}
     box(arm, "M3", xs["g"] - 0.4, RAIL_G[0], xs["g"] + 0.4, EDGE[1])
     box(arm, "M4", xs["c"] - 0.4, RAIL_C[0], xs["c"] + 0.4, EDGE[1])
     vias(arm, "V3", xs["c"] - 0.35, RAIL_C[0] + 0.05, xs["c"] + 0.35, RAIL_C[1] - 0.05, 0.19, 0.29)
