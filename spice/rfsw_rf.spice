@@ -11,12 +11,14 @@ XLRX rxj rx ind_q l=215p
 XLIET dt st ind_q l=5000p
 XLIER dr sr ind_q l=5000p
 
-* estimated wire loads, removed once the core is drawn
-CWANT antj vss 20f
-CWTX txj vss 10f
-CWRX rxj vss 10f
-CWDT dt vss 8f
-CWST st vss 8f
-CWDR dr vss 8f
-CWSR sr vss 8f
+* leads from the core's pins to the coils, outside the drawn core: each about 50 um of
+* 6 um TopMetal2, 5 fF (3.2 aF/um2 and 31 aF/um of edge to substrate); the core's own
+* wiring comes from its extraction
+CLANT antj vss 5f
+CLTX txj vss 5f
+CLRX rxj vss 5f
+CLDT dt vss 5f
+CLST st vss 5f
+CLDR dr vss 5f
+CLSR sr vss 5f
 .ends rfsw_rf
