@@ -58,7 +58,7 @@ build/extracted/rfsw_core.spice: build/layout/rfsw_core.gds spice/rfsw_core.spic
 	$(KPEX) extract --pdk ihp-sg13g2 --gds $< --cell rfsw_core --2.5D --mode CC --blackbox y \
 	  --threads 1 --out-dir build/kpex/rfsw_core > build/kpex/rfsw_core.log 2>&1 \
 	  || { tail -30 build/kpex/rfsw_core.log; exit 1; }
-	$(PYTHON) scripts/extracted_netlist.py build/kpex/rfsw_core/rfsw_core__rfsw_core/rfsw_core_k25d_pex_netlist.spice \
+	$(KPEX_VENV)/bin/python scripts/extracted_netlist.py build/kpex/rfsw_core/rfsw_core__rfsw_core/rfsw_core_k25d_pex_netlist.spice \
 	  --schematic spice/rfsw_core.spice --cell rfsw_core --layout $< \
 	  --extractor "klayout-pex $(KPEX_VERSION) (2.5D engine)" -o $@
 

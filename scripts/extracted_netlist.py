@@ -138,35 +138,156 @@ def eliminate_floating(capacitors, kept):
     return sorted((a, b, farads) for a in links for b, farads in links[a].items() if a < b and farads > 0)
 
 
-def instances(schematic, cell):
-    """{instance name: the set of the cell's ports that it connects} for each subcircuit instance of the cell."""
-    ports, body = subcircuit(schematic, cell)
-    defined = subcircuit_names(schematic)
-    found = {}
-    for words in body:
-        positional = [word for word in words if "=" not in word]
-        if words[0][0].upper() == "X" and positional[-1].lower() in defined:
-            found[words[0].lower()] = set(positional[1:-1]) & set(ports)
-    return found
+def flat_schematic(schematic, cell):
+    """(ports, devices) of the cell, its own subcircuits expanded; a net n of instance x1 is named x1.n."""
+    defined, bodies = set(), {}
+    for name in subcircuit_names(schematic):
+        defined.add(name)
+    ports, _ = subcircuit(schematic, cell)
+    devices = []
+
+    def body(name):
+        if name not in bodies:
+            bodies[name] = subcircuit(find_definition(schematic, name), name)
+        return bodies[name]
+
+    def expand(name, prefix, outer):
+        pins, lines = body(name)
+        bound = dict(zip(pins, outer))
+        for words in lines:
+            positional = [word for word in words if "=" not in word]
+            nodes = [bound.get(net) or f"{prefix}{net}".lower() for net in positional[1:-1]]
+            model = positional[-1].lower()
+            if model in defined:
+                expand(model, f"{prefix}{words[0]}.".lower(), nodes)
+            elif words[0][0].upper() == "X":
+                devices.append((f"{prefix}{words[0]}".lower(), nodes, model, sizes(words)))
+            else:
+                raise NetlistError(f"{schematic}: {words[0]} is no kit device or subcircuit instance")
+
+    expand(cell.lower(), "", ports)
+    return ports, devices
 
 
-def instance_prefixes(devices, ports, wanted):
-    """{layout instance: schematic instance} where the ports that the instance's devices reach name one instance.
+def sizes(words):
+    """Width and length (m) of a device line, or None where it gives none."""
+    values = dict(word.lower().split("=", 1) for word in words if "=" in word)
+    if "w" not in values or "l" not in values:
+        return None
+    return number(values["w"]), number(values["l"])
 
-    The extractor names a net inside a placed cell $ID.NAME, after the label NAME in that cell."""
-    reached = defaultdict(set)
-    for _, nodes, _, _ in devices:
-        inner = {net.split(".", 1)[0] for net in nodes if re.fullmatch(r"\$\d+\..+", net)}
-        for instance in inner:
-            reached[instance] |= {port for port in map(ports.get, nodes) if port}
-    prefixes = {}
-    for instance, touched in reached.items():
-        choices = [name for name, connected in wanted.items() if touched and touched <= connected]
-        if len(choices) == 1:
-            prefixes[instance] = choices[0]
-    if len(set(prefixes.values())) != len(prefixes):
-        return {}
-    return prefixes
+
+def find_definition(path, name, seen=None):
+    """The file, among path and those it includes, that defines .subckt name."""
+    seen = seen if seen is not None else set()
+    path = Path(path).resolve()
+    if path in seen:
+        return None
+    seen.add(path)
+    for line in logical_lines(path):
+        words = line.split()
+        if words[0].lower() == ".subckt" and len(words) > 1 and words[1].lower() == name:
+            return path
+        if words[0].lower() in (".include", ".inc") and len(words) > 1:
+            found = find_definition(path.parent / words[1].strip("'\""), name, seen)
+            if found:
+                return found
+    return None
+
+
+def compare(layout_devices, layout_ports, schematic, cell):
+    """({layout net: schematic net}, lines on what differs) from KLayout's netlist comparer.
+
+    A device is (name, nodes, model, (w, l) or None), layout_ports {port: layout net}. Parallel
+    fingers of a MOS count as one device of their summed width, as the schematic draws them.
+    Widths and lengths agree within 1%; an isolation box's two sides in either order."""
+    import klayout.db as kdb
+
+    ports, wanted = flat_schematic(schematic, cell)
+
+    def netlist(devices, pins):
+        whole = kdb.Netlist()
+        circuit = kdb.Circuit()
+        circuit.name = cell
+        whole.add(circuit)
+        nets = {}
+
+        def net(name):
+            if name not in nets:
+                nets[name] = circuit.create_net(name)
+            return nets[name]
+
+        merged = {}
+        for name, nodes, model, size in devices:
+            if size and model == "isolbox":
+                size = tuple(sorted(size))
+            if model.endswith("mos") and size:
+                key = (model, *sorted(nodes[:3:2]), nodes[1], *nodes[3:], size[1])
+                if key in merged:
+                    merged[key][3][0] += size[0]
+                    continue
+            else:
+                key = (name,)
+            merged[key] = [name, nodes, model, list(size or (0.0, 0.0))]
+        for name, nodes, model, (width, length) in merged.values():
+            kind = whole.device_class_by_name(model)
+            if kind is None:
+                if re.fullmatch(r"sg13_[lh]v_[np]mos", model):
+                    kind = kdb.DeviceClassMOS4Transistor()
+                elif model in ("rppd", "rhigh", "rsil"):
+                    kind = kdb.DeviceClassResistorWithBulk()
+                else:
+                    kind = kdb.DeviceClass()
+                    for terminal in range(len(nodes)):
+                        kind.add_terminal(kdb.DeviceTerminalDefinition(f"T{terminal}"))
+                    for parameter in ("W", "L"):
+                        kind.add_parameter(kdb.DeviceParameterDefinition(parameter))
+                kind.name = model
+                kind.equal_parameters = (kdb.EqualDeviceParameters(kind.parameter_id("W"), 0.0, 0.01)
+                                         + kdb.EqualDeviceParameters(kind.parameter_id("L"), 0.0, 0.01))
+                whole.add(kind)
+            terminals = kind.terminal_definitions()
+            if len(terminals) != len(nodes):
+                raise NetlistError(f"{name} ({model}) has {len(nodes)} nodes, its kind {len(terminals)}")
+            device = circuit.create_device(kind, name)
+            device.set_parameter("W", width * 1e6)
+            device.set_parameter("L", length * 1e6)
+            for terminal, node in zip(terminals, nodes):
+                device.connect_terminal(terminal.id(), net(node))
+        for pin, name in pins.items():
+            circuit.connect_pin(circuit.create_pin(pin), net(name))
+        return whole, circuit, nets
+
+    class Pairs(kdb.GenericNetlistCompareLogger):
+        def __init__(self):
+            super().__init__()
+            self.names, self.lines = {}, []
+
+        def match_nets(self, layout_net, schematic_net):
+            self.names[layout_net.name] = schematic_net.name
+
+        def match_ambiguous_nets(self, layout_net, schematic_net, message):
+            self.names[layout_net.name] = schematic_net.name
+
+        def net_mismatch(self, layout_net, schematic_net, message):
+            self.lines.append(f"net {layout_net.name if layout_net else '-'} / {schematic_net.name if schematic_net else '-'}")
+
+        def device_mismatch(self, layout_device, schematic_device, message):
+            self.lines.append(f"device {layout_device.name if layout_device else '-'} / {schematic_device.name if schematic_device else '-'}")
+
+        def match_devices_with_different_parameters(self, layout_device, schematic_device):
+            self.lines.append(f"size of {schematic_device.name} ({layout_device.name} in the layout)")
+
+    pairs = Pairs()
+    comparer = kdb.NetlistComparer(pairs)
+    drawn, drawn_top, drawn_nets = netlist(layout_devices, layout_ports)
+    meant, meant_top, meant_nets = netlist(wanted, {port: port for port in ports})
+    for port in ports:
+        if layout_ports[port] in drawn_nets and port in meant_nets:
+            comparer.same_nets(drawn_top, meant_top, drawn_nets[layout_ports[port]], meant_nets[port])
+    if comparer.compare(drawn, meant):
+        return pairs.names, []
+    return {}, pairs.lines or ["the comparer found no match"]
 
 
 def convert(extraction, schematic, cell, substrate_node, substrate):
@@ -199,17 +320,17 @@ def convert(extraction, schematic, cell, substrate_node, substrate):
         if root in names:
             raise NetlistError(f"the ports {names[root]} and {port} are one net in the layout")
         names[root] = port
-    # a label in a placed cell names its net as the schematic's flat name, x1/n as x1_n
-    prefixes = instance_prefixes(devices, {net: names[joined.find(net)] for net in nets if joined.find(net) in names},
-                                 instances(schematic, cell))
+    # Inner nets take ngspice's flat names of the schematic (x1.n), so that a bench's probe of
+    # xdut.xcore.x1.n reaches the same net in either view, however deep the core sits.
+    layout_devices = [(name, [joined.find(net) for net in nodes], model, sizes(parameters))
+                      for name, nodes, model, parameters in devices if model not in TIES]
+    matched, differences = compare(layout_devices, {port: joined.find(port) for port in wanted}, schematic, cell)
+    for root, net in sorted(matched.items()):
+        if root not in names:
+            names[root] = net
     for net in sorted(nets):
         root = joined.find(net)
-        inner = re.fullmatch(r"(\$\d+)\.([A-Za-z]\w*)", net)
-        if root in names or net == substrate_node:
-            continue
-        if inner and inner[1] in prefixes:
-            names[root] = f"{prefixes[inner[1]]}_{inner[2]}"
-        elif not net.startswith("$"):
+        if root not in names and not net.startswith("$") and net != substrate_node:
             names[root] = net
     used = set(names.values())
     if len(used) != len(names):
@@ -234,7 +355,7 @@ def convert(extraction, schematic, cell, substrate_node, substrate):
         kept = [word for word in parameters if word.lower().replace(" ", "") != "m=1"]
         lines.append(" ".join([re.sub(r"\W", "_", device), *nodes, model, *kept]))
     wiring = eliminate_floating([(name(a), name(b), farads) for a, b, farads in capacitors], {*terminals, *wanted})
-    return wanted, lines, wiring, notes
+    return wanted, lines, wiring, notes, differences
 
 
 def write(path, cell, source, extractor, ports, lines, wiring):
@@ -258,7 +379,8 @@ def main(argv=None):
     parser.add_argument("-o", "--output", required=True)
     args = parser.parse_args(argv)
     try:
-        ports, lines, wiring, notes = convert(args.extraction, args.schematic, args.cell, args.substrate_node, args.substrate)
+        ports, lines, wiring, notes, differences = convert(args.extraction, args.schematic, args.cell,
+                                                           args.substrate_node, args.substrate)
         if not lines:
             raise NetlistError(f"{args.extraction} holds no device of {args.cell}")
         write(args.output, args.cell, args.layout, args.extractor, ports, lines, wiring)
@@ -269,6 +391,10 @@ def main(argv=None):
         print(f"extracted_netlist: note: {note}")
     total = sum(farads for *_, farads in wiring)
     print(f"extracted_netlist: {args.output}: {len(lines)} devices, {len(wiring)} capacitors, {total * 1e15:.4g} fF of wiring")
+    if differences:
+        # The netlist is still written, with the layout's names for the inner nets, to be read.
+        print(f"extracted_netlist: the layout differs from the schematic: {'; '.join(differences[:6])}")
+        return 1
     return 0
 
 

@@ -40,21 +40,30 @@ STACK = 3
 
 
 def stack_devices(netlist_text):
-    """Count the MOS devices of rfsw_arm in a netlist; the stress probes name exactly STACK."""
-    inside, count, seen = False, 0, False
+    """Count the stacked devices of an arm; the stress probes name exactly STACK.
+
+    A schematic core holds rfsw_arm, whose MOS are counted. An extracted core is flat and names
+    each device's gate net as the schematic does (xtx.g1), so its TX gate nets are counted."""
+    inside, count, seen, gates = None, 0, False, set()
     for line in netlist_text.splitlines():
         words = line.split()
         if not words:
             continue
-        if words[0].lower() == ".subckt" and len(words) > 1 and words[1] == "rfsw_arm":
-            inside, seen = True, True
+        if words[0].lower() == ".subckt" and len(words) > 1 and words[1] in ("rfsw_arm", "rfsw_core"):
+            inside = words[1]
+            seen |= inside == "rfsw_arm"
         elif words[0].lower().startswith(".ends"):
-            inside = False
-        elif inside and "sg13_lv_nmos" in words:
+            inside = None
+        elif inside == "rfsw_arm" and "sg13_lv_nmos" in words:
             count += 1
-    if not seen:
-        raise ValueError("no rfsw_arm subcircuit in the netlist: the stress probes can't be placed")
-    return count
+        elif inside == "rfsw_core":
+            gates.update(word for word in words[1:] if re.fullmatch(r"xtx\.g\d+", word))
+    if seen:
+        return count
+    if gates:
+        return len(gates)
+    raise ValueError("no rfsw_arm subcircuit and no extracted rfsw_core with named gates in the netlist: "
+                     "the stress probes can't be placed")
 
 
 def devices():

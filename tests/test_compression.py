@@ -186,6 +186,20 @@ def test_stack_count_known():
     assert compression.stack_devices(arm_netlist(4)) == 4
 
 
+def test_stack_count_of_extracted_core():
+    flat = (".subckt rfsw_core ant tx\n"
+            "X_1 dt xtx.g1 xtx.n1 xtx.p1 sg13_lv_nmos w=5e-06 l=1.3e-07\n"
+            "X_2 xtx.n1 xtx.g2 xtx.n2 xtx.p2 sg13_lv_nmos w=5e-06 l=1.3e-07\n"
+            "X_3 xtx.n1 xtx.g2 xtx.n2 xtx.p2 sg13_lv_nmos w=5e-06 l=1.3e-07\n"
+            "Cw1 xtx.g1 vss 1e-15\n"
+            "X_4 xrx.n1 xrx.g1 dr xrx.p1 sg13_lv_nmos w=5e-06 l=1.3e-07\n"
+            ".ends rfsw_core\n")
+    assert compression.stack_devices(flat) == 2
+    assert compression.stack_devices(flat.replace("X_2", "X_2 xtx.n2 xtx.g3 st xtx.p3 sg13_lv_nmos\nX_9")) == 3
+
+
 def test_stack_count_without_arm_fails():
     with pytest.raises(ValueError):
         compression.stack_devices("* flat netlist\nXM1 a b c d sg13_lv_nmos w=1u l=0.13u\n")
+    with pytest.raises(ValueError):
+        compression.stack_devices(".subckt rfsw_core a b\nXM1 a net_3 b vss sg13_lv_nmos w=1u l=0.13u\n.ends rfsw_core\n")

@@ -7,13 +7,20 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 SCRIPT = ROOT / "scripts" / "extracted_netlist.py"
+# the script names nets with KLayout's netlist comparer, from the extractor's environment (make kpex)
+KLAYOUT_PYTHON = ROOT / "build" / "kpex-venv" / "bin" / "python"
 sys.path.insert(0, str(ROOT / "scripts"))
 
 import extracted_netlist  # noqa: E402
 
 
+def python():
+    assert KLAYOUT_PYTHON.exists(), f"{KLAYOUT_PYTHON} is missing: run make kpex"
+    return str(KLAYOUT_PYTHON)
+
+
 def run(extraction, output, schematic=CASES / "extraction_small_schematic.spice"):
-    return subprocess.run([sys.executable, str(SCRIPT), str(extraction), "--schematic", str(schematic),
+    return subprocess.run([python(), str(SCRIPT), str(extraction), "--schematic", str(schematic),
                            "--cell", "small", "-o", str(output)], capture_output=True, text=True)
 
 
@@ -33,8 +40,8 @@ def test_known_netlist(tmp_path):
     text = output.read_text()
     lines = text.splitlines()
     assert lines[1] == ".subckt small in out bias vss"
-    assert "X_2 in net_4 vss rppd w=5e-07 l=5e-06 ps=0 b=0" in lines
-    assert "X_3 out net_4 in vss sg13_lv_nmos w=1e-06 l=1.3e-07 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06" in lines
+    assert "X_2 in g vss rppd w=5e-07 l=5e-06 ps=0 b=0" in lines
+    assert "X_3 out g in vss sg13_lv_nmos w=1e-06 l=1.3e-07 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06" in lines
     assert "ptap1" not in text and "sub!" not in text and "m=1" not in text
     # $9 floats: 1, 2 and 3 fF to in, out and the substrate, 6 fF in all
     expected = {("in", "out"): 1e-15 + 1e-15 * 2e-15 / 6e-15, ("in", "vss"): 1e-15 * 3e-15 / 6e-15,
@@ -99,17 +106,17 @@ def test_missing_cell_and_file_fail(tmp_path):
     assert not (tmp_path / "out.spice").exists()
 
 
-def test_nets_in_placed_cells_take_the_schematic_instance(tmp_path):
+def test_inner_nets_take_the_schematic_flat_names(tmp_path):
     output = tmp_path / "pair.spice"
-    result = subprocess.run([sys.executable, str(SCRIPT), str(CASES / "extraction_arms.spice"), "--schematic",
+    result = subprocess.run([python(), str(SCRIPT), str(CASES / "extraction_arms.spice"), "--schematic",
                              str(CASES / "extraction_arms_schematic.spice"), "--cell", "pair", "-o", str(output)],
                             capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
     lines = output.read_text().splitlines()
     assert lines[1] == ".subckt pair b2 a2 b1 a1 vss"
-    assert "X_2 xleft_mid b1 vss rhigh w=5e-07 l=5e-06 ps=0 b=0" in lines
-    assert "X_5 a2 xright_mid vss rppd w=5e-07 l=5e-06 ps=0 b=0" in lines
-    assert "Cw3 xleft_mid xright_mid 7e-18" in lines
+    assert "X_2 xleft.mid b1 vss rhigh w=5e-07 l=5e-06 ps=0 b=0" in lines
+    assert "X_5 a2 xright.mid vss rppd w=5e-07 l=5e-06 ps=0 b=0" in lines
+    assert "Cw3 xleft.mid xright.mid 7e-18" in lines
 
 
 def test_untapped_substrate_is_joined_and_noted(tmp_path):
@@ -119,3 +126,45 @@ def test_untapped_substrate_is_joined_and_noted(tmp_path):
     assert result.returncode == 0, result.stderr
     assert "no tap joins sub! to vss" in result.stdout
     assert ("out", "vss") in capacitors((tmp_path / "out.spice").read_text())
+
+
+def run_pair(case, output):
+    return subprocess.run([python(), str(SCRIPT), str(case), "--schematic", str(CASES / "extraction_arms_schematic.spice"),
+                           "--cell", "pair", "-o", str(output)], capture_output=True, text=True)
+
+
+def test_layout_unlike_the_schematic_fails_and_keeps_its_names(tmp_path):
+    # a strap across XR2 of the left half joins mid and b1
+    case = tmp_path / "case.spice"
+    case.write_text((CASES / "extraction_arms.spice").read_text().replace("X$2 \\$1.mid b1", "X$2 b1 b1"))
+    output = tmp_path / "pair.spice"
+    result = run_pair(case, output)
+    assert result.returncode == 1
+    assert "the layout differs from the schematic" in result.stdout
+    text = output.read_text()
+    assert "xleft.mid" not in text and "xright.mid" not in text
+    assert "X_2 b1 b1 vss rhigh" in text
+
+
+def test_size_off_by_more_than_one_percent_fails(tmp_path):
+    case = tmp_path / "case.spice"
+    original = (CASES / "extraction_arms.spice").read_text()
+    case.write_text(original.replace("X$3 \\$2.mid b2 sub! rhigh w=5e-07 l=5e-06", "X$3 \\$2.mid b2 sub! rhigh w=5e-07 l=5.1e-06"))
+    result = run_pair(case, tmp_path / "pair.spice")
+    assert result.returncode == 1
+    assert "the layout differs from the schematic" in result.stdout
+    case.write_text(original.replace("X$3 \\$2.mid b2 sub! rhigh w=5e-07 l=5e-06", "X$3 \\$2.mid b2 sub! rhigh w=5e-07 l=5.04e-06"))
+    assert run_pair(case, tmp_path / "pair.spice").returncode == 0
+
+
+def test_parallel_fingers_count_as_one_device(tmp_path):
+    # the schematic's 1 um device drawn as two fingers of 0.5 um, source and drain swapped on the second
+    case = tmp_path / "case.spice"
+    case.write_text((CASES / "extraction_small.spice").read_text().replace(
+        "X$3 out \\$4 in sub! sg13_lv_nmos w=1e-06", "X$5 in \\$4 out sub! sg13_lv_nmos w=5e-07 l=1.3e-07\nX$3 out \\$4 in sub! sg13_lv_nmos w=5e-07"))
+    result = run(case, tmp_path / "out.spice")
+    assert result.returncode == 0, result.stdout + result.stderr
+    case.write_text(case.read_text().replace("X$5 in \\$4 out sub! sg13_lv_nmos w=5e-07", "X$5 in \\$4 out sub! sg13_lv_nmos w=6e-07"))
+    result = run(case, tmp_path / "out.spice")
+    assert result.returncode == 1
+    assert "size of" in result.stdout
