@@ -290,6 +290,45 @@ def compare(layout_devices, layout_ports, schematic, cell):
     return {}, pairs.lines or ["the comparer found no match"]
 
 
+def merge_fingers(devices):
+    """Each MOS drawn as parallel fingers as one device of their summed width, ng the count of fingers.
+
+    The junction areas and perimeters add up, a finger turned the other way giving its source's to
+    the drain; the kit's model takes given areas as they are. This is the schematic's form of the
+    device. The kit's model gives 20 separate 5 um fingers about 19 fF more drain capacitance than
+    one 100 um device of ng = 20 (off, tt), which would be a change of model, not of wiring, and
+    the transients would run some ten times slower."""
+    groups, order = {}, []
+    for device, nodes, model, parameters in devices:
+        values = dict(word.lower().split("=", 1) for word in parameters)
+        if not re.fullmatch(r"sg13_[lh]v_[np]mos", model) or not {"w", "l"} <= values.keys() or values.keys() & {"ng", "m"}:
+            order.append((device, nodes, model, parameters))
+            continue
+        drain, gate, source, *bulk = nodes
+        key = (model, *sorted((drain, source)), gate, *bulk, values["l"])
+        if key not in groups:
+            groups[key] = (device, nodes, model, values, {"w": 0.0, "ng": 0, "as": 0.0, "ad": 0.0, "ps": 0.0, "pd": 0.0})
+            order.append(key)
+        first, totals = groups[key][1], groups[key][4]
+        turned = drain != first[0]
+        totals["w"] += number(values["w"])
+        totals["ng"] += 1
+        for side, other in (("as", "ad"), ("ps", "pd")):
+            totals[side] += number(values.get(other if turned else side, "0"))
+            totals[other] += number(values.get(side if turned else other, "0"))
+    result = []
+    for entry in order:
+        if len(entry) == 4 and isinstance(entry[3], list):
+            result.append(entry)
+            continue
+        device, nodes, model, values, totals = groups[entry]
+        words = [f"w={totals['w']:.6g}", f"l={values['l']}", f"ng={totals['ng']}"]
+        words += [f"{key}={totals[key]:.6g}" for key in ("as", "ad", "ps", "pd") if key in values]
+        words += [f"{key}={value}" for key, value in values.items() if key not in ("w", "l", "as", "ad", "ps", "pd")]
+        result.append((device, nodes, model, words))
+    return result
+
+
 def convert(extraction, schematic, cell, substrate_node, substrate):
     """(ports, device lines, capacitors, notes) of the simulated netlist."""
     wanted = subcircuit(schematic, cell)[0]
@@ -347,10 +386,8 @@ def convert(extraction, schematic, cell, substrate_node, substrate):
         return names[root]
 
     lines, terminals = [], set()
-    for device, nodes, model, parameters in devices:
-        if model in TIES:
-            continue
-        nodes = [name(net) for net in nodes]
+    for device, nodes, model, parameters in merge_fingers([(device, [name(net) for net in nodes], model, parameters)
+                                                            for device, nodes, model, parameters in devices if model not in TIES]):
         terminals.update(nodes)
         kept = [word for word in parameters if word.lower().replace(" ", "") != "m=1"]
         lines.append(" ".join([re.sub(r"\W", "_", device), *nodes, model, *kept]))

@@ -41,7 +41,7 @@ def test_known_netlist(tmp_path):
     lines = text.splitlines()
     assert lines[1] == ".subckt small in out bias vss"
     assert "X_2 in g vss rppd w=5e-07 l=5e-06 ps=0 b=0" in lines
-    assert "X_3 out g in vss sg13_lv_nmos w=1e-06 l=1.3e-07 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06" in lines
+    assert "X_3 out g in vss sg13_lv_nmos w=1e-06 l=1.3e-07 ng=1 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06" in lines
     assert "ptap1" not in text and "sub!" not in text and "m=1" not in text
     # $9 floats: 1, 2 and 3 fF to in, out and the substrate, 6 fF in all
     expected = {("in", "out"): 1e-15 + 1e-15 * 2e-15 / 6e-15, ("in", "vss"): 1e-15 * 3e-15 / 6e-15,
@@ -168,3 +168,20 @@ def test_parallel_fingers_count_as_one_device(tmp_path):
     result = run(case, tmp_path / "out.spice")
     assert result.returncode == 1
     assert "size of" in result.stdout
+
+
+def test_fingers_merge_with_their_junctions():
+    fingers = [("X1", ["d", "g", "s", "b"], "sg13_lv_nmos", ["w=5e-06", "l=1.3e-07", "as=1e-12", "ad=2e-12", "ps=3e-06", "pd=4e-06"]),
+               ("X2", ["s", "g", "d", "b"], "sg13_lv_nmos", ["w=5e-06", "l=1.3e-07", "as=10e-12", "ad=20e-12", "ps=30e-06", "pd=40e-06"]),
+               ("X3", ["d", "g", "s", "b"], "sg13_lv_nmos", ["w=5e-06", "l=2.6e-07", "as=1e-12", "ad=1e-12", "ps=1e-06", "pd=1e-06"]),
+               ("X4", ["d", "s", "b"], "rppd", ["w=5e-07", "l=5e-06"])]
+    merged = extracted_netlist.merge_fingers(fingers)
+    assert [device for device, *_ in merged] == ["X1", "X3", "X4"]
+    name, nodes, model, words = merged[0]
+    values = {word.split("=")[0]: float(word.split("=")[1]) for word in words}
+    assert nodes == ["d", "g", "s", "b"]
+    # the turned finger's source is the group's drain
+    assert values["w"] == pytest.approx(10e-6) and values["ng"] == 2
+    assert values["as"] == pytest.approx(21e-12) and values["ad"] == pytest.approx(12e-12)
+    assert values["ps"] == pytest.approx(43e-6) and values["pd"] == pytest.approx(34e-6)
+    assert merged[2] == fingers[3]
