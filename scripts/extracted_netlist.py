@@ -43,21 +43,19 @@ def logical_lines(path):
     return lines
 
 
-def subcircuit_names(path, seen=None):
-    """Names of the .subckt definitions in a SPICE file and the files it includes."""
-    seen = seen if seen is not None else set()
+def definitions(path, found=None):
+    """{subcircuit name: the file that defines it}, over a SPICE file and the files it includes."""
+    found = found if found is not None else {}
     path = Path(path).resolve()
-    if path in seen:
-        return set()
-    seen.add(path)
-    names = set()
+    if path in found.values():
+        return found
     for line in logical_lines(path):
         words = line.split()
         if words[0].lower() == ".subckt" and len(words) > 1:
-            names.add(words[1].lower())
+            found.setdefault(words[1].lower(), path)
         elif words[0].lower() in (".include", ".inc") and len(words) > 1:
-            names |= subcircuit_names(path.parent / words[1].strip("'\""), seen)
-    return names
+            definitions(path.parent / words[1].strip("'\""), found)
+    return found
 
 
 def subcircuit(path, cell):
@@ -140,19 +138,12 @@ def eliminate_floating(capacitors, kept):
 
 def flat_schematic(schematic, cell):
     """(ports, devices) of the cell, its own subcircuits expanded; a net n of instance x1 is named x1.n."""
-    defined, bodies = set(), {}
-    for name in subcircuit_names(schematic):
-        defined.add(name)
+    defined = definitions(schematic)
     ports, _ = subcircuit(schematic, cell)
     devices = []
 
-    def body(name):
-        if name not in bodies:
-            bodies[name] = subcircuit(find_definition(schematic, name), name)
-        return bodies[name]
-
     def expand(name, prefix, outer):
-        pins, lines = body(name)
+        pins, lines = subcircuit(defined[name], name)
         bound = dict(zip(pins, outer))
         for words in lines:
             positional = [word for word in words if "=" not in word]
@@ -175,24 +166,6 @@ def sizes(words):
     if "w" not in values or "l" not in values:
         return None
     return number(values["w"]), number(values["l"])
-
-
-def find_definition(path, name, seen=None):
-    """The file, among path and those it includes, that defines .subckt name."""
-    seen = seen if seen is not None else set()
-    path = Path(path).resolve()
-    if path in seen:
-        return None
-    seen.add(path)
-    for line in logical_lines(path):
-        words = line.split()
-        if words[0].lower() == ".subckt" and len(words) > 1 and words[1].lower() == name:
-            return path
-        if words[0].lower() in (".include", ".inc") and len(words) > 1:
-            found = find_definition(path.parent / words[1].strip("'\""), name, seen)
-            if found:
-                return found
-    return None
 
 
 def compare(layout_devices, layout_ports, schematic, cell):
@@ -330,7 +303,7 @@ def merge_fingers(devices):
 
 
 def convert(extraction, schematic, cell, substrate_node, substrate):
-    """(ports, device lines, capacitors, notes) of the simulated netlist."""
+    """(ports, device lines, capacitors, notes, differences from the schematic) of the simulated netlist."""
     wanted = subcircuit(schematic, cell)[0]
     ports, devices, capacitors = read_extraction(extraction, cell)
 
@@ -373,7 +346,7 @@ def convert(extraction, schematic, cell, substrate_node, substrate):
             names[root] = net
     used = set(names.values())
     if len(used) != len(names):
-        raise NetlistError("two nets of the layout would get one name: " + " ".join(sorted(name for name in used if list(names.values()).count(name) > 1)))
+        raise NetlistError("two nets of the layout would get one name")
 
     def name(net):
         root = joined.find(net)
