@@ -13,6 +13,7 @@ KPEX_PYTHON  ?= /root/.pyenv/versions/3.12.1/bin/python3.12
 KPEX_VERSION := 0.11.1
 KPEX_VENV    := build/kpex-venv
 KPEX         := $(KPEX_VENV)/bin/kpex
+KPEX_STAMP   := $(KPEX_VENV)/klayout-pex-$(KPEX_VERSION)
 CONFIGS      := $(wildcard signoff/*.toml)
 CONFIGS      := $(filter-out %.limits.toml,$(CONFIGS))
 
@@ -41,18 +42,19 @@ cpu: netlist
 	scripts/bench_cpu.sh
 
 # capacitance-only extraction of the drawn core
-kpex: $(KPEX)
+kpex: $(KPEX_STAMP)
 
-$(KPEX):
+$(KPEX_STAMP):
 	@test -x $(KPEX_PYTHON) || { echo "no Python 3.12 at $(KPEX_PYTHON): set KPEX_PYTHON" >&2; exit 1; }
 	rm -rf $(KPEX_VENV)
 	$(KPEX_PYTHON) -m venv $(KPEX_VENV)
 	$(KPEX_VENV)/bin/pip install --quiet --no-cache-dir --disable-pip-version-check klayout-pex==$(KPEX_VERSION)
+	touch $@
 
 extract: build/extracted/rfsw_core.spice
 
 # the 2.5D engine, coupled capacitances; MIM plates are left to the cap_cmim model
-build/extracted/rfsw_core.spice: build/layout/rfsw_core.gds spice/rfsw_core.spice spice/rfsw_arm.spice scripts/extracted_netlist.py | $(KPEX)
+build/extracted/rfsw_core.spice: build/layout/rfsw_core.gds spice/rfsw_core.spice spice/rfsw_arm.spice scripts/extracted_netlist.py | $(KPEX_STAMP)
 	rm -rf build/kpex/rfsw_core
 	mkdir -p build/kpex build/extracted
 	$(KPEX) extract --pdk ihp-sg13g2 --gds $< --cell rfsw_core --2.5D --mode CC --blackbox y \
