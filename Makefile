@@ -9,7 +9,14 @@ PYTHON  ?= python3
 KLAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all deps netlist benches cpu crossings test signoff check clean layout layout-plot drc lvs
+# klayout-pex installs only on Python 3.12 here
+KPEX_PYTHON  ?= /root/.pyenv/versions/3.12.1/bin/python3.12
+KPEX_VERSION := 0.11.1
+KPEX_VENV    := build/kpex-venv
+KPEX         := $(KPEX_VENV)/bin/kpex
+KPEX_STAMP   := $(KPEX_VENV)/klayout-pex-$(KPEX_VERSION)
+
+.PHONY: all deps netlist benches cpu crossings views test signoff check clean layout layout-plot drc lvs kpex extract
 
 all: benches
 
@@ -29,7 +36,7 @@ build/rfsw_seq.spice: rtl/rfsw_seq.sv rtl/synth.tcl scripts/spice_netlist.py
 
 # main benches at typical, side by side, no mismatch samples; every figure and missed row is
 # printed, and the target fails only where a bench printed no figures
-benches: deps netlist
+benches: deps netlist extract
 	mkdir -p build
 	-signoff sim $(CONFIG) $(BENCHES) --corner $(CORNER) --samples 0 -j 6 2>&1 | tee build/benches.log
 	@for b in $(BENCHES); do grep -q "^$$b $(CORNER)" build/benches.log || \
@@ -43,17 +50,44 @@ cpu: deps netlist
 	scripts/bench_cpu.sh
 
 # shortest benches once at the crossings of the specification's ranges (outside CI)
-crossings: deps netlist
+crossings: deps netlist extract
 	scripts/crossings.sh
+
+# sparam at every corner and crossing, extracted beside schematic (outside CI)
+views: deps extract
+	scripts/sparam_views.sh
+
+# capacitance-only extraction of the drawn core
+kpex: $(KPEX_STAMP)
+
+$(KPEX_STAMP):
+	@test -x $(KPEX_PYTHON) || { echo "no Python 3.12 at $(KPEX_PYTHON): set KPEX_PYTHON" >&2; exit 1; }
+	rm -rf $(KPEX_VENV)
+	$(KPEX_PYTHON) -m venv $(KPEX_VENV)
+	$(KPEX_VENV)/bin/pip install --quiet --no-cache-dir --disable-pip-version-check klayout-pex==$(KPEX_VERSION)
+	touch $@
+
+extract: build/extracted/rfsw_core.spice
+
+# the 2.5D engine, coupled capacitances; MIM plates are left to the cap_cmim model
+build/extracted/rfsw_core.spice: build/layout/rfsw_core.gds spice/rfsw_core.spice spice/rfsw_arm.spice scripts/extracted_netlist.py | $(KPEX_STAMP)
+	rm -rf build/kpex/rfsw_core
+	mkdir -p build/kpex build/extracted
+	$(KPEX) extract --pdk ihp-sg13g2 --gds $< --cell rfsw_core --2.5D --mode CC --blackbox y \
+	  --threads 1 --out-dir build/kpex/rfsw_core > build/kpex/rfsw_core.log 2>&1 \
+	  || { tail -30 build/kpex/rfsw_core.log; exit 1; }
+	$(KPEX_VENV)/bin/python scripts/extracted_netlist.py build/kpex/rfsw_core/rfsw_core__rfsw_core/rfsw_core_k25d_pex_netlist.spice \
+	  --schematic spice/rfsw_core.spice --cell rfsw_core --layout $< \
+	  --extractor "klayout-pex $(KPEX_VERSION) (2.5D engine)" -o $@
 
 test: deps
 	$(PYTHON) -m pytest -q tests
 
 # every configuration in signoff/, each whole; a failed one fails the target after the rest ran
-signoff: deps netlist
+signoff: deps netlist extract
 	@status=0; for c in $(CONFIGS); do signoff run $$c || status=1; done; exit $$status
 
-check: netlist test signoff
+check: netlist kpex test signoff
 
 # drawn switch core: build/layout/rfsw_core.gds (never committed)
 layout: build/layout/rfsw_core.gds
