@@ -9,7 +9,7 @@ import numpy as np
 import wrdata
 
 TONE_HZ = 28e9
-SAMPLES_PER_PERIOD = 32
+MIN_SAMPLES_PER_PERIOD = 8
 TOLERANCE_DB = 0.2
 FINAL_WINDOW_S = 10e-9
 
@@ -51,14 +51,25 @@ def envelope(time, signal, frequency=TONE_HZ):
     if len(time) < 2 or time[-1] - time[0] < 4 * period:
         raise MeasureError("record shorter than four carrier periods")
     count = int((time[-1] - time[0]) / period)
-    grid = time[0] + (np.arange(count * SAMPLES_PER_PERIOD) + 0.5) * period / SAMPLES_PER_PERIOD
-    windows = np.interp(grid, time, signal).reshape(count, SAMPLES_PER_PERIOD)
-    # every window spans exactly one period, so one least-squares basis serves them all
-    phase = 2 * np.pi * frequency * grid[:SAMPLES_PER_PERIOD]
-    ramp = np.linspace(-1.0, 1.0, SAMPLES_PER_PERIOD)
-    basis = np.column_stack((np.cos(phase), np.sin(phase), np.ones(SAMPLES_PER_PERIOD), ramp))
-    coefficients = windows @ np.linalg.pinv(basis).T
     centres = time[0] + (np.arange(count) + 0.5) * period
+    index = np.floor((time - time[0]) / period).astype(int)
+    use = index < count
+    index, time, signal = index[use], time[use], signal[use]
+    if np.bincount(index, minlength=count).min() < MIN_SAMPLES_PER_PERIOD:
+        raise MeasureError(f"fewer than {MIN_SAMPLES_PER_PERIOD} samples in a carrier period")
+
+    # least squares on the simulator's own points, one period at a time: the error control
+    # bunches its steps in phase with the tone, so interpolating between them loses a
+    # step-dependent part of the amplitude
+    phase = 2 * np.pi * frequency * time
+    basis = np.stack((np.cos(phase), np.sin(phase), np.ones_like(time), (time - centres[index]) / period))
+    normal = np.empty((count, 4, 4))
+    right = np.empty((count, 4, 1))
+    for a in range(4):
+        right[:, a, 0] = np.bincount(index, basis[a] * signal, minlength=count)
+        for b in range(a, 4):
+            normal[:, a, b] = normal[:, b, a] = np.bincount(index, basis[a] * basis[b], minlength=count)
+    coefficients = np.linalg.solve(normal, right)[:, :, 0]
     return centres, np.hypot(coefficients[:, 0], coefficients[:, 1])
 
 
@@ -102,7 +113,8 @@ def main(argv=None):
         columns, names = read_wrdata(path)
         time, port, edge_signal = (columns[name] for name in names[:3])
         edge = falling_edge(time, edge_signal)
-        centres, amplitude = envelope(time, port, args.frequency)
+        after = time >= edge
+        centres, amplitude = envelope(time[after], port[after], args.frequency)
         wake, final = settling_time(centres, amplitude, edge)
     except MeasureError as error:
         print(f"envelope: {error}", file=sys.stderr)

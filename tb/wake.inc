@@ -13,8 +13,11 @@
 Vdd vdd 0 {vdd}
 Xdut ant tx rx clk rst_n pd sel_tx idle vdd 0 rfsw_top
 
-* RF ports
-Vtone tone 0 SIN(0 {atone} {ftone})
+* RF ports; the tone ramps in over the 4 ns before the wake edge, so that the run before it
+* has no tone and takes coarse steps
+.param tonestart=41.2n toneramp=4n
+Btone tone 0 V = {atone} * 0.5 * (1 - cos(3.14159265 * min(max((time - {tonestart}) / {toneramp}, 0), 1)))
++ * sin(2 * 3.14159265 * {ftone} * time)
 Rtone tone ant 50
 Rtx tx 0 50
 Rrx rx 0 50
