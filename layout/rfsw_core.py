@@ -50,7 +50,14 @@ CAP = dict(w="26u", l="26u")                         # cap_cmim, 1 pF
 DEV_X = [31.0, 48.0, 65.0]                           # each device's active origin: isolboxes 2.6 um apart (NBL.d)
 CAP_A_X, CAP_B_X, CAP_Y = 1.5, 79.3, -10.5           # MIM lower-left corners
 TM1_MIM = 1.24                                       # TopMetal1 beside a MIM: 1.64 um from the plate's TopMetal1
-D_BUS, S_BUS = (2.65, 4.80), (0.20, 2.35)            # drain (upper) and source (lower) halves of the fingers
+D_BUS, S_BUS = (3.50, 4.80), (0.20, 1.50)            # drain bus over the fingers' upper ends, source bus the lower
+BUS_METALS = ("M2", "M4")                            # no Metal5: it sits 2 um apart from the other bus only
+LINK_W = 1.3                                         # n1, n2 link between the isolboxes
+D_PAD, PAD_D_Y = (0.03, 4.0), (2.60, 4.80)           # d's via pad up to TopMetal2 (x from the device, y)
+S_PAD, PAD_S_Y = 6.5, (0.20, 2.40)                  # s's, over the last source bus's right end (x from the device)
+LEAD_W = 3.0                                         # dt, st leads on TopMetal2 (15 dBm is 25 mA rms)
+ANT_W, ANT_L = 6.5, 12.0                             # ant strip on TopMetal2 along C_BA's upper edge
+TX_Y = (0.0, 5.0)                                    # tx lead at the right edge
 SLOT_A, SLOT_B, SLOT_C = 7.50, 8.90, 10.30           # resistor centre lines above the device
 SLOT_BD, SLOT_NW = -2.93, -4.33                      # and below
 RAIL_C, RAIL_G = (11.30, 11.90), (12.40, 13.00)      # Metal3 rails above
@@ -171,7 +178,7 @@ def make_dev():
         box(dev, "M1", xc - 0.115, lo, xc + 0.115, hi)
         vias(dev, "V1", xc - 0.095, lo + 0.05, xc + 0.095, hi - 0.05, 0.19, 0.29)
     for lo, hi in (D_BUS, S_BUS):
-        stack(dev, 0.03, lo, ACT_W - 0.03, hi, "M2", "M5")
+        stack(dev, 0.03, lo, ACT_W - 0.03, hi, *BUS_METALS)
     return dev
 
 
@@ -215,42 +222,39 @@ def make_arm(col):
     # substrate ties to vss under the vss rail
     for x in [8.0, 20.0] + [d + 5.0 for d in DEV_X]:
         tie(arm, x, sum(RAIL_VSS) / 2)
-    # series connections n1, n2: source bus of one device to the drain bus of the next (Metal2-Metal5)
+    # series connections n1, n2: source bus of one device to the drain bus of the next, on the busses' metals
     for xa, xb in zip(DEV_X, DEV_X[1:]):
-        z1, z2 = xa + 13.0, xa + 14.3
-        stack(arm, xa + ACT_W - 0.03, S_BUS[0], z2, S_BUS[1], "M2", "M5", cut=(0, 0, 0, 0))
-        stack(arm, z1, S_BUS[0], z2, D_BUS[1], "M2", "M5")
-        stack(arm, z1, D_BUS[0], xb + 0.03, D_BUS[1], "M2", "M5", cut=(0, 0, 0, 0))
-    # d: C_BA's bottom plate (Metal5) into the first drain bus; TopMetal1 over the bus
-    box(arm, "M5", CAP_A_X + 26.0, D_BUS[0], x1 + 0.5, D_BUS[1])
-    d_tm1 = CAP_A_X + 26.0 + TM1_MIM
-    stack(arm, d_tm1, D_BUS[0], x1 + ACT_W - 0.03, D_BUS[1], "M5", "TM1")
-    # dt: TopMetal2 from the d node down to the core's lower edge
-    dt = (d_tm1 - 0.4, d_tm1 + 4.0)
-    box(arm, "TM2", dt[0], EDGE[0], dt[1], D_BUS[1])
-    vias(arm, "TV2", d_tm1 + 0.5, D_BUS[0] + 0.5, dt[1] - 0.5, D_BUS[1] - 0.5, 0.90, 1.06)
-    # s: last source bus out to the right, TopMetal1 over it, TopMetal2 to C_BB's top plate and the lower edge
+        z1, z2 = xa + 13.0, xa + 13.0 + LINK_W
+        stack(arm, xa + ACT_W - 0.03, S_BUS[0], z2, S_BUS[1], *BUS_METALS, cut=(0, 0, 0, 0))
+        stack(arm, z1, S_BUS[0], z2, D_BUS[1], *BUS_METALS)
+        stack(arm, z1, D_BUS[0], xb + 0.03, D_BUS[1], *BUS_METALS, cut=(0, 0, 0, 0))
+    # d: C_BA's bottom plate (Metal5) along the drain bus to a pad over its left end, up to TopMetal2 there
+    box(arm, "M5", CAP_A_X + 26.0, D_BUS[0], x1 + D_PAD[1], D_BUS[1])
+    vias(arm, "V4", x1 + 0.08, D_BUS[0] + 0.05, x1 + D_PAD[1] - 0.05, D_BUS[1] - 0.05, 0.19, 0.29)
+    stack(arm, x1 + D_PAD[0], PAD_D_Y[0], x1 + D_PAD[1], PAD_D_Y[1], "M5", "TM2")
+    # dt: a TopMetal2 lead from the pad down to the core's lower edge
+    dt = (x1 + D_PAD[0] + 0.5, x1 + D_PAD[0] + 0.5 + LEAD_W)
+    box(arm, "TM2", dt[0], EDGE[0], dt[1], PAD_D_Y[1])
+    # s: last source bus out past the isolbox for R_B4, a pad over its right end, TopMetal2 to C_BB's top plate
     (cx, cy), (sx, sy) = resistor(arm, "rppd", R_B, x3 - 0.5, SLOT_C)   # R_B4, channel bias of s
     stub(arm, cx, cy, sum(RAIL_C) / 2, high_end="M3")
-    s_m5 = CAP_B_X - 0.6 - 0.6                     # Metal5 0.6 um from C_BB's bottom plate
-    s_tm1 = CAP_B_X - TM1_MIM
-    stack(arm, x3 + ACT_W - 0.03, S_BUS[0], s_m5, S_BUS[1], "M2", "M5",
-          cut=(x3 + ACT_W + 0.3, S_BUS[0], s_m5, S_BUS[1]))
+    stack(arm, x3 + ACT_W - 0.03, S_BUS[0], sx + 0.25, S_BUS[1], *BUS_METALS,
+          cut=(x3 + ACT_W + 0.3, S_BUS[0], sx + 0.25, S_BUS[1]))
     stub(arm, sx, sy, S_BUS[1] - 0.2, high_end=None)
-    stack(arm, x3 + 0.03, S_BUS[0], min(s_m5, s_tm1), S_BUS[1], "M5", "TM1", draw_metal=False)
-    box(arm, "TM1", x3 + 0.03, S_BUS[0], s_tm1, S_BUS[1])
-    st = (x3 + 6.0, CAP_B_X + 18.0)
-    box(arm, "TM2", st[0], EDGE[0], st[1], S_BUS[1])
-    vias(arm, "TV2", x3 + 6.5, S_BUS[0] + 0.5, s_tm1 - 0.5, S_BUS[1] - 0.5, 0.90, 1.06)
+    vias(arm, "V4", x3 + S_PAD + 0.05, S_BUS[0] + 0.05, x3 + ACT_W - 0.08, S_BUS[1] - 0.05, 0.19, 0.29)
+    stack(arm, x3 + S_PAD, PAD_S_Y[0], x3 + ACT_W - 0.03, PAD_S_Y[1], "M5", "TM2")
     plate_b = (CAP_B_X + 0.9, CAP_Y + 0.9, CAP_B_X + 25.1, CAP_Y + 25.1)  # inside the cap's TopMetal1
-    vias(arm, "TV2", plate_b[0], plate_b[1], st[1] - 0.5, S_BUS[1] - 0.5, 0.90, 1.06)
-    # b (tx): C_BB's bottom plate out to the right edge, up to TopMetal2
-    box(arm, "M5", CAP_B_X + 26.0, -3.0, ARM_END, 8.0)
-    stack(arm, CAP_B_X + 26.0 + TM1_MIM, -3.0, ARM_END, 8.0, "M5", "TM2")
-    # a (ant): TopMetal2 over C_BA's top plate, out to x = 0 and up to the upper edge
+    st = (CAP_B_X + 2.0, CAP_B_X + 2.0 + LEAD_W)                           # st lead, over C_BB's top plate
+    box(arm, "TM2", x3 + S_PAD, PAD_S_Y[0], st[1], PAD_S_Y[1])
+    box(arm, "TM2", st[0], EDGE[0], st[1], PAD_S_Y[1])
+    vias(arm, "TV2", st[0] + 0.5, plate_b[1], st[1] - 0.5, PAD_S_Y[1] - 0.5, 0.90, 1.06)
+    # b (tx): C_BB's bottom plate out to the right edge, up to TopMetal2 there
+    box(arm, "M5", CAP_B_X + 26.0, TX_Y[0], ARM_END, TX_Y[1])
+    stack(arm, CAP_B_X + 26.0 + TM1_MIM, TX_Y[0], ARM_END, TX_Y[1], "M5", "TM2")
+    # a (ant): a TopMetal2 strip along C_BA's top plate's upper edge, out to x = 0 and the upper edge
     plate_a = (CAP_A_X + 0.9, CAP_Y + 0.9, CAP_A_X + 25.1, CAP_Y + 25.1)
-    box(arm, "TM2", 0.0, -4.0, plate_a[2] - 4.0, EDGE[1])
-    vias(arm, "TV2", plate_a[0], -3.5, plate_a[2] - 5.0, plate_a[3], 0.90, 1.06)
+    box(arm, "TM2", 0.0, EDGE[1] - ANT_W, plate_a[0] + ANT_L, EDGE[1])
+    vias(arm, "TV2", plate_a[0], EDGE[1] - ANT_W + 0.5, plate_a[0] + ANT_L - 0.5, plate_a[3], 0.90, 1.06)
     # control and supply straps to the edges: g on Metal3 and c on Metal4 up, vss on Metal3 and vdd on Metal4 down
     xs = {"g": x1 + 19.0, "c": x1 + 25.0, "vss": x1 + 19.0, "vdd": x1 + 25.0}
     box(arm, "M3", xs["g"] - 0.4, RAIL_G[0], xs["g"] + 0.4, EDGE[1])
@@ -259,7 +263,7 @@ def make_arm(col):
     box(arm, "M3", xs["vss"] - 0.4, EDGE[0], xs["vss"] + 0.4, RAIL_VSS[1])
     box(arm, "M4", xs["vdd"] - 0.4, EDGE[0], xs["vdd"] + 0.4, RAIL_VDD[1])
     vias(arm, "V3", xs["vdd"] - 0.35, RAIL_VDD[0] + 0.05, xs["vdd"] + 0.35, RAIL_VDD[1] - 0.05, 0.19, 0.29)
-    pins = {"a": ("TM2", 0.5, EDGE[1] - 0.5), "b": ("TM2", ARM_END - 0.5, 2.5),
+    pins = {"a": ("TM2", 0.5, EDGE[1] - 0.5), "b": ("TM2", ARM_END - 0.5, sum(TX_Y) / 2),
             "d": ("TM2", sum(dt) / 2, EDGE[0] + 0.5), "s": ("TM2", sum(st) / 2, EDGE[0] + 0.5),
             "g": ("M3", xs["g"], EDGE[1] - 0.3), "c": ("M4", xs["c"], EDGE[1] - 0.3),
             "vss": ("M3", xs["vss"], EDGE[0] + 0.3), "vdd": ("M4", xs["vdd"], EDGE[0] + 0.3)}
