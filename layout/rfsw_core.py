@@ -62,8 +62,9 @@ SLOT_A, SLOT_B, SLOT_C = 7.50, 8.90, 10.30           # resistor centre lines abo
 SLOT_BD, SLOT_NW = -2.93, -4.33                      # and below
 RAIL_C, RAIL_G = (11.30, 11.90), (12.40, 13.00)      # Metal3 rails above
 RAIL_VDD, RAIL_VSS = (-5.80, -5.20), (-6.90, -6.30)  # and below
-RAIL_X = (0.0, 81.0)
-EDGE = (-11.1, 16.1)                                 # the caps' Metal5 sets the core's height
+RAIL_X = (29.0, 81.0)                                # not under C_BA's plate
+JOIN_Y = (-12.30, -11.70)                            # vss (Metal3) and vdd (Metal4) across x = 0, below C_BA
+EDGE = (JOIN_Y[0], 16.1)                             # the caps' Metal5 and that join set the core's height
 ARM_END = 109.5
 
 ly = db.Layout()
@@ -214,13 +215,13 @@ def make_arm(col):
     place(arm, cap, CAP_A_X, CAP_Y)
     place(arm, cap, CAP_B_X, CAP_Y)
     x1, x3 = DEV_X[0], DEV_X[2]
-    # rails (Metal3): vdd and vss run to x = 0, where the mirrored arm's meet them
+    # rails (Metal3) from the first isolbox on; vdd and vss meet the mirrored arm's along the lower edge
     box(arm, "M3", RAIL_X[0], RAIL_VDD[0], RAIL_X[1], RAIL_VDD[1])
     box(arm, "M3", RAIL_X[0], RAIL_VSS[0], RAIL_X[1], RAIL_VSS[1])
     box(arm, "M3", x1 - 1.0, RAIL_C[0], x3 + 14.0, RAIL_C[1])
     box(arm, "M3", x1 - 1.0, RAIL_G[0], x3 + 14.0, RAIL_G[1])
-    # substrate ties to vss under the vss rail
-    for x in [8.0, 20.0] + [d + 5.0 for d in DEV_X]:
+    # substrate ties to vss under the vss rail, away from the plates
+    for x in [d + 5.0 for d in DEV_X]:
         tie(arm, x, sum(RAIL_VSS) / 2)
     # series connections n1, n2: source bus of one device to the drain bus of the next, on the busses' metals
     for xa, xb in zip(DEV_X, DEV_X[1:]):
@@ -263,6 +264,8 @@ def make_arm(col):
     box(arm, "M3", xs["vss"] - 0.4, EDGE[0], xs["vss"] + 0.4, RAIL_VSS[1])
     box(arm, "M4", xs["vdd"] - 0.4, EDGE[0], xs["vdd"] + 0.4, RAIL_VDD[1])
     vias(arm, "V3", xs["vdd"] - 0.35, RAIL_VDD[0] + 0.05, xs["vdd"] + 0.35, RAIL_VDD[1] - 0.05, 0.19, 0.29)
+    box(arm, "M3", 0.0, JOIN_Y[0], xs["vss"] + 0.4, JOIN_Y[1])
+    box(arm, "M4", 0.0, JOIN_Y[0], xs["vdd"] + 0.4, JOIN_Y[1])
     pins = {"a": ("TM2", 0.5, EDGE[1] - 0.5), "b": ("TM2", ARM_END - 0.5, sum(TX_Y) / 2),
             "d": ("TM2", sum(dt) / 2, EDGE[0] + 0.5), "s": ("TM2", sum(st) / 2, EDGE[0] + 0.5),
             "g": ("M3", xs["g"], EDGE[1] - 0.3), "c": ("M4", xs["c"], EDGE[1] - 0.3),
