@@ -3,11 +3,14 @@
 Run under $PYTHON_EXE (it has the klayout module):  $PYTHON_EXE layout/rfsw_core.py [-o build/layout/rfsw_core.gds]
 
 Cells, all in um:
-  rfsw_dev   one arm transistor, 20 fingers of 5 um in one row, in its own isolbox; the drain bus (M2-M5) over
-             the upper half of the fingers, the source bus over the lower half; gate bar on top, body tap below.
+  rfsw_dev   one arm transistor, 20 fingers of 5 um in one row, in its own isolbox; the drain bus (Metal2-Metal4)
+             over the fingers' upper ends, the source bus over their lower ends, 2 um apart; gate bar on top, body
+             tap to the left.
   rfsw_col   a rfsw_dev with its four resistors (R_G and R_B above, R_BD and R_NW below) and their stubs
              (Metal2) to the control rails (Metal3) of the arm.
-  rfsw_arm   C_BA, three columns in series, C_BB, the rails and the RF wiring; x = 0 is the ANT junction.
+  rfsw_arm   C_BA, three columns in series, C_BB, the rails and the RF wiring; x = 0 is the ANT junction. The RF
+             nets rise to TopMetal only at small via pads and leave on 3 um TopMetal2 leads; the vdd and vss
+             rails stop short of C_BA's plate and meet the other arm's along the lower edge.
   rfsw_core  the arm twice, TX as drawn and RX mirrored about x = 0; the port labels.
 """
 
@@ -221,7 +224,7 @@ def make_arm(col):
     box(arm, "M3", x1 - 1.0, RAIL_C[0], x3 + 14.0, RAIL_C[1])
     box(arm, "M3", x1 - 1.0, RAIL_G[0], x3 + 14.0, RAIL_G[1])
     # substrate ties to vss under the vss rail, away from the plates
-    for x in [d + 5.0 for d in DEV_X]:
+    for x in [d + 7.0 for d in DEV_X]:
         tie(arm, x, sum(RAIL_VSS) / 2)
     # series connections n1, n2: source bus of one device to the drain bus of the next, on the busses' metals
     for xa, xb in zip(DEV_X, DEV_X[1:]):
