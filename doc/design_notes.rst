@@ -140,6 +140,50 @@ Envelope depended on the tone's phase
    depending on phase. Cosine, sine, offset and ramp are now fitted together by least squares.
 
 Frame figures printed as side rows
-   The frame deck's measures printed about 40 side figures, each judged by signoff. The
-   per-state quantities are now integrated over masked vectors, and only mode_errors and
-   margin_mv are printed.
+   The frame deck's measures printed about 40 side figures, each judged by signoff. Only
+   mode_errors and margin_mv are printed now, from tb/frame.py.
+
+Tone levels depended on the step pattern
+   ngspice bunches its time steps in phase with the 28 GHz tone, so integrating or
+   interpolating between steps loses a varying part of the amplitude. The frame measure in
+   the deck's control language read the power-down level 0.08 dB low, and linear
+   interpolation read an ideal source 0.3% low. tb/frame.py and tb/envelope.py now fit I/Q,
+   offset and slope by least squares on the simulator's own points, one period at a time.
+
+Wake's final value still drifting
+   With the gate resistors at 27 kohm, the envelope at ss_1p08V_m40C still rose by 0.06 dB
+   across the last 10 ns of a 105 ns run, so the final value was read low and the wake
+   short (40.9 ns on the schematic, about 42.6 ns from an exponential fit to the tail). The
+   wake benches now run to 125 ns. On the first extracted core this gave 43.6 ns at
+   ss_1p08V_m40C (``signoff sim signoff/tinyrfswitch.toml wake_tx``, 2026-12-23).
+
+Drawn core
+----------
+
+Isolated p-well margins
+   The first isolbox was sized from the n-well rules (0.31 and 0.24 um), which is too small:
+   nmosi.b asks every Activ 1.24 um inside the n-buried layer, which the PCell draws 0.65 um
+   beyond the p-well. The margins are now 0.59 um, and the body tap sits beside the fingers
+   in one row, which gives an 8.28 x 14.31 um box in place of the 12 x 14 um of the
+   schematic (0.11 dB less IL at ss_1p08V_125C on the schematic).
+
+TopMetal1 beside a MIM
+   TopMetal1 must keep 1.64 um from a cap's own TopMetal1, which lies 1.24 um inside the
+   MIM's edge, not the 0.6 um of MIM.e. The TopMetal1 bands now stop short of the caps.
+
+Small pads
+   A via pad on the gate bar came within 0.17 um of the source and drain strips (M1.b), and
+   0.3 um Metal2 pads were under the minimum area (M2.d). Metal1 pads are now only the via
+   plus 0.01 um, and Metal2 pads 0.4 um.
+
+Substrate ties as a device
+   The kit's LVS deck turns a ptap1 PCell into a device between vss and a substrate net of
+   its own, which the schematic doesn't have. The ties are drawn as plain P+ under the vss
+   rail.
+
+Isolbox n-well left open by the kit's deck
+   The kit's KLayout LVS deck, as installed, takes the N+ contacts of an isolbox's n-well
+   ring out of every tap, because they lie under the diode recognition layer. The
+   isolbox's n-well terminal then never reaches metal, and all six R_NW resistors end on
+   nets of their own. ``make lvs`` now runs a copy of the deck, made in build/ at run time,
+   that ties the ring's N+ to the isolbox's terminal and to the contacts above it.
