@@ -47,11 +47,12 @@ R_G = dict(w="0.5u", l="10u")                        # rhigh, gate
 R_B = dict(w="0.5u", l="13u")                        # rppd, channel bias
 R_BD = dict(w="0.5u", l="14u")                       # rhigh, body to vss
 R_NW = dict(w="0.5u", l="14u")                       # rhigh, deep n-well to vdd
-CAP = dict(w="26u", l="26u")                         # cap_cmim, 1 pF
+CAP_SIDE = 20.0                                      # cap_cmim, 0.6 pF
+CAP = dict(w=f"{CAP_SIDE:g}u", l=f"{CAP_SIDE:g}u")
 
 # arm floorplan (x from the ANT junction, y as the device's fingers)
 DEV_X = [31.0, 48.0, 65.0]                           # each device's active origin: isolboxes 2.6 um apart (NBL.d)
-CAP_A_X, CAP_B_X, CAP_Y = 1.5, 79.3, -10.5           # MIM lower-left corners
+CAP_A_X, CAP_B_X, CAP_Y = 1.5, 79.3, 15.5 - CAP_SIDE          # MIM lower-left corners
 TM1_MIM = 1.24                                       # TopMetal1 beside a MIM: 1.64 um from the plate's TopMetal1
 D_BUS, S_BUS = (3.50, 4.80), (0.20, 1.50)            # drain bus over the fingers' upper ends, source bus the lower
 BUS_METALS = ("M2", "M4")                            # no Metal5: it sits 2 um apart from the other bus only
@@ -233,7 +234,7 @@ def make_arm(col):
         stack(arm, z1, S_BUS[0], z2, D_BUS[1], *BUS_METALS)
         stack(arm, z1, D_BUS[0], xb + 0.03, D_BUS[1], *BUS_METALS, cut=(0, 0, 0, 0))
     # d: C_BA's bottom plate (Metal5) along the drain bus to a pad over its left end, up to TopMetal2 there
-    box(arm, "M5", CAP_A_X + 26.0, D_BUS[0], x1 + D_PAD[1], D_BUS[1])
+    box(arm, "M5", CAP_A_X + CAP_SIDE, D_BUS[0], x1 + D_PAD[1], D_BUS[1])
     vias(arm, "V4", x1 + 0.08, D_BUS[0] + 0.05, x1 + D_PAD[1] - 0.05, D_BUS[1] - 0.05, 0.19, 0.29)
     stack(arm, x1 + D_PAD[0], PAD_D_Y[0], x1 + D_PAD[1], PAD_D_Y[1], "M5", "TM2")
     # dt: a TopMetal2 lead from the pad down to the core's lower edge
@@ -247,16 +248,16 @@ def make_arm(col):
     stub(arm, sx, sy, S_BUS[1] - 0.2, high_end=None)
     vias(arm, "V4", x3 + S_PAD + 0.05, S_BUS[0] + 0.05, x3 + ACT_W - 0.08, S_BUS[1] - 0.05, 0.19, 0.29)
     stack(arm, x3 + S_PAD, PAD_S_Y[0], x3 + ACT_W - 0.03, PAD_S_Y[1], "M5", "TM2")
-    plate_b = (CAP_B_X + 0.9, CAP_Y + 0.9, CAP_B_X + 25.1, CAP_Y + 25.1)  # inside the cap's TopMetal1
+    plate_b = (CAP_B_X + 0.9, CAP_Y + 0.9, CAP_B_X + CAP_SIDE - 0.9, CAP_Y + CAP_SIDE - 0.9)  # inside the cap's TopMetal1
     st = (CAP_B_X + 2.0, CAP_B_X + 2.0 + LEAD_W)                           # st lead, over C_BB's top plate
     box(arm, "TM2", x3 + S_PAD, PAD_S_Y[0], st[1], PAD_S_Y[1])
     box(arm, "TM2", st[0], EDGE[0], st[1], PAD_S_Y[1])
     vias(arm, "TV2", st[0] + 0.5, plate_b[1], st[1] - 0.5, PAD_S_Y[1] - 0.5, 0.90, 1.06)
     # b (tx): C_BB's bottom plate out to the right edge, up to TopMetal2 there
-    box(arm, "M5", CAP_B_X + 26.0, TX_Y[0], ARM_END, TX_Y[1])
-    stack(arm, CAP_B_X + 26.0 + TM1_MIM, TX_Y[0], ARM_END, TX_Y[1], "M5", "TM2")
+    box(arm, "M5", CAP_B_X + CAP_SIDE, TX_Y[0], ARM_END, TX_Y[1])
+    stack(arm, CAP_B_X + CAP_SIDE + TM1_MIM, TX_Y[0], ARM_END, TX_Y[1], "M5", "TM2")
     # a (ant): a TopMetal2 strip along C_BA's top plate's upper edge, out to x = 0 and the upper edge
-    plate_a = (CAP_A_X + 0.9, CAP_Y + 0.9, CAP_A_X + 25.1, CAP_Y + 25.1)
+    plate_a = (CAP_A_X + 0.9, CAP_Y + 0.9, CAP_A_X + CAP_SIDE - 0.9, CAP_Y + CAP_SIDE - 0.9)
     box(arm, "TM2", 0.0, EDGE[1] - ANT_W, plate_a[0] + ANT_L, EDGE[1])
     vias(arm, "TV2", plate_a[0], EDGE[1] - ANT_W + 0.5, plate_a[0] + ANT_L - 0.5, plate_a[3], 0.90, 1.06)
     # control and supply straps to the edges: g on Metal3 and c on Metal4 up, vss on Metal3 and vdd on Metal4 down

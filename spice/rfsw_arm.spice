@@ -1,9 +1,10 @@
 * rfsw_arm: cross-biased series arm, three floated devices in their own isolated p-wells
 .subckt rfsw_arm a b d s g c vdd vss
 
-* blocking capacitors, 1.0 pF: 5.8 ohm at 27.5 GHz, tuned out by the port inductors
-XCBA a d cap_cmim w=26u l=26u
-XCBB s b cap_cmim w=26u l=26u
+* blocking capacitors, 0.6 pF: 9.6 ohm at 27.5 GHz, tuned out by the port inductors;
+* each plate carries 3 to 8 fF to the substrate once drawn, and 1 pF cost 0.1 dB more
+XCBA a d cap_cmim w=20u l=20u
+XCBB s b cap_cmim w=20u l=20u
 
 * stack of three, each 3 x 33 um (R_on and C_off of one 33 um device)
 * 33 um, not 110 um: each floated p-well's junctions load the through path, and the

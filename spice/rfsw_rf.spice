@@ -2,14 +2,17 @@
 .subckt rfsw_rf ant tx rx gt ct gr cr vdd vss
 XCORE antj txj rxj dt st dr sr gt ct gr cr vdd vss rfsw_core
 
-* matching and isolation-enhancement inductors
-XLANT ant antj ind_q l=220p
-XLTX txj tx ind_q l=215p
-XLRX rxj rx ind_q l=215p
-* L_IE: 5 nH lifts the off arm to about 1.6 kohm at 28 GHz; resonating its 3 fF
-* C_off would take 10 nH, too large to draw, and costs 0.04 dB of IL and 0.8 dB of RL
-XLIET dt st ind_q l=5000p
-XLIER dr sr ind_q l=5000p
+* matching inductors, tuned on the extracted core for the least band-edge loss
+* with return loss above 12 dB at tt; they absorb the 0.6 pF blocking capacitors
+* and about 25 fF of plate and lead capacitance around the ANT junction
+XLANT ant antj ind_q l=230p
+XLTX txj tx ind_q l=233p
+XLRX rxj rx ind_q l=233p
+* L_IE: 3.1 nH resonates the off stack's C_off with the drawn core's couplings
+* across each device (about 10 fF) near 29 GHz; 2.8 nH lowers the loss by only
+* 0.01 dB and leaves 25 dB of isolation at the band edge
+XLIET dt st ind_q l=3100p
+XLIER dr sr ind_q l=3100p
 
 * leads from the core's pins to the coils, outside the drawn core: each about 50 um of
 * 6 um TopMetal2, 5 fF (3.2 aF/um2 and 31 aF/um of edge to substrate); the core's own
