@@ -176,8 +176,11 @@ datasheet work and wait for it.
        configuration of kind analog), and in the analog one a patch to the layout script
        alone leaves the clean GDS in the fault's copy, so nothing fails.
      - The fault rx_gate_strap is declared in signoff/rfsw_core.toml with a build that
-       remakes the GDS and the extracted netlist, and fails on lvs.
-     - The faults check of signoff/rfsw_core.toml. Covered.
+       remakes the GDS. signoff's own LVS can't read the schematic's isolbox (a 'tool:' row
+       in signoff/pending), so the fault names the project's own comparison, ``make
+       extract``, which refuses a layout that differs from the schematic.
+     - The faults check of signoff/rfsw_core.toml. Covered, through the project's own
+       comparison.
    * - F4
      - serious
      - Tried as a new user would in a clean clone, ``make`` stops after p1db, because
