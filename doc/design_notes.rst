@@ -181,6 +181,69 @@ Substrate ties as a device
    its own, which the schematic doesn't have. The ties are drawn as plain P+ under the vss
    rail.
 
+Extracted wiring on the RF path
+   The first drawn core carried 301 fF of wiring, and the insertion loss on the extracted
+   core was 2.76 dB at tt and 3.37 dB at ss_bcs_1p08V_125C, against 1.92 and 2.47 dB on the
+   schematic with the same lead loads. Deleting groups of the extracted capacitors in a
+   scratch copy showed that the capacitance to vss around the ANT junction (ant and both
+   arms' d nodes, about 28 fF) cost most of it, where on the junction it sat mattering
+   little. Each device's drain and source busses were Metal2 to Metal5 stacks 0.3 um apart,
+   adding about 4.5 fF across each device; Metal5 and TopMetal1 lay over the end busses; wide
+   TopMetal2 sheets sat at st and ant; and the vdd and vss rails ran under C_BA's bottom
+   plate. The busses are now Metal2 to Metal4 over opposite finger ends, 2 um apart, the RF
+   leads 3 um TopMetal2 strips with small via pads, and the rails join below C_BA. The
+   wiring fell to 261.5 fF and the loss to 2.56 dB at tt and 3.16 dB at the crossing, still
+   over the limit there.
+
+Blocking capacitors sized for their plates
+   What was left came mostly from the two 1 pF cap_cmim of each arm: a 26 x 26 um plate
+   carries about 8 fF from its bottom plate and 3 fF from its top plate to the substrate,
+   and the matching coils could not absorb it (sweeping L_ANT and L_TX alone moved the loss
+   by under 0.05 dB). With the coils tuned for the least band-edge loss, return loss above
+   12.5 dB and isolation above 25 dB at tt, the extracted core gave:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - C_B
+        - L_ANT / L_TX / L_IE (pH)
+        - IL tt (dB)
+        - IL ss_bcs_1p08V_125C (dB)
+      * - 1.0 pF (26 um)
+        - 219 / 202 / 2740
+        - 2.48
+        - 3.07
+      * - 0.6 pF (20 um)
+        - 231 / 233 / 2798
+        - 2.36
+        - 2.95
+      * - 0.5 pF (18 um)
+        - 234 / 242 / 2802
+        - 2.38
+        - 2.96
+      * - 0.38 pF (16 um)
+        - 237 / 261 / 2789
+        - 2.39
+        - 2.98
+
+   C_B is now 0.6 pF. L_IE was raised to 3.1 nH for 27 dB of isolation over the band at tt,
+   which costs 0.01 dB, and L_ANT, L_TX and L_RX are 230, 233 and 233 pH. L_IE now resonates
+   the off stack with the drawn core's couplings across each device, so the schematic, which
+   lacks them, reads only 23 dB of isolation. Figures from ``signoff sim`` sparam on the
+   extracted core, 2026-12-23.
+
+Extracted fingers as separate devices
+   klayout-pex writes each 5 um finger as a device of its own. Simulated so, a 100 um device
+   had about 19 fF more drain capacitance than the schematic's one device of 20 fingers, and
+   p1db ran about ten times slower. scripts/extracted_netlist.py merges the fingers into one
+   device with ng fingers and summed junction areas, as the schematic draws it.
+
+Probes of the extracted core
+   The extraction's nets are flat, and signoff renames only the probes of cells that a deck
+   instantiates, so the frame and p1db probes of inner nodes found nothing. The extracted
+   netlist now carries the schematic's dotted names for inner nets (xtx.n1), from KLayout's
+   netlist comparer, and the decks reach the same nodes on both views.
+
 Isolbox n-well left open by the kit's deck
    The kit's KLayout LVS deck, as installed, takes the N+ contacts of an isolbox's n-well
    ring out of every tap, because they lie under the diode recognition layer. The
