@@ -156,9 +156,10 @@ datasheet work and wait for it.
        capacitance to the substrate and their lower resistance shunts the floated nodes
        harder.
      - Bias resistors at minimum width, gate resistors about 27 kohm, body and n-well
-       resistors about 38 kohm, channel resistors kept at 6.8 kohm for the wake. IL at that
-       crossing is 2.68 dB on the schematic ("Insertion loss at the crossings" in the
-       design notes).
+       resistors about 38 kohm, channel resistors kept at 6.8 kohm for the wake: IL at that
+       crossing 2.68 dB on the schematic ("Insertion loss at the crossings" in the design
+       notes). Once drawn, the core's plates needed 0.6 pF blocking capacitors and the coils
+       retuned: 2.96 dB there on the extracted core.
      - The own rows il_ant_tx and il_ant_rx of signoff/rfsw_core.toml at the corner
        ss_bcs_1p08V_125C, on the extracted core; "Corner crossings". Covered.
    * - F2

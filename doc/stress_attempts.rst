@@ -91,10 +91,16 @@ Each attempt has a record of its own beside this page, named in the stress row's
      - 2.11 / 2.58
      - 15.0 / 14.0
      - row out of reach
+   * - Drawn core, extracted, with 0.6 pF blocking capacitors and the coils retuned
+     - 2.084 / 1.978
+     - 2.37 / 2.83
+     - 12.2 / 11.7
+     - row out of reach
 
-The kept design's figures are from ``signoff sim signoff/tinyrfswitch.toml p1db`` at
-ff_1p32V_m40C and tt_1p20V_27C and sparam at tt_1p20V_27C and ss_1p08V_125C, schematic, on
-2026-12-23 (commit 6c9c44b). The worst pair is the drain-body junction of the off RX arm's
+The kept design's figures after the loss repair are from ``signoff sim
+signoff/tinyrfswitch.toml p1db`` at ff_1p32V_m40C and tt_1p20V_27C and sparam at tt_1p20V_27C
+and ss_1p08V_125C, schematic, on 2026-12-23 (commit 6c9c44b). The drawn core's figures are from
+``make check`` in a clean clone of commit 90f8546, extracted core. The worst pair is the drain-body junction of the off RX arm's
 ANT-side device. The first circuit held 1.6 V at ff_1p32V_m40C only up to about 2.5 dBm of
 input. The on arm's gate-body pair is also over the limit (1.77 V at ff_1p32V_m40C in the
 first circuit), although it is never the worst pair.
