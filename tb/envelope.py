@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Tone envelope of a wake bench and its settling time to within 0.2 dB of the final value."""
 import argparse
-import os
 import sys
 
 import numpy as np
@@ -104,11 +103,7 @@ def main(argv=None):
     parser.add_argument("data", nargs="?", help="wrdata file (default: $SIGNOFF_DIR/wake.data)")
     parser.add_argument("--frequency", type=float, default=TONE_HZ)
     args = parser.parse_args(argv)
-    path = args.data
-    if path is None:
-        if "SIGNOFF_DIR" not in os.environ:
-            parser.error("no data file and no SIGNOFF_DIR")
-        path = os.path.join(os.environ["SIGNOFF_DIR"], "wake.data")
+    path = wrdata.run_file(args.data, "wake.data", parser)
     try:
         columns, names = read_wrdata(path)
         time, port, edge_signal = (columns[name] for name in names[:3])

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Mode errors and both-arms-on margin of the frame bench."""
 import argparse
-import os
 import sys
 
 import numpy as np
@@ -199,11 +198,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("data", nargs="?", help="wrdata file (default: $SIGNOFF_DIR/frame.data)")
     args = parser.parse_args(argv)
-    path = args.data
-    if path is None:
-        if "SIGNOFF_DIR" not in os.environ:
-            parser.error("no data file and no SIGNOFF_DIR")
-        path = os.path.join(os.environ["SIGNOFF_DIR"], "frame.data")
+    path = wrdata.run_file(args.data, "frame.data", parser)
     try:
         errors, margin_mv, lines = measure(read_frame(path))
     except MeasureError as error:

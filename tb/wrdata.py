@@ -1,4 +1,6 @@
 """Reader for ngspice wrdata files written with wr_singlescale and wr_vecnames."""
+import os
+
 import numpy as np
 
 
@@ -23,3 +25,12 @@ def read(path, scale):
     if not np.all(np.isfinite(data)):
         raise ValueError(f"{path}: non-finite value")
     return header, data
+
+
+def run_file(given, name, parser):
+    """The data file a post script reads: the one given, else NAME in the run folder ($SIGNOFF_DIR)."""
+    if given is not None:
+        return given
+    if "SIGNOFF_DIR" not in os.environ:
+        parser.error("no data file and no SIGNOFF_DIR")
+    return os.path.join(os.environ["SIGNOFF_DIR"], name)
