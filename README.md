@@ -140,7 +140,25 @@ small" at the next level, with the off device's drain-body junction far past the
 The device stress row is out of reach in this architecture after seven recorded attempts ("Off-arm
 device stress: recorded attempts" under doc/), and stays printed as unmet with its figure.
 
-CPU_TABLE_HERE
+CPU seconds of each bench at each corner, on the extracted core (`make cpu`, one `signoff sim`
+a bench and corner with one ngspice thread, six at a time on 8 cores, commit 90f8546 with the
+same circuits and benches), against the budget for each bench:
+
+| Bench | tt_1p20V_27C | ss_1p08V_125C | ff_1p32V_m40C | ss_1p08V_m40C | Budget |
+|---|---|---|---|---|---|
+| sparam | 2.8 | 2.8 | 2.6 | 2.7 | 120 |
+| p1db | 105 | 109 | 151 | 112 | 120: missed at ff_1p32V_m40C |
+| wake_tx | 259 | 260 | 257 | 262 | 480 |
+| wake_rx | 264 | 256 | 270 | 279 | 480 |
+| frame, one sample | 171 | 163 | 173 | 164 | 180 |
+| idd, one run at the corner's temperature | 45 | 42 | 45 | 44 | 120 |
+
+These are user plus system seconds, so they include some slowing from the shared machine. The
+wake benches run a 28 GHz tone with free steps from 4 ns before the wake edge to 80 ns after it,
+and steps of up to 20 ps before that.
+
+`.ci/run` took 753 s of wall time on 8 cores in the clean clone of 90f8546, against the
+1,800 s aim.
 
 ## Commands
 
