@@ -69,7 +69,8 @@ $(KPEX_STAMP):
 
 extract: build/extracted/rfsw_core.spice
 
-# the 2.5D engine, coupled capacitances; MIM plates are left to the cap_cmim model
+# the 2.5D engine, coupled capacitances; MIM plates are left to the cap_cmim model. A netlist
+# that differs from the schematic is kept aside as .differs, so that no later make takes it as built.
 build/extracted/rfsw_core.spice: build/layout/rfsw_core.gds spice/rfsw_core.spice spice/rfsw_arm.spice scripts/extracted_netlist.py | $(KPEX_STAMP)
 	rm -rf build/kpex/rfsw_core
 	mkdir -p build/kpex build/extracted
@@ -78,7 +79,8 @@ build/extracted/rfsw_core.spice: build/layout/rfsw_core.gds spice/rfsw_core.spic
 	  || { tail -30 build/kpex/rfsw_core.log; exit 1; }
 	$(KPEX_VENV)/bin/python scripts/extracted_netlist.py build/kpex/rfsw_core/rfsw_core__rfsw_core/rfsw_core_k25d_pex_netlist.spice \
 	  --schematic spice/rfsw_core.spice --cell rfsw_core --layout $< \
-	  --extractor "klayout-pex $(KPEX_VERSION) (2.5D engine)" -o $@
+	  --extractor "klayout-pex $(KPEX_VERSION) (2.5D engine)" -o $@ \
+	  || { rm -f $@.differs; test ! -f $@ || mv $@ $@.differs; exit 1; }
 
 test: deps
 	$(PYTHON) -m pytest -q tests

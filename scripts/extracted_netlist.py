@@ -402,7 +402,8 @@ def main(argv=None):
     total = sum(farads for *_, farads in wiring)
     print(f"extracted_netlist: {args.output}: {len(lines)} devices, {len(wiring)} capacitors, {total * 1e15:.4g} fF of wiring")
     if differences:
-        # The netlist is still written, with the layout's names for the inner nets, to be read.
+        # The netlist is still written, with the layout's names for the inner nets, to be read;
+        # make extract moves it aside.
         print(f"extracted_netlist: the layout differs from the schematic: {'; '.join(differences[:6])}")
         return 1
     return 0
