@@ -161,7 +161,8 @@ and steps of up to 20 ps before that.
 
 `.ci/run` took 753 s of wall time on 8 cores in the clean clone of 90f8546, against the
 1,800 s aim. A second clean run, of commit 126a4a5 (the same circuits and benches), gave the same
-figures in 692 s of wall time and 74 CPU minutes (user plus system of .ci/run and all it started).
+figures in 692 s of wall time and 74 CPU minutes (user plus system of .ci/run and all it started),
+and a third, of f2d77ad, the same figures in 700 s and 75 CPU minutes.
 
 ## Commands
 
