@@ -3,6 +3,7 @@
 // requested turns off at once, and the requested arm turns on only once both arms have been off
 // for N_DEAD full clock periods, so a change of arm takes two edges and a wake from a finished
 // power-down one. rst_n turns both arms off asynchronously and restarts the dead-time count.
+// idle rises at the edge that ends the dead count in power-down, and only then may the clock stop.
 module rfsw_seq #(
     parameter int N_DEAD = 1
 ) (
@@ -21,7 +22,7 @@ module rfsw_seq #(
 
   logic tx_on, tx_off, rx_on, rx_off;
   logic tx_next, rx_next;
-  logic [COUNT_WIDTH-1:0] dead_count;
+  logic [COUNT_WIDTH-1:0] dead_count, count_next;
   logic dead_done;
 
   // request and dead time
@@ -30,16 +31,21 @@ module rfsw_seq #(
   assign rx_next = !pd && !sel_tx && (rx_on || dead_done);
 
   // Counts the edges at which both arms stay off, the edge that turns an arm off included.
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) dead_count <= '0;
-    else if (tx_next || rx_next) dead_count <= '0;
-    else if (!dead_done) dead_count <= dead_count + 1'b1;
+  always_comb begin
+    if (tx_next || rx_next) count_next = '0;
+    else if (dead_done) count_next = dead_count;
+    else count_next = dead_count + 1'b1;
   end
 
-  // Power-down sampled: both arms are off from this edge and the count is done with it.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) dead_count <= '0;
+    else dead_count <= count_next;
+  end
+
+  // idle from the count as it stands after this edge, so it follows N_DEAD
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) idle <= 1'b0;
-    else idle <= pd && (int'(dead_count) >= N_DEAD - 1);
+    else idle <= pd && (count_next == COUNT_WIDTH'(N_DEAD));
   end
 
   // Arm state flops and drivers are kit cells by name: g and c of an arm must be the Q and Q_N
