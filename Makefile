@@ -82,6 +82,16 @@ build/extracted/rfsw_core.spice: build/layout/rfsw_core.gds spice/rfsw_core.spic
 	  --extractor "klayout-pex $(KPEX_VERSION) (2.5D engine)" -o $@ \
 	  || { rm -f $@.differs; test ! -f $@ || mv $@ $@.differs; exit 1; }
 
+# sequencer logic bench around the model and reset test, in Icarus
+.PHONY: logic
+logic: netlist
+	$(PYTHON) tb/logic.py --check
+
+# the sequencer through the kit's stock OpenROAD flow, timed and checked against its gate netlist
+.PHONY: flow
+flow: netlist
+	scripts/flow.sh
+
 test: deps
 	$(PYTHON) -m pytest -q tests
 

@@ -250,3 +250,44 @@ Isolbox n-well left open by the kit's deck
    isolbox's n-well terminal then never reaches metal, and all six R_NW resistors end on
    nets of their own. ``make lvs`` now runs a copy of the deck, made in build/ at run time,
    that ties the ring's N+ to the isolbox's terminal and to the contacts above it.
+
+Sequencer bench and flow
+------------------------
+
+Unknown outputs that were known
+   The logic bench's first unknown-output check used ``$isunknown``, which in Icarus 13 flags
+   known vectors too: it counted an unknown output at every one of 9058 checks while every
+   line read 0 or 1. The bench and the reset test now test the reduction XOR of the outputs
+   against 1'bx.
+
+Reset test sampled at the reset edge
+   The reset test first sampled the outputs every 0.25 ns from t = 0, so one sample fell in
+   the time step where rst_n went low, before the flops had answered, and it printed
+   reset_unknown = 1 on a correct sequencer. Samples now sit half a step off the grid of
+   every stimulus event.
+
+No change of arm counted
+   The logic bench's coverage count of arm changes stayed at 0 over 4000 random cycles, so
+   its coverage check failed a correct sequencer. The count looked for an arm turning on
+   while the other was still on, which the dead time never allows. It now counts an arm
+   turning on after the other one was the last on.
+
+Dont-touch cells off the power grid
+   Every cell of the sequencer is dont_touch in the flow, so that no repair step resizes or
+   buffers one. Marked before the floorplan, the cells were skipped by the power grid's
+   global connections (ODB-0383) and would have had no VDD or VSS. The mark is lifted for
+   the power-grid step and set again after it (flow/release_touch.tcl, flow/dont_touch.tcl).
+
+Clock tree on four flops
+   The clock step tried to build an H-tree with a buffer for the four flops and stopped on
+   the dont_touch flops (ODB-0370). Four flops within a few microns need no tree, and a
+   buffer would also make the routed netlist differ from the simulated one, so the clock
+   step now skips the clk net (flow/clock_tree.tcl) and the port drives the flops.
+
+Core too narrow for the power straps
+   A 45 um core could not take the platform's TopMetal1 straps (PDN-0185). The core is now
+   65 um square in a 100 um die.
+
+Fanout count crash
+   ``sta::max_fanout_violation_count`` crashed OpenROAD 26Q2 (signal 11 in CheckFanouts)
+   when it ran before any fanout check. flow/report.tcl runs ``report_check_types`` first.
