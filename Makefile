@@ -124,3 +124,39 @@ lvs: build/layout/rfsw_core.gds
 
 clean:
 	rm -rf build
+
+# datasheet runs, plots and Touchstone files (outside CI); every simulation stays in build/
+.PHONY: ratings plots touchstone
+
+SHEET_CORNERS := tt_1p20V_27C ss_1p08V_125C ff_1p32V_m40C ss_1p08V_m40C
+SHEET_SOURCES := spice/rfsw_arm.spice spice/rfsw_core.spice spice/rfsw_rf.spice spice/ind_q.spice \
+  signoff/tinyrfswitch.toml signoff/tinyrfswitch.limits.toml build/extracted/rfsw_core.spice build/rfsw_seq.spice
+
+# input-power ratings, TX and power-down, at each corner; make ratings always reruns them
+ratings: deps netlist extract
+	scripts/ratings.sh
+
+build/ratings/summary.txt: tb/ratings.py tb/compression.py tb/wrdata.py tb/p1db.sp tb/p1db_pd.sp \
+  ratings/ratings.toml scripts/ratings.sh $(SHEET_SOURCES) | deps
+	scripts/ratings.sh
+
+build/sparam/done: tb/sparam.sp tb/sparam.py scripts/sparam_runs.sh $(SHEET_SOURCES) | deps
+	scripts/sparam_runs.sh
+
+build/wake/done: tb/wake_tx.sp tb/wake.inc tb/envelope.py spice/rfsw_top.spice $(SHEET_SOURCES) | deps
+	rm -f $@
+	$(PYTHON) scripts/plots.py --stamp build/wake
+	-signoff sim $(CONFIG) wake_tx --corner tt_1p20V_27C --samples 0 --out build/wake/tt_1p20V_27C \
+	  > build/wake/tt_1p20V_27C.log 2>&1
+	grep -m1 "^wake_tx tt_1p20V_27C" build/wake/tt_1p20V_27C.log
+	touch $@
+
+# the datasheet's curves into doc/ (the layout picture is make layout-plot's)
+plots: build/sparam/done build/ratings/summary.txt build/wake/done | deps
+	$(PYTHON) scripts/plots.py --sparam build/sparam --ratings build/ratings --wake build/wake --out doc
+
+# one Touchstone file a state and corner, never committed
+touchstone: build/sparam/done | deps
+	rm -rf build/touchstone
+	$(PYTHON) scripts/touchstone.py $(foreach c,$(SHEET_CORNERS),build/sparam/$(c)/spec/sparam/$(c)) \
+	  --out build/touchstone --source "signoff sim $(CONFIG) sparam --corner CORNER --samples 0, extracted core, $$(cat build/sparam/commit.txt)"

@@ -186,9 +186,9 @@ def report(p1db_dbm, lower_bound, vstress, failed_dbm=None):
     return lines
 
 
-def deck_text(power_dbm, header, netlist):
-    body = DECK.read_text().splitlines()
-    lines = [f"* p1db level {power_dbm:g} dBm", f".include {header}", f".include {netlist}", f".include {STDCELL}"]
+def deck_text(power_dbm, header, netlist, deck=DECK):
+    body = deck.read_text().splitlines()
+    lines = [f"* {deck.stem} level {power_dbm:g} dBm", f".include {header}", f".include {netlist}", f".include {STDCELL}"]
     replaced = False
     for line in body[1:]:
         if line.startswith(".include spice/"):
@@ -198,26 +198,26 @@ def deck_text(power_dbm, header, netlist):
             replaced = True
         lines.append(line)
     if not replaced:
-        raise ValueError(f"{DECK}: no .param pin_dbm line")
+        raise ValueError(f"{deck}: no .param pin_dbm line")
     return "\n".join(lines) + "\n"
 
 
-def simulate(power_dbm, folder, header, netlist):
-    """Run one level; return its kept time and vectors. Raises on any simulator failure."""
-    tag = f"{power_dbm:.3f}".replace(".", "p").replace("-", "m")
-    deck = folder / f"p1db_{tag}.sp"
+def simulate(power_dbm, folder, header, netlist, deck=DECK):
+    """Run one level of the deck; return its kept time and vectors. Raises on any simulator failure."""
+    tag = f"{deck.stem}_" + f"{power_dbm:.3f}".replace(".", "p").replace("-", "m")
+    level_deck = folder / f"{tag}.sp"
     data = folder / "p1db_level.txt"
-    log = folder / f"p1db_{tag}.log"
+    log = folder / f"{tag}.log"
     if data.exists():
         data.unlink()
-    deck.write_text(deck_text(power_dbm, header, netlist))
-    run = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    level_deck.write_text(deck_text(power_dbm, header, netlist, deck))
+    run = subprocess.run(["ngspice", "-b", level_deck.name], cwd=folder, capture_output=True, text=True)
     log.write_text(run.stdout + run.stderr)
     failed = [line for line in (run.stdout + run.stderr).splitlines()
               if re.match(r"\s*error", line, re.I) or "aborted" in line or "too small" in line]
     if run.returncode or failed or not data.exists():
         raise SimulationError(f"ngspice failed at {power_dbm:g} dBm: see {log}")
-    kept = folder / f"p1db_{tag}.txt"
+    kept = folder / f"{tag}.txt"
     data.replace(kept)
     return read_level(kept)
 
