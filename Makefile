@@ -159,4 +159,4 @@ plots: build/sparam/done build/ratings/summary.txt build/wake/done | deps
 touchstone: build/sparam/done | deps
 	rm -rf build/touchstone
 	$(PYTHON) scripts/touchstone.py $(foreach c,$(SHEET_CORNERS),build/sparam/$(c)/spec/sparam/$(c)) \
-	  --out build/touchstone --source "signoff sim $(CONFIG) sparam --corner CORNER --samples 0, extracted core, $$(cat build/sparam/commit.txt)"
+	  --out build/touchstone --source "signoff sim $(CONFIG) sparam --corner {corner} --samples 0, extracted core, $$(cat build/sparam/commit.txt)"

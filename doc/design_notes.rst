@@ -250,3 +250,16 @@ Isolbox n-well left open by the kit's deck
    isolbox's n-well terminal then never reaches metal, and all six R_NW resistors end on
    nets of their own. ``make lvs`` now runs a copy of the deck, made in build/ at run time,
    that ties the ring's N+ to the isolbox's terminal and to the contacts above it.
+
+Ratings and datasheet
+---------------------
+
+Input-power ratings far below the compression row
+   The ratings sweep (``make ratings``, commit 3438a9c, 2026-12-23, extracted core) found
+   that every arm device stays within the kit's 1.6 V only up to 3.25 dBm at ANT in the TX
+   state and -1.75 dBm in power-down, both at ff_1p32V_m40C, against the 12 dBm of the
+   specification's compression row. The cause is the one recorded in "Off-arm device stress:
+   recorded attempts": cross-biasing puts VDD across the off devices' pairs before any RF
+   arrives, which leaves 0.28 V of RF at 1.32 V, and the drain-body junction of the off arm's
+   ANT-side device takes the largest share. There is no fix in this architecture. The
+   datasheet gives the ratings as absolute maximum input power, and the stress row stays unmet.

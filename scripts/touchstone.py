@@ -26,7 +26,7 @@ def state_network(folder, state, corner, source):
     net.port_names = PORT_NAMES
     net.comments = (f" tinyrfswitch rfsw_rf, {STATE_NAMES[state]}, corner {corner}\n"
                     f" ports: 1 ant, 2 tx, 3 rx; 50 ohm\n"
-                    f" source: {source}")
+                    f" source: {source.replace('{corner}', corner)}")
     return net
 
 
@@ -58,7 +58,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     parser.add_argument("runs", nargs="+", help="sparam run folders, each named after its corner")
     parser.add_argument("--out", default="build/touchstone")
-    parser.add_argument("--source", default="signoff sim signoff/tinyrfswitch.toml sparam, extracted core")
+    parser.add_argument("--source", default="signoff sim signoff/tinyrfswitch.toml sparam --corner {corner}, extracted core",
+                        help="the runs' description; {corner} becomes each run's corner")
     args = parser.parse_args(argv)
     for folder in args.runs:
         corner = Path(folder).name

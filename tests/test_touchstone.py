@@ -44,8 +44,9 @@ def write_runs(folder, state, s):
 
 def test_known_network_read_back(tmp_path):
     write_runs(tmp_path, "tx", known_s())
-    net = touchstone.state_network(tmp_path, "tx", "tt_1p20V_27C", "test")
+    net = touchstone.state_network(tmp_path, "tx", "tt_1p20V_27C", "sparam --corner {corner}")
     path = touchstone.write(net, tmp_path / "out")
+    assert "source: sparam --corner tt_1p20V_27C" in path.read_text()
     assert path.name == "rfsw_tx_tt_1p20V_27C.s3p"
     back = skrf.Network(str(path))
     assert back.port_names == ["ant", "tx", "rx"]
