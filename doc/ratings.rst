@@ -16,9 +16,9 @@ How it is run
 ratings/ratings.toml includes signoff/tinyrfswitch.toml and adds the command bench ``ratings``
 (tb/ratings.py), so signoff supplies the corner's models and the extracted core and the
 ratings never run in CI. The bench runs the p1db deck (tb/p1db.sp, TX state) and its
-power-down twin (tb/p1db_pd.sp), which differs only in the tie cells on the four bias lines.
-Each level is a fixed-power transient of 40 ns, of which the last 5 ns are kept, as in the
-p1db bench.
+power-down twin (tb/p1db_pd.sp), which differs from it only in its comments and in the tie
+cells on the four bias lines. Each level is a fixed-power transient of 40 ns, of which the last
+5 ns are kept, as in the p1db bench.
 
 The largest terminal-pair voltage of any arm device over the kept 5 ns is taken as in the p1db
 bench. From 0 dBm the search steps in 1 dB, up while the stress stays within 1.6 V and down while
