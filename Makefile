@@ -43,6 +43,11 @@ benches: deps netlist extract
 	  { echo "bench $$b printed no figures (see build/benches.log)"; exit 1; }; done
 	@echo "Rows missed at $(CORNER) (signoff/pending says why):"; grep "^row .*missed" build/benches.log || echo "none"
 
+# the real-number model against the transistors at typical
+.PHONY: model
+model: deps netlist extract
+	signoff sim $(CONFIG) model --corner $(CORNER) --samples 0
+
 # CPU seconds of every bench at every corner (outside CI)
 cpu: deps netlist
 	command -v bc >/dev/null && test -x /usr/bin/time || \
