@@ -1,14 +1,20 @@
 `timescale 1ns / 1ps
 // Real-number model of the T/R switch at its 28 GHz tone, for chip simulation.
 // The sequencer's RTL drives the four bias lines, and each arm's channel and gate-minus-channel
-// voltage follow them with the two time constants of the arm's transient bench; the on stack's
-// conductance follows the overdrive above V_T. At every change the whole lumped network (coils,
-// blocking capacitors, stacks and their shunts, the off arm as a branch at the junction) is
-// cascaded as ABCD matrices at 28 GHz, and the stacks' admittances move with the square of the
-// junction's swing, which gives the model its compression and IIP3.
+// voltages follow them with the two time constants of the arm's transient bench, while the on
+// stack's conductance follows the overdrive above V_T. At every change the whole lumped network
+// (coils, blocking capacitors, stacks and their shunts, the other arm as a branch at the junction)
+// is cascaded as ABCD matrices at 28 GHz, with the stacks' admittances moving with the square of
+// the junction's swing, which gives the model its compression and IIP3.
 //
-// The defaults are the typical corner (tt_1p20V_27C) as tb/model.py extracted them from the
-// extracted core: `signoff sim signoff/tinyrfswitch.toml model --corner tt_1p20V_27C`, commit d0a4b3c.
+// The defaults are the typical corner, as tb/model.py extracted them from the extracted core with
+// `signoff sim signoff/tinyrfswitch.toml model --corner tt_1p20V_27C` at commit 3e4b073. That run
+// also compares the wake with the transistors': the model bench runs the wake benches' sequence
+// (one cycle of power-down out of the other arm, pd falling 0.2 ns after a clock edge) and
+// measures it as they do, to 0.2 dB of the final transmission. It gives 26.9 ns into TX, where
+// the transistor wake bench on the same circuits (signoff sim ... wake_tx, same corner) gives
+// 28.8 ns. The transistors lose more at the same mean gate-channel voltage while their floated
+// bodies sit below their channels (by 0.2 V 10 ns after turn-on), which two time constants leave out.
 module rfsw_model #(
     parameter int N_DEAD = 1,
 
@@ -16,16 +22,16 @@ module rfsw_model #(
     parameter real VDD = 1.2,                    // V
 
     // coils (ind_q: L with its series loss at 28 GHz) and lead loads, from rfsw_rf
-    parameter real L_ANT = 230e-12,              // H
-    parameter real R_L_ANT = 2.9536,             // ohm
-    parameter real L_TX = 233e-12,               // H
-    parameter real R_L_TX = 2.9921,              // ohm
-    parameter real L_RX = 233e-12,               // H
-    parameter real R_L_RX = 2.9921,              // ohm
-    parameter real L_IE_TX = 3.1e-9,             // H
-    parameter real R_L_IE_TX = 39.809,           // ohm
-    parameter real L_IE_RX = 3.1e-9,             // H
-    parameter real R_L_IE_RX = 39.809,           // ohm
+    parameter real L_ANT = 2.3e-10,              // H
+    parameter real R_L_ANT = 2.95356,            // ohm
+    parameter real L_TX = 2.33e-10,              // H
+    parameter real R_L_TX = 2.99208,             // ohm
+    parameter real L_RX = 2.33e-10,              // H
+    parameter real R_L_RX = 2.99208,             // ohm
+    parameter real L_IE_TX = 3.1e-09,            // H
+    parameter real R_L_IE_TX = 39.8088,          // ohm
+    parameter real L_IE_RX = 3.1e-09,            // H
+    parameter real R_L_IE_RX = 39.8088,          // ohm
     parameter real C_LEAD_ANT = 5e-15,           // F
     parameter real C_LEAD_TX = 5e-15,            // F
     parameter real C_LEAD_RX = 5e-15,            // F
@@ -35,64 +41,65 @@ module rfsw_model #(
     parameter real C_LEAD_SR = 5e-15,            // F
 
     // core: junction at the ant pin, both states
-    parameter real G_J = 1.2e-6,                 // S
-    parameter real C_J = 7.1e-15,                // F
+    parameter real G_J = -5.28327e-10,           // S
+    parameter real C_J = 4.66676e-15,            // F
 
     // TX arm: blocking capacitors (series R and C), on stack (R_on parallel C_on), off stack
-    // (C_eq parallel G_p), shunts to ground at d, s and the port pin in each state
-    parameter real R_BA_TX = 0.0547,             // ohm
-    parameter real C_BA_TX = 0.6047e-12,         // F
-    parameter real R_BB_TX = 0.0546,             // ohm
-    parameter real C_BB_TX = 0.6055e-12,         // F
-    parameter real R_ON_TX = 18.68,              // ohm
-    parameter real C_ON_TX = 7.84e-15,           // F
-    parameter real G_P_TX = -22.1e-6,            // S
-    parameter real C_EQ_TX = 6.215e-15,          // F
-    parameter real G_D_ON_TX = 410.5e-6,         // S
-    parameter real C_D_ON_TX = 36.01e-15,        // F
-    parameter real G_S_ON_TX = 409.4e-6,         // S
-    parameter real C_S_ON_TX = 32.21e-15,        // F
-    parameter real G_PORT_ON_TX = -0.73e-6,      // S
-    parameter real C_PORT_ON_TX = 8.098e-15,     // F
-    parameter real G_D_OFF_TX = 225.3e-6,        // S
-    parameter real C_D_OFF_TX = 28.11e-15,       // F
-    parameter real G_S_OFF_TX = 223.9e-6,        // S
-    parameter real C_S_OFF_TX = 24.49e-15,       // F
-    parameter real G_PORT_OFF_TX = -0.75e-6,     // S
-    parameter real C_PORT_OFF_TX = 8.131e-15,    // F
+    // (C_eq parallel G_p), shunts to ground at d, s and the port pin in each state. G_p is the
+    // off stack's branch between d and s, and slightly negative: its loss sits in the shunts.
+    parameter real R_BA_TX = 0.0547381,          // ohm
+    parameter real C_BA_TX = 6.04641e-13,        // F
+    parameter real R_BB_TX = 0.0545963,          // ohm
+    parameter real C_BB_TX = 6.05598e-13,        // F
+    parameter real R_ON_TX = 18.6822,            // ohm
+    parameter real C_ON_TX = 7.83966e-15,        // F
+    parameter real G_P_TX = -2.21452e-05,        // S
+    parameter real C_EQ_TX = 6.21503e-15,        // F
+    parameter real G_D_ON_TX = 0.000410461,      // S
+    parameter real C_D_ON_TX = 3.60116e-14,      // F
+    parameter real G_S_ON_TX = 0.000409363,      // S
+    parameter real C_S_ON_TX = 3.22099e-14,      // F
+    parameter real G_PORT_ON_TX = -7.35562e-07,  // S
+    parameter real C_PORT_ON_TX = 8.09838e-15,   // F
+    parameter real G_D_OFF_TX = 0.000225294,     // S
+    parameter real C_D_OFF_TX = 2.82819e-14,     // F
+    parameter real G_S_OFF_TX = 0.000223859,     // S
+    parameter real C_S_OFF_TX = 2.44873e-14,     // F
+    parameter real G_PORT_OFF_TX = -7.54946e-07, // S
+    parameter real C_PORT_OFF_TX = 8.13082e-15,  // F
 
     // RX arm, the same elements
-    parameter real R_BA_RX = 0.0547,             // ohm
-    parameter real C_BA_RX = 0.6047e-12,         // F
-    parameter real R_BB_RX = 0.0546,             // ohm
-    parameter real C_BB_RX = 0.6055e-12,         // F
-    parameter real R_ON_RX = 18.68,              // ohm
-    parameter real C_ON_RX = 7.84e-15,           // F
-    parameter real G_P_RX = -22.1e-6,            // S
-    parameter real C_EQ_RX = 6.215e-15,          // F
-    parameter real G_D_ON_RX = 410.5e-6,         // S
-    parameter real C_D_ON_RX = 36.01e-15,        // F
-    parameter real G_S_ON_RX = 409.4e-6,         // S
-    parameter real C_S_ON_RX = 32.21e-15,        // F
-    parameter real G_PORT_ON_RX = -0.73e-6,      // S
-    parameter real C_PORT_ON_RX = 8.098e-15,     // F
-    parameter real G_D_OFF_RX = 225.3e-6,        // S
-    parameter real C_D_OFF_RX = 28.11e-15,       // F
-    parameter real G_S_OFF_RX = 223.9e-6,        // S
-    parameter real C_S_OFF_RX = 24.49e-15,       // F
-    parameter real G_PORT_OFF_RX = -0.75e-6,     // S
-    parameter real C_PORT_OFF_RX = 8.131e-15,    // F
+    parameter real R_BA_RX = 0.0547381,          // ohm
+    parameter real C_BA_RX = 6.04641e-13,        // F
+    parameter real R_BB_RX = 0.0545963,          // ohm
+    parameter real C_BB_RX = 6.05598e-13,        // F
+    parameter real R_ON_RX = 18.6822,            // ohm
+    parameter real C_ON_RX = 7.83966e-15,        // F
+    parameter real G_P_RX = -2.21452e-05,        // S
+    parameter real C_EQ_RX = 6.21503e-15,        // F
+    parameter real G_D_ON_RX = 0.000410461,      // S
+    parameter real C_D_ON_RX = 3.58381e-14,      // F
+    parameter real G_S_ON_RX = 0.000409363,      // S
+    parameter real C_S_ON_RX = 3.22099e-14,      // F
+    parameter real G_PORT_ON_RX = -7.35562e-07,  // S
+    parameter real C_PORT_ON_RX = 8.09838e-15,   // F
+    parameter real G_D_OFF_RX = 0.000225294,     // S
+    parameter real C_D_OFF_RX = 2.81085e-14,     // F
+    parameter real G_S_OFF_RX = 0.000223859,     // S
+    parameter real C_S_OFF_RX = 2.44873e-14,     // F
+    parameter real G_PORT_OFF_RX = -7.54946e-07, // S
+    parameter real C_PORT_OFF_RX = 8.13082e-15,  // F
 
     // bias dynamics and overdrive, from the TX arm (the RX arm is its mirror image)
-    parameter real V_T = 0.45,                   // V
-    parameter real TAU_G = 2.93e-9,              // s
-    parameter real TAU_CH = 6.65e-9,             // s
+    parameter real V_T = 0.446118,               // V
+    parameter real TAU_G = 2.86713e-09,          // s
+    parameter real TAU_CH = 6.66484e-09,         // s
 
     // stack admittance per square of the junction's peak swing, on and off (S/V^2)
-    parameter real Y_SWING_ON_RE = -6.16e-4,
-    parameter real Y_SWING_ON_IM = -2.3e-6,
-    parameter real Y_SWING_OFF_RE = 0.2e-6,
-    parameter real Y_SWING_OFF_IM = 1.6e-6
+    parameter real Y_SWING_ON_RE = -0.000632325,
+    parameter real Y_SWING_ON_IM = 9.82056e-06,
+    parameter real Y_SWING_OFF_RE = 2.0517e-07,
+    parameter real Y_SWING_OFF_IM = 1.65721e-06
 ) (
     input  logic clk, rst_n, pd, sel_tx,
     output logic idle,

@@ -1,5 +1,6 @@
 import math
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -373,6 +374,24 @@ def test_model_bias_follows_its_time_constants(tmp_path):
     expected = 1.2 - 2.4 * model.coupled_share((after[use] - 0.05) * 1e-9, p["TAU_G"], p["TAU_CH"])
     assert rows[use, 3] == pytest.approx(expected, abs=2e-3)
     assert np.all(rows[~use, 3] == -1.2)
+
+
+def test_model_defaults_are_the_typical_corner(tmp_path):
+    # the defaults came from the model bench at tt_1p20V_27C, where the transistors' 28 GHz
+    # insertion loss was 2.256 dB
+    source = (ROOT / "model" / "rfsw_model.sv").read_text()
+    defaults = {name: float(value) for name, value in re.findall(r"parameter real (\w+) = ([^,\s]+)", source)}
+    (tmp_path / "model_parameters.svh").write_text("`define RFSW_MODEL_PARAMETERS\n")
+    binary = tmp_path / "defaults.vvp"
+    compile_ = subprocess.run(["iverilog", "-g2012", "-I", str(tmp_path), "-o", str(binary),
+                               *map(str, model.MODEL_SOURCES), *map(str, model.STDCELL_VERILOG)],
+                              capture_output=True, text=True)
+    assert compile_.returncode == 0, compile_.stderr
+    run = subprocess.run(["vvp", "-n", str(binary)], cwd=tmp_path, capture_output=True, text=True)
+    assert run.returncode == 0, run.stderr
+    ant, tx, rx, _, _ = model.read_static(tmp_path / "model_static.txt")["tx"]
+    assert tx == pytest.approx(network.transmissions(defaults, {"tx": 1.2, "rx": -1.2}, ant)[0], rel=1e-9)
+    assert -20 * math.log10(tx / ant) == pytest.approx(2.256, abs=0.05)
 
 
 def test_model_bench_fails_with_no_netlist(tmp_path):
