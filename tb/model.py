@@ -226,18 +226,19 @@ def lines_of(tag):
 def core_deck(header, netlist):
     """The core's Y matrix at 28 GHz in the TX and RX states, and its TX stack at two gate voltages.
 
-    Each port is driven through 1 F from a source of its own, and ant, tx and rx have a 1 H path
-    to ground for the operating point, as their coils give them; dt to sr keep the bias of their R_B."""
+    Each port is driven through 1 nF from a source of its own, and ant, tx and rx have a 1 H path
+    to ground for the operating point, as their coils give them; dt to sr keep the bias of their R_B.
+    The port voltages are recorded with the currents, so the coupling capacitors' drop falls out."""
     lines = deck_head("model: the core's Y matrix at 28 GHz", header, netlist, rf=False)
     instances = {"tx": ("tx", None), "rx": ("rx", None), "high": ("tx", 1.0), "low": ("tx", GATE_LOW_SHARE)}
     for tag, (state, gate_share) in instances.items():
         lines += ["", f"* {tag}"] + controls(state, tag, gate_share)
         lines.append(f"XCORE_{tag} " + " ".join(f"{port}_{tag}" for port in PORTS) + f" {lines_of(tag)} vdd 0 rfsw_core")
         for port in PORTS:
-            lines += [f"V{port}_{tag} drive_{port}_{tag} 0 dc 0 ac 0", f"C{port}_{tag} drive_{port}_{tag} {port}_{tag} 1"]
+            lines += [f"V{port}_{tag} drive_{port}_{tag} 0 dc 0 ac 0", f"C{port}_{tag} drive_{port}_{tag} {port}_{tag} 1n"]
             if port in ("ant", "tx", "rx"):
                 lines.append(f"L{port}_{tag} {port}_{tag} 0 1")
-    currents = " ".join(f"i(v{port}_{tag})" for tag in instances for port in PORTS)
+    currents = " ".join(f"v({port}_{tag}) i(v{port}_{tag})" for tag in instances for port in PORTS)
     lines += ["", ".control", "set wr_singlescale", "set wr_vecnames", "op"]
     for port in PORTS:
         lines += [f"alter @v{port}_{tag}[acmag] = 1" for tag in instances]
@@ -338,16 +339,18 @@ def read_complex(path, names):
 
 
 def core_y(folder, instances):
-    """Y matrix (PORTS order) of each instance of the core deck."""
-    matrices = {tag: np.zeros((len(PORTS), len(PORTS)), complex) for tag in instances}
-    names = [f"i(v{port}_{tag})" for tag in instances for port in PORTS]
+    """Y matrix (PORTS order) of each instance of the core deck: I V^-1 over the seven runs."""
+    voltages = {tag: np.zeros((len(PORTS), len(PORTS)), complex) for tag in instances}
+    currents = {tag: np.zeros((len(PORTS), len(PORTS)), complex) for tag in instances}
+    names = [f"{kind}({prefix}{port}_{tag})" for tag in instances for port in PORTS for kind, prefix in (("v", ""), ("i", "v"))]
     for j, driven in enumerate(PORTS):
         values = read_complex(folder / f"model_y_{driven}.txt", names)
         for tag in instances:
             for k, port in enumerate(PORTS):
+                voltages[tag][k, j] = values[f"v({port}_{tag})"]
                 # i(V) flows into the source's + node: the current into the port is its negative
-                matrices[tag][k, j] = -values[f"i(v{port}_{tag})"]
-    return matrices
+                currents[tag][k, j] = -values[f"i(v{port}_{tag})"]
+    return {tag: currents[tag] @ np.linalg.inv(voltages[tag]) for tag in instances}
 
 
 def phasor(time, values, frequency=FREQUENCY):

@@ -122,6 +122,40 @@ def test_arm_parameters_of_a_known_core():
     assert (p["G_J"], p["C_J"]) == pytest.approx((1e-7, 4.7e-15))
 
 
+def write_core_runs(folder, matrices, drop=0.02):
+    """The core deck's seven wrdata files for known Y matrices, the ports a little below their sources."""
+    tags = list(matrices)
+    for j, driven in enumerate(PORTS):
+        row = [28e9]
+        names = []
+        for tag in tags:
+            voltages = np.zeros(7, complex)
+            voltages[j] = 1 - drop * (1 + 1j)
+            voltages[(j + 1) % 7] = drop * 0.3
+            currents = matrices[tag] @ voltages
+            for k, port in enumerate(PORTS):
+                for name, value in ((f"v({port}_{tag})", voltages[k]), (f"i(v{port}_{tag})", -currents[k])):
+                    names += [name, name]
+                    row += [value.real, value.imag]
+        with open(folder / f"model_y_{driven}.txt", "w") as handle:
+            handle.write(" frequency " + " ".join(names) + "\n" + " ".join(f"{x:.17e}" for x in row) + "\n")
+
+
+def test_core_y_from_the_runs(tmp_path):
+    matrices = {"tx": core_y("tx"), "rx": core_y("rx")}
+    write_core_runs(tmp_path, matrices)
+    found = model.core_y(tmp_path, ["tx", "rx"])
+    for tag in matrices:
+        assert found[tag] == pytest.approx(matrices[tag], rel=1e-9, abs=1e-12)
+    assert not np.allclose(found["tx"], found["rx"])
+
+
+def test_core_y_with_a_missing_vector(tmp_path):
+    write_core_runs(tmp_path, {"tx": core_y("tx")})
+    with pytest.raises(model.BenchError):
+        model.core_y(tmp_path, ["tx", "rx"])
+
+
 def test_arm_parameters_refuse_a_garbled_matrix():
     with pytest.raises(network.NetworkError):
         network.arm_parameters(core_y("tx")[:6, :6], core_y("rx"))
