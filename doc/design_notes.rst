@@ -250,3 +250,58 @@ Isolbox n-well left open by the kit's deck
    isolbox's n-well terminal then never reaches metal, and all six R_NW resistors end on
    nets of their own. ``make lvs`` now runs a copy of the deck, made in build/ at run time,
    that ties the ring's N+ to the isolbox's terminal and to the contacts above it.
+
+Real-number model
+-----------------
+
+Time constants from the area under the step
+   The first fit took each time constant as the area under its node's error over the step
+   (the Elmore value). The channel nodes fall fast at the inner nodes and slowly at the ends,
+   which carry the blocking capacitors, so the fitted channel was too fast in its tail: at tt
+   the modelled gate-channel voltage came within 5% of its step 15.7 ns after turn-on, the
+   transistors' in 19.2 ns (the model bench's bias transient). TAU_CH now comes from the
+   channel's tail (1 to 10% of its step) and TAU_G from the moment the gate-channel voltage
+   comes within 5% of its step, the part of the rise that sets the wake.
+
+Transient error larger than the compression
+   At 1 ps steps the tone runs' currents into the core's pins differ from the linear core's
+   Y V by about 2%, while 12 dBm compresses the on stack by only 3%. The swing terms are
+   therefore taken from the difference between a 0 dBm and a 12 dBm run, each per volt of
+   source, so that the transient's own error cancels.
+
+A node named gt
+   ngspice reads gt in a vector expression as the operator "greater than", so a deck that
+   wrote v(gt) stopped with a syntax error. The model bench's decks name the bias lines
+   gate_tx, channel_tx, gate_rx and channel_rx.
+
+A 1 F coupling capacitor swamped the Y matrix
+   The first Y-matrix deck drove each port through 1 F and took the source's current alone.
+   At 28 GHz that capacitor's admittance is 1.8e11 S, and the solved currents kept only about
+   1e-5 A of resolution: the mirrored arms differed by 0.17 fF at their d nodes and the model
+   read 0.010 dB below the transistors at tt. The deck now drives through 1 nF, records the port
+   voltages as well, and takes Y as I V^-1 over the seven runs; the arms agree and the model is
+   within 0.0001 dB at tt (model bench at commit 1ad26f3).
+
+The off stack's branch conductance is negative
+   Turned into a pi of branches, the off stack's branch between d and s has a conductance
+   of -22 uS at tt: its loss sits in the shunts at d and s, through the floated wells. The
+   model keeps it as a conductance G_p, which may be negative, and names no resistance for it.
+
+A model too slow for a logic bench
+   Written with automatic tasks and a function call for each element, one evaluation of the
+   network took 1.3 ms in Icarus, and a 3 us run of the model bench 19 s. The elements are now
+   set once, the ABCD products are written out, the swing terms stop when the squared swing
+   changes by less than 1e-12, no network is solved while ant is zero, and the bias steps by
+   0.1 ns: the same run takes 2 s.
+
+Samples on the model's own steps
+   The model bench first sampled the wake at the instants of the model's 0.1 ns bias steps,
+   and read the value from before or after each step as Icarus happened to order them. It now
+   samples 0.05 ns after each step.
+
+The model's wake is 2 ns early
+   Measured the same way, the model wakes into TX in 26.8 ns at tt and the transistor wake
+   bench in 28.8 ns. Ten nanoseconds after turn-on the transistors' mean gate-channel voltage
+   is 0.78 V against 0.73 V in the model, yet they lose 1.6 dB where the model loses 1.3 dB;
+   the floated bodies then sit 0.2 V below the channels, which raises the devices' threshold
+   and which two time constants leave out. The difference is recorded, not fitted.

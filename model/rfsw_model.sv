@@ -8,10 +8,10 @@
 // the junction's swing, which gives the model its compression and IIP3.
 //
 // The defaults are the typical corner, as tb/model.py extracted them from the extracted core with
-// `signoff sim signoff/tinyrfswitch.toml model --corner tt_1p20V_27C` at commit 3e4b073. That run
+// `signoff sim signoff/tinyrfswitch.toml model --corner tt_1p20V_27C` at commit 1ad26f3. That run
 // also compares the wake with the transistors': the model bench runs the wake benches' sequence
 // (one cycle of power-down out of the other arm, pd falling 0.2 ns after a clock edge) and
-// measures it as they do, to 0.2 dB of the final transmission. It gives 26.9 ns into TX, where
+// measures it as they do, to 0.2 dB of the final transmission. It gives 26.8 ns into TX, where
 // the transistor wake bench on the same circuits (signoff sim ... wake_tx, same corner) gives
 // 28.8 ns. The transistors lose more at the same mean gate-channel voltage while their floated
 // bodies sit below their channels (by 0.2 V 10 ns after turn-on), which two time constants leave out.
@@ -41,8 +41,8 @@ module rfsw_model #(
     parameter real C_LEAD_SR = 5e-15,            // F
 
     // core: junction at the ant pin, both states
-    parameter real G_J = -5.28327e-10,           // S
-    parameter real C_J = 4.66676e-15,            // F
+    parameter real G_J = -5.28352e-10,           // S
+    parameter real C_J = 4.9373e-15,             // F
 
     // TX arm: blocking capacitors (series R and C), on stack (R_on parallel C_on), off stack
     // (C_eq parallel G_p), shunts to ground at d, s and the port pin in each state. G_p is the
@@ -56,17 +56,17 @@ module rfsw_model #(
     parameter real G_P_TX = -2.21452e-05,        // S
     parameter real C_EQ_TX = 6.21503e-15,        // F
     parameter real G_D_ON_TX = 0.000410461,      // S
-    parameter real C_D_ON_TX = 3.60116e-14,      // F
+    parameter real C_D_ON_TX = 3.59592e-14,      // F
     parameter real G_S_ON_TX = 0.000409363,      // S
-    parameter real C_S_ON_TX = 3.22099e-14,      // F
+    parameter real C_S_ON_TX = 3.23839e-14,      // F
     parameter real G_PORT_ON_TX = -7.35562e-07,  // S
-    parameter real C_PORT_ON_TX = 8.09838e-15,   // F
+    parameter real C_PORT_ON_TX = 8.25205e-15,   // F
     parameter real G_D_OFF_TX = 0.000225294,     // S
-    parameter real C_D_OFF_TX = 2.82819e-14,     // F
+    parameter real C_D_OFF_TX = 2.82565e-14,     // F
     parameter real G_S_OFF_TX = 0.000223859,     // S
-    parameter real C_S_OFF_TX = 2.44873e-14,     // F
+    parameter real C_S_OFF_TX = 2.46944e-14,     // F
     parameter real G_PORT_OFF_TX = -7.54946e-07, // S
-    parameter real C_PORT_OFF_TX = 8.13082e-15,  // F
+    parameter real C_PORT_OFF_TX = 8.28427e-15,  // F
 
     // RX arm, the same elements
     parameter real R_BA_RX = 0.0547381,          // ohm
@@ -78,17 +78,17 @@ module rfsw_model #(
     parameter real G_P_RX = -2.21452e-05,        // S
     parameter real C_EQ_RX = 6.21503e-15,        // F
     parameter real G_D_ON_RX = 0.000410461,      // S
-    parameter real C_D_ON_RX = 3.58381e-14,      // F
+    parameter real C_D_ON_RX = 3.59592e-14,      // F
     parameter real G_S_ON_RX = 0.000409363,      // S
-    parameter real C_S_ON_RX = 3.22099e-14,      // F
+    parameter real C_S_ON_RX = 3.23839e-14,      // F
     parameter real G_PORT_ON_RX = -7.35562e-07,  // S
-    parameter real C_PORT_ON_RX = 8.09838e-15,   // F
+    parameter real C_PORT_ON_RX = 8.25205e-15,   // F
     parameter real G_D_OFF_RX = 0.000225294,     // S
-    parameter real C_D_OFF_RX = 2.81085e-14,     // F
+    parameter real C_D_OFF_RX = 2.82565e-14,     // F
     parameter real G_S_OFF_RX = 0.000223859,     // S
-    parameter real C_S_OFF_RX = 2.44873e-14,     // F
+    parameter real C_S_OFF_RX = 2.46944e-14,     // F
     parameter real G_PORT_OFF_RX = -7.54946e-07, // S
-    parameter real C_PORT_OFF_RX = 8.13082e-15,  // F
+    parameter real C_PORT_OFF_RX = 8.28427e-15,  // F
 
     // bias dynamics and overdrive, from the TX arm (the RX arm is its mirror image)
     parameter real V_T = 0.446118,               // V
@@ -96,10 +96,10 @@ module rfsw_model #(
     parameter real TAU_CH = 6.66484e-09,         // s
 
     // stack admittance per square of the junction's peak swing, on and off (S/V^2)
-    parameter real Y_SWING_ON_RE = -0.000632325,
-    parameter real Y_SWING_ON_IM = 9.82056e-06,
-    parameter real Y_SWING_OFF_RE = 2.0517e-07,
-    parameter real Y_SWING_OFF_IM = 1.65721e-06
+    parameter real Y_SWING_ON_RE = -0.000632252,
+    parameter real Y_SWING_ON_IM = 9.74275e-06,
+    parameter real Y_SWING_OFF_RE = 1.98097e-07,
+    parameter real Y_SWING_OFF_IM = 1.64472e-06
 ) (
     input  logic clk, rst_n, pd, sel_tx,
     output logic idle,
