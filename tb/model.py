@@ -618,8 +618,9 @@ def main():
     simulate(folder, "model_core", text, [f"model_y_{port}.txt" for port in PORTS])
     matrices = core_y(folder, instances)
     parameters = {"VDD": vdd, **rf, **network.arm_parameters(matrices["tx"], matrices["rx"])}
-    stack_high = (-matrices["high"][3, 4]).real
-    stack_low = (-matrices["low"][3, 4]).real
+    drain, source = PORTS.index("dt"), PORTS.index("st")
+    stack_high = (-matrices["high"][drain, source]).real
+    stack_low = (-matrices["low"][drain, source]).real
     parameters["V_T"] = network.threshold(stack_high, vdd, stack_low, GATE_LOW_SHARE * vdd)
 
     # bias time constants
@@ -666,7 +667,7 @@ def main():
     iip3, tone_dbm = two_tone_iip3(rows[:, 0] * 1e-9, rows[:, 1], rows[:, 2], spacing)
     wakes = {state: wake_ns(folder / f"model_wake_{state}.txt") for state in ("tx", "rx")}
 
-    # compression at the high level, model beside the transistors that gave its swing terms
+    # compression at the high level, the model's arithmetic beside the transistors that gave its swing terms
     wave_high = math.sqrt(2 * Z0 * 1e-3 * 10 ** (TONE_HIGH_DBM / 10))
     small = network.transmissions(parameters, {"tx": vdd, "rx": -vdd}, SMALL_WAVE_V)[0] / SMALL_WAVE_V
     large = network.transmissions(parameters, {"tx": vdd, "rx": -vdd}, wave_high)[0] / wave_high
