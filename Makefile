@@ -3,7 +3,7 @@
 CONFIG  := signoff/tinyrfswitch.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER  := tt_1p20V_27C
-BENCHES := sparam p1db wake_tx wake_rx frame idd
+BENCHES := model flow logic sparam p1db wake_tx wake_rx frame idd
 PYTHON  ?= python3
 # the layout scripts need the klayout module, which $PYTHON_EXE has
 KLAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
@@ -16,7 +16,8 @@ KPEX_VENV    := build/kpex-venv
 KPEX         := $(KPEX_VENV)/bin/kpex
 KPEX_STAMP   := $(KPEX_VENV)/klayout-pex-$(KPEX_VERSION)
 
-.PHONY: all deps netlist benches cpu crossings views test signoff check clean layout layout-plot drc lvs kpex extract
+.PHONY: all deps netlist benches cpu crossings views test signoff check clean layout layout-plot drc lvs kpex extract \
+  model logic flow ratings plots touchstone
 
 all: benches
 
@@ -44,7 +45,6 @@ benches: deps netlist extract
 	@echo "Rows missed at $(CORNER) (signoff/pending says why):"; grep "^row .*missed" build/benches.log || echo "none"
 
 # the real-number model against the transistors at typical
-.PHONY: model
 model: deps netlist extract
 	signoff sim $(CONFIG) model --corner $(CORNER) --samples 0
 
@@ -88,12 +88,10 @@ build/extracted/rfsw_core.spice: build/layout/rfsw_core.gds spice/rfsw_core.spic
 	  || { rm -f $@.differs; test ! -f $@ || mv $@ $@.differs; exit 1; }
 
 # sequencer logic bench around the model and reset test, in Icarus
-.PHONY: logic
 logic: netlist
 	$(PYTHON) tb/logic.py --check
 
 # the sequencer through the kit's stock OpenROAD flow, timed and checked against its gate netlist
-.PHONY: flow
 flow: netlist
 	scripts/flow.sh
 
@@ -141,8 +139,6 @@ clean:
 	rm -rf build
 
 # datasheet runs, plots and Touchstone files (outside CI); every simulation stays in build/
-.PHONY: ratings plots touchstone
-
 SHEET_CORNERS := tt_1p20V_27C ss_1p08V_125C ff_1p32V_m40C ss_1p08V_m40C
 SHEET_SOURCES := spice/rfsw_arm.spice spice/rfsw_core.spice spice/rfsw_rf.spice spice/ind_q.spice \
   signoff/tinyrfswitch.toml signoff/tinyrfswitch.limits.toml build/extracted/rfsw_core.spice build/rfsw_seq.spice

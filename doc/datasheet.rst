@@ -13,8 +13,8 @@ Three 100 um sg13_lv_nmos sit in series between two 0.6 pF MIM blocking capacito
 device in its own isolated p-well. The gate line of an arm and its channel line swap between
 VDD and 0 V, so an arm sees about plus VDD of gate drive when on and minus VDD when off, with
 no negative supply. Gates and bodies float through high-value poly resistors, so they follow
-the RF swing. An isolation-enhancement coil across each arm resonates the off stack's
-capacitance, and matching coils at the three ports tune out the blocking capacitors and the
+the RF swing. An isolation-enhancement coil across each arm resonates with the off stack's
+capacitance just above the band (near 36 GHz), and matching coils at the three ports tune out the blocking capacitors and the
 capacitance of the ANT junction. A small sequencer in the kit's standard cells drives the four
 bias lines with break-before-make timing.
 
@@ -409,6 +409,59 @@ imaginary parts. Each file is the whole switch of rfsw_rf, with the extracted co
 coils and the lead loads, and it names its corner and run in its header. scripts/touchstone.py
 converts the sparam runs with scikit-rf and reads each file back to check its ports and values.
 The files are build products and are not kept in the repository.
+
+Model for chip simulation
+-------------------------
+
+model/rfsw_model.sv is a real-number SystemVerilog model of the whole macro for chip-level
+simulation (compiled with Icarus 13, ``iverilog -g2012``, together with rtl/rfsw_seq.sv and the
+kit's sg13g2_stdcell Verilog). It contains the sequencer's RTL, so its control pins behave as
+the macro's. The RF ports carry the magnitude of the 28 GHz tone as a real number.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 12 66
+
+   * - Port
+     - Type
+     - Meaning
+   * - clk, rst_n, pd, sel_tx
+     - logic in
+     - as the macro's pins
+   * - idle
+     - logic out
+     - as the macro's pin
+   * - g_tx, c_tx, g_rx, c_rx
+     - logic out
+     - the sequencer's four bias lines
+   * - ant
+     - real in
+     - peak voltage of the incident wave at ANT from a 50 ohm source (V)
+   * - tx, rx
+     - real out
+     - peak voltage delivered into 50 ohm at TX and RX (V)
+   * - vgc_tx, vgc_rx
+     - real out
+     - each arm's modelled gate-minus-channel bias (V); an arm is on while it is above 0
+
+At every change of bias or input the model cascades the whole lumped network at 28 GHz as ABCD
+matrices: the five coils with their series loss, the lead loads, the blocking capacitors, each
+stack (R_on parallel C_on when on, C_eq parallel G_p when off) with L_IE across it, the shunts at
+each node, and the other arm as a branch at the ANT junction. Each arm's channel follows its
+line with one time constant and its gate-minus-channel voltage with another, and the on stack's
+conductance follows the overdrive above a threshold. The stacks' admittances move with the
+square of the junction's swing, which gives the model its compression and IIP3. Its defaults are
+the typical corner's. The model bench (tb/model.py) takes every element from simulations of the
+extracted core at the corner in hand, runs the model in Icarus and compares it with the
+transistors' 28 GHz insertion loss; nothing in it is fitted to the top's S21.
+
+The model is a small-signal phasor model at one frequency, so it carries no phase and no
+harmonics, its IIP3 is from AM-AM alone, and its elements hold for 28 GHz only. It wakes 7 to
+9% sooner than the transistors (26.8 against 28.8 ns at tt_1p20V_27C, 35.8 against 39.2 ns at
+ss_1p08V_m40C), because the floated bodies, which sit up to 0.2 V below their channels for
+some 10 ns after a turn-on, are not in its two time constants. The RX arm's swing terms and
+time constants are taken from the TX arm, its mirror image, and power-down is not
+characterised on its own.
 
 Absolute maximum ratings
 ------------------------

@@ -359,3 +359,22 @@ The model's wake is 2 ns early
    is 0.78 V against 0.73 V in the model, yet they lose 1.6 dB where the model loses 1.3 dB;
    the floated bodies then sit 0.2 V below the channels, which raises the devices' threshold
    and which two time constants leave out. The difference is recorded, not fitted.
+
+Isolation coil resonant above the band
+   The comment beside L_IE in rfsw_rf said that 3.1 nH resonates the off stack near 29 GHz.
+   The model bench's off stack at tt is 6.2 fF between d and s on the extracted core, which
+   with 3.1 nH resonates at 36 GHz, where the isolation curves peak at 48 to 50 dB (``make
+   plots``, all four corners). A sparam sweep of L_IE at tt on the extracted core (``signoff
+   sim`` on copies of commit 66bc763) gave 2.36 dB of loss and 23.8 dB of isolation at 2.6 nH,
+   2.37 and 27.1 dB at 3.1 nH, 2.41 and 35.4 dB at 4.2 nH, and 2.42 and 43.7 dB at 4.9 nH,
+   which resonates in the band; ss_1p08V_125C moves the same way (2.83 dB at 3.1 nH, 2.89 dB at
+   4.9 nH). Below resonance the off tank is inductive and helps match the antenna junction,
+   so 3.1 nH stays, with 9 dB of isolation margin, and the comment now says so.
+
+Hold slack under its design target
+   The routed sequencer's worst hold slack is 0.12 ns at the fast corner with a 5% derate
+   (flow bench), against a design target of 1 ns; the limit of 0 ns is met. The path is the
+   dead-count flop back through two gates to its own D, with no clock skew because the four
+   flops share one clock net. About 1 ns more would take two or three kit delay cells in
+   front of each of the four flops, whose transistors every whole-circuit bench would carry,
+   so none were added and the target stands missed.

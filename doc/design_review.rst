@@ -3,9 +3,8 @@ Design review
 
 The plan was reviewed before any design work, and a second time later from the plan and the
 specification alone. Each finding below came with a failing case worked by hand. The last column
-names the run or test that covers it, and whether that run exists yet. "Covered" means the named
-bench or test is in CI now; "waits" means the part that covers it is not built yet and stands in
-signoff/pending.
+names the run or test that covers it. "Covered" means the named bench or test is in CI now,
+unless the entry says it runs outside CI.
 
 First review
 ------------
@@ -30,7 +29,8 @@ First review
        sized for the coupled settling, kit buffers on g and c.
      - wake_tx and wake_rx take the worst wake the sequencer allows (one cycle of power-down
        out of the other arm, pd falling 0.2 ns after a clock edge); frame sleeps with the
-       clock stopped. Covered. The logic bench's dead-time and idle checks wait.
+       clock stopped; the logic bench checks the dead time, the one-edge wake and idle at
+       N_DEAD = 1 and 2, with clock stops while idle is high. Covered.
    * - R2
      - serious
      - A model of the switch core alone between ideal 50 ohm ports reads 0.3 to 1.0 dB below
@@ -38,7 +38,10 @@ First review
        would make the row meaningless.
      - The model is the ABCD cascade of the whole lumped network, its parameters taken from
        the arm's own bench at the corner, inductor values from the netlist.
-     - model_agree at every corner. Waits (the model is not built).
+     - model_agree at every corner (the model bench). Covered. The planted circuit fault
+       tx_coil_decimal (L_TX typed as 23.3 pH) moves the model's 28 GHz TX loss by 0.79 dB
+       and is caught by il_ant_tx. It stands in for the plan's half-width TX arm, which in
+       the drawn core would be an LVS fault.
    * - R3
      - serious
      - An AC run through the sequencer first solves a DC point with the clock static, so the
@@ -80,13 +83,14 @@ First review
        an edge, turns the incoming arm on (about 4 ns) faster than the outgoing one turns off
        (6 to 8.5 ns).
      - Reset clears the dead count; frame includes a reset pulse in TX.
-     - frame's margin. Covered. The logic bench waits.
+     - frame's margin, and the logic bench's reset pulses near clock edges. Covered.
    * - R9
      - minor
      - With identical arms a zero dead time still gives a non-negative analog margin, so the
        margin row cannot catch a dead-time fault in the logic.
      - The planted dead-time fault is aimed at the logic bench.
-     - The logic bench and its planted fault. Waits.
+     - The logic bench and its planted fault dead_count_short, which makes the count end
+       one cycle early. Covered.
    * - R10
      - minor
      - R_on of a 100 um device at ss_1p08V_125C is about 12 ohm, over a 0.9 dB loss budget.
@@ -137,7 +141,7 @@ Review of the first circuit
 The landed first circuit (netlists, benches and a clean-clone CI log) was read once more and
 measured with short runs at tt and at the crossings of the specification's ranges, looking for
 faults in the work that draws and extracts the core. F8 and F9 belong to the model, flow and
-datasheet work and wait for it.
+datasheet work, and are covered by it.
 
 .. list-table::
    :header-rows: 1
@@ -201,7 +205,8 @@ datasheet work and wait for it.
      - Out of reach in this architecture: the stress row carries its seven attempts'
        records as ``out_of_reach`` and stays printed as unmet. The datasheet gives maximum
        input ratings in TX and in power-down.
-     - p1db's vstress_v and the stress row; the ratings sweep waits for the datasheet.
+     - p1db's vstress_v and the stress row; the ratings sweep (``make ratings``, recorded
+       in "Input-power ratings") and the datasheet's absolute maximum ratings. Covered.
    * - F6
      - moderate
      - ``.ci/run`` took 1565 s and 189 CPU minutes on a loaded machine, the wake benches
@@ -224,9 +229,13 @@ datasheet work and wait for it.
        them.
      - Keep the named drivers with no port buffers; the flow script compares the routed
        netlist with the simulated one.
-     - The flow bench. Waits (not built).
+     - The flow bench: the stock flow takes the simulated gate netlist itself, every cell
+       dont_touch and no port buffered, and the script compares the routed netlist with
+       build/rfsw_seq.spice cell by cell and connection by connection. The clock step builds
+       no tree on the four flops, so no clock buffer is added either. Covered.
    * - F9
      - minor
      - The absolute-maximum input sweep has no make target or record.
      - ``make ratings``, run outside CI, with its figures recorded in the datasheet.
-     - The datasheet's ratings. Waits (not built).
+     - ``make ratings`` and its record "Input-power ratings"; the datasheet's absolute
+       maximum ratings. Covered (outside CI).

@@ -6,7 +6,7 @@
 XCBA a d cap_cmim w=20u l=20u
 XCBB s b cap_cmim w=20u l=20u
 
-* stack of three, each 3 x 33 um (R_on and C_off of one 33 um device)
+* stack of three 100 um devices: R_on and C_off of one 33 um device
 * 33 um, not 110 um: each floated p-well's junctions load the through path, and the
 * matching inductors can absorb no more than about 110 fF of shunt capacitance at 28 GHz
 * 20 fingers of 5 um; junction areas from the kit's formula for an even finger count

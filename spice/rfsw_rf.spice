@@ -8,9 +8,9 @@ XCORE antj txj rxj dt st dr sr gt ct gr cr vdd vss rfsw_core
 XLANT ant antj ind_q l=230p
 XLTX txj tx ind_q l=233p
 XLRX rxj rx ind_q l=233p
-* L_IE: 3.1 nH resonates the off stack's C_off with the drawn core's couplings
-* across each device (about 10 fF) near 29 GHz; 2.8 nH lowers the loss by only
-* 0.01 dB and leaves 25 dB of isolation at the band edge
+* L_IE: 3.1 nH with the off stack's 6.2 fF resonates near 36 GHz, above the band, so in
+* band the off tank is inductive and helps match the antenna junction. Resonant in band
+* (4.9 nH) the isolation is 44 dB but the loss 0.05 dB higher; 3.1 nH keeps 27 dB
 XLIET dt st ind_q l=3100p
 XLIER dr sr ind_q l=3100p
 

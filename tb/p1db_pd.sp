@@ -36,8 +36,9 @@ RRX rx 0 50
 set wr_singlescale
 set wr_vecnames
 * hold: the slowest floated nodes are the arm's ends (d and s), two 6.8 kohm R_B
-* (3.4 kohm) on two 1 pF blocking capacitors plus junctions, about 7.5 ns;
-* 5 x 7.5 ns is 37.5 ns, so every level runs 40 ns and keeps its last 5 ns
+* (3.4 kohm) on the 0.6 pF blocking capacitors and the wells' junctions; the model
+* bench fits 6.7 ns to the channel's settling at tt, and 5 x 7.5 ns is 37.5 ns, so
+* every level runs 40 ns and keeps its last 5 ns
 tran 1p 40n 35n 1p
 wrdata p1db_level.txt v(pant) v(ant) v(tx) v(rx)
 + v(xrf.dt) v(xrf.xcore.xtx.n1) v(xrf.xcore.xtx.n2) v(xrf.st)
