@@ -378,3 +378,12 @@ Hold slack under its design target
    flops share one clock net. About 1 ns more would take two or three kit delay cells in
    front of each of the four flops, whose transistors every whole-circuit bench would carry,
    so none were added and the target stands missed.
+
+Logic bench at the end of the CI run
+   In the first clean-clone CI run with every part built (commit 42566b3), the model, flow and
+   logic benches ran last although the configuration lists them first: signoff takes the
+   benches in the order of the locked rows, which name the model and the logic last. The logic
+   bench took 281 s there, and its planted fault the same again, so the run ended after
+   1,371 s. Its tone at ANT made the model solve the network at every 0.1 ns bias step
+   through 8,000 random cycles, while none of its checks reads tx or rx. The tone now stays on
+   for the directed sequence only, and the bench takes 16 s with the same counts and checks.

@@ -422,6 +422,10 @@ module logic_bench;
     #(PERIOD - 2.3);
 
     directed();
+
+    // No tone in the random cycles: they judge the sequencer and the arms' bias, and with ant at
+    // zero the model solves no network at its bias steps, which took most of the bench's time.
+    ant = 0.0;
     random_cycles(CYCLES);
     #(PERIOD);
     check_coverage();
