@@ -229,16 +229,13 @@ sources are:
 
 [CI]
    ``.ci/run`` (``make check``, which runs ``signoff run`` on every configuration in
-   signoff/) in a clean clone of commit f2d77ad on 2026-12-23. signoff labels the rows of
+   signoff/) in a clean clone of commit 034af38 on 2026-12-23. signoff labels the rows of
    signoff/tinyrfswitch.toml "on the schematic" because the kit cells and the sequencer have no
    layout, but rfsw_core in them is the extracted core.
 
 [sheet]
    ``make touchstone`` and ``make plots`` at commit 3438a9c on 2026-12-23 (sparam at each
    corner, ``signoff sim signoff/tinyrfswitch.toml sparam --corner C --samples 0``).
-
-[final CI]
-   the final CI run, whose figures are not entered yet.
 
 .. list-table::
    :header-rows: 1
@@ -349,34 +346,41 @@ sources are:
      - 0.72 (ff, 1.32 V)
      - uA
      - [CI], limit 5
-   * - Model: 28 GHz insertion loss against the transistors (model.il28_err_db)
-     - magnitude of the difference
-     - from the final CI run
-     - from the final CI run
-     - from the final CI run
+   * - Model: 28 GHz insertion loss against the transistors
+     - magnitude of the difference, TX and RX states
+     - 0.0000 (ff_1p32V_m40C)
+     - 0.0001
+     - 0.0002 (ss_1p08V_125C)
      - dB
-     - [final CI], limit 0.3, model
-   * - Model: IIP3, ANT to TX (model.iip3_dbm)
+     - [CI], limit 0.3; model against the extracted core
+   * - Model: IIP3, ANT to TX
      - 28 GHz, two-tone run of the model
-     - from the final CI run
-     - from the final CI run
-     - from the final CI run
+     - 30.5 (ss_1p08V_125C)
+     - 36.2
+     - 40.9 (ff_1p32V_m40C)
      - dBm
-     - [final CI], stretch 30, model
-   * - Sequencer setup slack (flow.setup_slack_ns)
-     - routed, kit's slow and fast Liberty corners, 5% derate
-     - from the final CI run
+     - [CI], stretch 30; model
+   * - Model: wake-up into TX
+     - the wake benches' sequence, run on the model
+     - 22.9 (ff_1p32V_m40C)
+     - 26.8
+     - 35.8 (ss_1p08V_m40C)
+     - ns
+     - [CI]; model
+   * - Sequencer setup slack
+     - routed, worst of the kit's slow and fast Liberty, 5% derate
+     - 7.33 (slow)
      -
      -
      - ns
-     - [final CI], limit 0
-   * - Sequencer hold slack (flow.hold_slack_ns)
-     - routed, kit's slow and fast Liberty corners, 5% derate
-     - from the final CI run
+     - [CI], limit 0; routed gate netlist
+   * - Sequencer hold slack
+     - routed, worst of the kit's slow and fast Liberty, 5% derate
+     - 0.12 (fast)
      -
      -
      - ns
-     - [final CI], limit 0
+     - [CI], limit 0; routed gate netlist
 
 The compression bench stops at the first level where ngspice stops with "timestep too small"
 (18 dBm at tt and at both ss corners, 21 dBm at ff_1p32V_m40C), so the 1 dB compression point
@@ -456,7 +460,7 @@ extracted core at the corner in hand, runs the model in Icarus and compares it w
 transistors' 28 GHz insertion loss; nothing in it is fitted to the top's S21.
 
 The model is a small-signal phasor model at one frequency, so it carries no phase and no
-harmonics, its IIP3 is from AM-AM alone, and its elements hold for 28 GHz only. It wakes 7 to
+harmonics, its IIP3 is from AM-AM alone, and its elements hold for 28 GHz only. It wakes 6 to
 9% sooner than the transistors (26.8 against 28.8 ns at tt_1p20V_27C, 35.8 against 39.2 ns at
 ss_1p08V_m40C), because the floated bodies, which sit up to 0.2 V below their channels for
 some 10 ns after a turn-on, are not in its two time constants. The RX arm's swing terms and

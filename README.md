@@ -8,7 +8,9 @@ al., "25-34 GHz Single-Pole, Double-Throw CMOS Switches for a Ka-Band Phased-Arr
 section 2): the gate and the channel of an arm swap between VDD and 0 V, giving about plus or
 minus VDD of gate drive with no negative supply. An isolation-enhancement inductor sits across
 each arm and matching inductors at the ports tune out the core's capacitance. A small
-break-before-make sequencer in standard cells drives the four bias lines.
+break-before-make sequencer in standard cells drives the four bias lines. A real-number
+SystemVerilog model stands in for the macro in chip simulation. The datasheet is
+doc/datasheet.rst.
 
 ## Block diagram
 
@@ -36,6 +38,7 @@ break-before-make sequencer in standard cells drives the four bias lines.
 | rfsw_rf | spice/rfsw_rf.spice | rfsw_core, five ind_q and the estimated loads of the leads from the core's pins to the coils (5 fF each), controls as ports |
 | rfsw_seq | rtl/rfsw_seq.sv | break-before-make and power-down sequencer, synthesised to build/rfsw_seq.spice |
 | rfsw_top | spice/rfsw_top.spice | rfsw_rf and the sequencer's gate netlist |
+| rfsw_model | model/rfsw_model.sv | real-number model of the whole macro at 28 GHz, with the sequencer's RTL inside |
 
 Control table (an arm is on when its gate is above its channel):
 
@@ -48,8 +51,8 @@ Control table (an arm is on when its gate is above its channel):
 The sequencer turns an arm on only after the other has been off for one full clock period
 (N_DEAD = 1 at 100 MHz), so a change of arm takes two clock edges and a wake from power-down one.
 rst_n turns both arms off at once and restarts the dead-time count. `idle` rises in power-down
-once the dead time has run; the clock may stop only while idle is high and must run again one
-period before pd falls.
+at the edge that ends the dead count, for any N_DEAD; the clock may stop only while idle is high
+and must run again one period before pd falls.
 
 ## Layout
 
@@ -87,15 +90,52 @@ inner nets, and refuses a layout whose circuit differs from the schematic (KLayo
 comparer). It finds 245.9 fF of wiring. Every inductor stays the lumped model in rfsw_rf, so
 the extracted and schematic views share the same coils and the same lead loads.
 
+## Sequencer and its flow
+
+Yosys maps rtl/rfsw_seq.sv onto sg13g2_stdcell (rtl/synth.tcl), and scripts/spice_netlist.py
+writes the gate netlist as build/rfsw_seq.spice, which every whole-circuit bench simulates with
+the kit's transistor netlists of the cells. The arm flops (sg13g2_dfrbp_1, so that g and c of an
+arm are one flop's Q and Q_N) and the four sg13g2_buf_4 drivers are kit cells named in the RTL.
+
+`make logic` (tb/logic.py) runs tb/logic_bench.sv, a self-checking Icarus bench of the
+sequencer inside the model, at N_DEAD = 1 and 2: a directed sequence and 4,000 seeded random
+cycles of pd, sel_tx and rst_n, with clock stops while idle is high and reset pulses near clock
+edges. It checks the control table, the dead time before every turn-on, the one-edge wake, idle,
+that the model's arms are never both on, and its own coverage. The reset test (tb/logic_reset.sv)
+starts from unknown flops and inputs and counts unknown outputs, on the RTL and on the gate
+netlist.
+
+`make flow` (scripts/flow.sh, settings in flow/) takes the same gate netlist through the kit's
+stock OpenROAD flow in build/flow: a 100 x 100 um die, every cell and net dont_touch, no port
+buffered, and no clock tree on the four flops' clock net, so the routed netlist is the simulated
+one. The script times the routed design with its extracted parasitics at the kit's slow
+(1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty, each with a 5% derate, counts the router's and
+the flow's violations, and compares the routed netlist with build/rfsw_seq.spice cell by cell
+and connection by connection (fill cells aside).
+
+## Model
+
+model/rfsw_model.sv cascades the whole lumped network as ABCD matrices at 28 GHz: the coils
+with their series loss, the lead loads, the blocking capacitors, each stack with L_IE across it
+and its shunts, and the other arm as a branch at the ANT junction. Each arm's bias follows the
+sequencer with two time constants, and the stacks' admittances move with the junction's swing,
+which gives the model its compression and IIP3. Its ports and limits are in the datasheet
+("Model for chip simulation"). The model bench (tb/model.py) takes every element at the corner
+in hand from simulations of the extracted core (its 7-port Y matrix at 28 GHz in each state, a
+bias transient, two tone levels), runs the model in Icarus (tb/model_tb.sv) and simulates the
+transistors' 28 GHz insertion loss in the same command. Nothing in the model is fitted to the
+top's S21.
+
 ## Results
 
 Every figure below comes from `make check` (`signoff run` on signoff/rfsw_core.toml and
-signoff/tinyrfswitch.toml) run by `.ci/run` on 2026-12-23 in a clean clone of commit 90f8546.
+signoff/tinyrfswitch.toml) run by `.ci/run` on 2026-12-23 in a clean clone of commit 034af38.
 In every bench rfsw_core is the extracted core; the sequencer and the kit cells are their
 transistor netlists. `signoff` labels the rows of signoff/tinyrfswitch.toml "on the schematic"
 because the kit cells and the sequencer have no layout, though the core in them is the extracted
 one (the same sparam run with `--schematic` gives 2.00 dB of insertion loss at tt, not 2.37 dB).
-The model is not built yet. "Worst" is the worst of the four corners.
+The model rows come from the model in Icarus against the transistors, and the logic and flow
+rows from Icarus and OpenROAD, at no process corner. "Worst" is the worst of the four corners.
 
 | Row | Limit | tt_1p20V_27C | Worst, at corner | Design target |
 |---|---|---|---|---|
@@ -113,11 +153,36 @@ The model is not built yet. "Worst" is the worst of the four corners.
 | Both-arms-on margin, 10 mismatch samples at tt | >= 0 mV | 792 to 815 mV | 792 mV, sample 8 | >= 300 mV: met |
 | Static current, active, clock stopped | <= 2 uA (tt) | 0.015 uA | | <= 1 uA: met |
 | Static current, power-down, 125 C | <= 5 uA | 0.13 uA | 0.72 uA, ff_1p32V_m40C | <= 2.5 uA: met |
+| Model against transistors, 28 GHz insertion loss, TX and RX (model) | <= 0.3 dB | 0.0001 dB | 0.0002 dB, ss_1p08V_125C and ss_1p08V_m40C | <= 0.1 dB: met |
+| Model IIP3, ANT-TX, 28 GHz (model, stretch) | >= 30 dBm | 36.2 dBm | 30.5 dBm, ss_1p08V_125C | >= 35 dBm: missed at both ss corners |
+| Logic bench failures, N_DEAD = 1 and 2 (Icarus, around the model) | 0 | 0 | | |
+| Unknown outputs in the reset test, RTL and gate netlist (Icarus) | 0 | 0 | | |
+| Setup slack, routed sequencer, slow and fast Liberty, 5% derate | >= 0 ns | 7.33 ns (slow) | | >= 1 ns: met |
+| Hold slack, routed sequencer, slow and fast Liberty, 5% derate | >= 0 ns | 0.12 ns (fast) | | >= 1 ns: missed |
+| Router and flow violations | 0 | 0 | | |
 
 The insertion-loss row at the crossing comes from signoff/rfsw_core.toml, whose own rows hold
 il_ant_tx and il_ant_rx at tt (2.37 dB), ss_1p08V_125C (2.83 dB), ff_1p32V_m40C (2.16 dB) and
 ss_bcs_1p08V_125C (2.96 dB). That configuration also passes the kit's DRC and the planted
 layout fault; its lvs item is open (see Layout).
+
+The model's 28 GHz insertion loss is 2.256, 2.721, 2.055 and 2.345 dB at tt_1p20V_27C,
+ss_1p08V_125C, ff_1p32V_m40C and ss_1p08V_m40C, against the transistors' 2.256, 2.721, 2.055
+and 2.345 dB, the same in both states. Its IIP3 is 36.2, 30.5, 40.9 and 31.6 dBm there, and its
+wake into TX 26.8, 31.0, 22.9 and 35.8 ns against the transistors' 28.8, 33.3, 24.3 and 39.2 ns:
+the model wakes 6 to 9% early, because its two time constants leave out the floated bodies
+("The model's wake is 2 ns early" in the design notes). The hold slack misses its design target
+of 1 ns ("Hold slack under its design target" in the design notes). The routed netlist matches
+build/rfsw_seq.spice cell for cell.
+
+Four planted faults are caught, each a patch applied to a copy:
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| rx_channel_on_gate | the RX arm's channel resistors tied to its gate line in rfsw_rf | il_ant_rx (sparam) |
+| tx_coil_decimal | L_TX typed as 23.3 pH; the model's 28 GHz TX loss moves from 2.26 to 3.04 dB (model bench at tt on the patched copy) | il_ant_tx (sparam) |
+| dead_count_short | the dead-time count ends one cycle early | logic_bench |
+| rx_gate_strap | the RX gate resistor shorted by a Metal1 strap in the layout script (signoff/rfsw_core.toml) | `make extract`'s comparison with the schematic |
 
 Extracted core beside the schematic, sparam (`make views`, scripts/sparam_views.sh, commit
 2b75a2b, the same circuits), with the same coils and lead loads on both sides:
@@ -132,15 +197,19 @@ Extracted core beside the schematic, sparam (`make views`, scripts/sparam_views.
 | ss_bcs_1p08V_125C | 2.96 / 2.56 | 28.2 / 24.1 | 11.6 / 14.0 |
 | ff_wcs_1p32V_m40C | 2.05 / 1.78 | 26.7 / 23.0 | 13.3 / 14.8 |
 
-The coils were tuned on the extracted core. L_IE now resonates the off stack together with the
-drawn core's couplings across each device, which the schematic lacks, so the schematic reads less
-isolation than the drawn core. The crossings, with idd and wake_tx there too, are recorded in
-"Corner crossings" under doc/.
+The coils were tuned on the extracted core for the least band-edge loss. L_IE resonates with
+the off stack just above the band (near 36 GHz), where the isolation peaks; the schematic lacks
+the drawn core's couplings across each device and reads less isolation. The crossings, with idd
+and wake_tx there too, are recorded in "Corner crossings" under doc/.
 
 The P1dB figures are lower bounds: the search stops where ngspice stops with "timestep too
 small" at the next level, with the off device's drain-body junction far past the kit's limit.
 The device stress row is out of reach in this architecture after seven recorded attempts ("Off-arm
-device stress: recorded attempts" under doc/), and stays printed as unmet with its figure.
+device stress: recorded attempts" under doc/), and stays printed as unmet with its figure. The
+usable input power is set by the ratings sweep (`make ratings`, outside CI, commit 3438a9c,
+extracted core): every arm device stays within the kit's 1.6 V up to 3.25 dBm at ANT in the TX
+state and -1.75 dBm in power-down, both at ff_1p32V_m40C ("Input-power ratings" under doc/, and
+the datasheet's absolute maximum ratings).
 
 CPU seconds of each bench at each corner, on the extracted core (`make cpu`, one `signoff sim`
 a bench and corner with one ngspice thread, six at a time on 8 cores, commit 90f8546 with the
@@ -157,17 +226,20 @@ same circuits and benches), against the budget for each bench:
 
 These are user plus system seconds, so they include some slowing from the shared machine. The
 wake benches run a 28 GHz tone with free steps from 4 ns before the wake edge to 80 ns after it,
-and steps of up to 20 ps before that.
+and steps of up to 20 ps before that. The model bench takes 37 to 55 CPU seconds a corner
+(`signoff sim` at commit 1ad26f3, one corner at a time), and the flow 59 CPU seconds once; the
+logic bench, run once, takes 16 s (`python3 tb/logic.py`, commit 034af38).
 
-`.ci/run` took 753 s of wall time on 8 cores in the clean clone of 90f8546, against the
-1,800 s aim. A second clean run, of commit 126a4a5 (the same circuits and benches), gave the same
-figures in 692 s of wall time and 74 CPU minutes (user plus system of .ci/run and all it started),
-and a third, of f2d77ad, the same figures in 700 s and 75 CPU minutes.
+`.ci/run` took 842 s of wall time and 93 CPU minutes (user plus system of .ci/run and
+all it started) on 8 cores in the clean clone of 034af38, against the 1,800 s aim. signoff runs
+the benches in the order of the locked rows, so the model, logic and flow benches run last
+whatever their place in the configuration.
 
 ## Commands
 
 `make` builds the sequencer's gate netlist from its RTL, draws and extracts the core, and runs
-the main benches at the typical corner side by side (no mismatch samples). It prints every
+the main benches (model, flow, logic, sparam, p1db, wake_tx, wake_rx, frame, idd) at the typical
+corner side by side (no mismatch samples). It prints every
 figure and the rows missed, and fails only where a bench printed no figures. `make check` is the
 test command: it builds from source, runs the measurement tests with pytest and then
 `signoff run` on every configuration in signoff/, each whole. Both install the Python packages
@@ -177,7 +249,11 @@ Outside CI: `make crossings` runs sparam, idd and wake_tx at the crossings of th
 specification's ranges; `make views` prints sparam on the extracted core beside the schematic
 at every corner and crossing; `make cpu` measures the CPU seconds of every bench at every corner
 (it installs GNU time and bc if they are missing); `make drc`, `make lvs` and `make layout-plot`
-check and draw the core.
+check and draw the core. `make model`, `make logic` and `make flow` run those benches alone.
+For the datasheet: `make ratings` sweeps the input power in the TX state and in power-down at
+every corner (about 40 CPU minutes) and writes build/ratings/; `make plots` draws the datasheet's
+curves into doc/ from sparam at every corner, wake_tx at tt and the ratings sweep; `make
+touchstone` writes one three-port Touchstone file a state and corner into build/touchstone/.
 
 The project needs the `signoff` command (the sign-off tool on the design machine), with ngspice
 45, Yosys with read_slang, KLayout with its Python module, Python 3.11 for the benches' scripts,
