@@ -101,7 +101,7 @@ def main(argv=None):
     try:
         differences = netlist_compare.compare(
             netlist_compare.read_verilog(args.routed, args.top),
-            netlist_compare.read_spice(args.simulated, netlist_compare.read_kit_pins(args.kit),
+            netlist_compare.read_spice(args.simulated, netlist_compare.read_subcircuits(args.kit),
                                        args.top))
         reports = [read_report(path) for path in args.reports]
         drc_count = router_violations(args.drc)

@@ -7,16 +7,15 @@ import re
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from spice_netlist import NetlistError, read_subcircuits, spice_lines  # noqa: E402
+
 # physical-only cells of the kit, which carry no signal
 IGNORED_CELLS = re.compile(r"sg13g2_fill_\d+$")
 POWER_PINS = {"VDD", "VSS"}
 POWER_NETS = {"vdd", "vss"}
 GENERATED_LABEL = re.compile(r"Xcell\d+$")
 MATCH_TRIES = 100000
-
-
-class NetlistError(Exception):
-    pass
 
 
 class Netlist:
@@ -191,31 +190,6 @@ def read_verilog(path, top=None):
     return modules[top]
 
 
-def spice_lines(path):
-    try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise NetlistError(f"cannot read {path}: {error.strerror}")
-    lines = []
-    for raw in text.splitlines():
-        if raw.startswith("+") and lines:
-            lines[-1] += " " + raw[1:]
-        else:
-            lines.append(raw)
-    return [line.split() for line in lines
-            if line.strip() and not line.lstrip().startswith("*")]
-
-
-def read_kit_pins(path):
-    pins = {}
-    for words in spice_lines(path):
-        if words[0].lower() == ".subckt" and len(words) >= 2:
-            pins[words[1]] = [word for word in words[2:] if "=" not in word]
-    if not pins:
-        raise NetlistError(f"no .subckt in {path}")
-    return pins
-
-
 def read_spice(path, kit_pins, top):
     """Instances and ports of one subcircuit of kit cells, power left out."""
     netlist = None
@@ -382,7 +356,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         differences = compare(read_verilog(args.routed, args.top),
-                              read_spice(args.simulated, read_kit_pins(args.kit), args.top))
+                              read_spice(args.simulated, read_subcircuits(args.kit), args.top))
     except NetlistError as error:
         print(f"netlist_compare: {error}", file=sys.stderr)
         return 1

@@ -14,13 +14,13 @@ class NetlistError(Exception):
     pass
 
 
-def read_subcircuits(path):
-    """Pin order of every .subckt in a SPICE file, continuation lines joined."""
+def spice_lines(path):
+    """Words of each line of a SPICE file, continuation lines joined, comments and blanks left out."""
     try:
         with open(path) as handle:
             text = handle.read()
     except OSError as error:
-        raise NetlistError(f"cannot read cell SPICE {path}: {error.strerror}")
+        raise NetlistError(f"cannot read SPICE {path}: {error.strerror}")
 
     lines = []
     for raw in text.splitlines():
@@ -28,10 +28,14 @@ def read_subcircuits(path):
             lines[-1] += " " + raw[1:]
         else:
             lines.append(raw)
+    return [line.split() for line in lines
+            if line.strip() and not line.lstrip().startswith("*")]
 
+
+def read_subcircuits(path):
+    """Pin order of every .subckt in a SPICE file."""
     pins = {}
-    for line in lines:
-        words = line.split()
+    for words in spice_lines(path):
         if len(words) >= 2 and words[0].lower() == ".subckt":
             pins[words[1]] = [word for word in words[2:] if "=" not in word]
     if not pins:

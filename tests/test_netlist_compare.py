@@ -14,7 +14,7 @@ ROUTED = (CASES / "compare_routed.v").read_text()
 def differences(tmp_path, routed_text):
     routed = tmp_path / "routed.v"
     routed.write_text(routed_text)
-    kit = netlist_compare.read_kit_pins(CASES / "netlist_kit.spice")
+    kit = netlist_compare.read_subcircuits(CASES / "netlist_kit.spice")
     return netlist_compare.compare(netlist_compare.read_verilog(routed, "arm_case"),
                                    netlist_compare.read_spice(CASES / "netlist_small.spice", kit,
                                                               "arm_case"))
@@ -75,7 +75,7 @@ def test_missing_files_fail(tmp_path):
     with pytest.raises(netlist_compare.NetlistError):
         netlist_compare.read_verilog(tmp_path / "absent.v")
     with pytest.raises(netlist_compare.NetlistError):
-        netlist_compare.read_kit_pins(tmp_path / "absent.spice")
+        netlist_compare.read_subcircuits(tmp_path / "absent.spice")
 
 
 @pytest.mark.parametrize("line", ["R1 on off 1k", "Xextra on off vdd vss sg13g2_buf_9",
@@ -84,6 +84,6 @@ def test_garbled_spice_fails(tmp_path, line):
     text = (CASES / "netlist_small.spice").read_text().replace(".ends", f"{line}\n.ends")
     path = tmp_path / "simulated.spice"
     path.write_text(text)
-    kit = netlist_compare.read_kit_pins(CASES / "netlist_kit.spice")
+    kit = netlist_compare.read_subcircuits(CASES / "netlist_kit.spice")
     with pytest.raises(netlist_compare.NetlistError):
         netlist_compare.read_spice(path, kit, "arm_case")
