@@ -231,7 +231,9 @@ and steps of up to 20 ps before that. The model bench takes 37 to 55 CPU seconds
 logic bench, run once, takes 16 s (`python3 tb/logic.py`, commit 034af38).
 
 `.ci/run` took 842 s of wall time and 93 CPU minutes (user plus system of .ci/run and
-all it started) on 8 cores in the clean clone of 034af38, against the 1,800 s aim. signoff runs
+all it started) on 8 cores in the clean clone of 034af38, against the 1,800 s aim. A second
+clean run, of 868810b (the same circuits and benches), gave the same figures in 763 s and 85 CPU
+minutes. signoff runs
 the benches in the order of the locked rows, so the model, logic and flow benches run last
 whatever their place in the configuration.
 
