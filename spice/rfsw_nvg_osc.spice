@@ -1,0 +1,58 @@
+* rfsw_nvg_osc: gated current-starved ring oscillator with non-overlapping two-phase outputs
+* pump_en high: runs at about 30 MHz; pump_en low: stops with ck high, ckb low, no bias current
+* ck and ckb are never high together (both low for about 1 ns at each change)
+.subckt rfsw_nvg_osc vdd vss pump_en ck ckb
+* bias, on only while pump_en: about 2 uA through rhigh into a diode NMOS
+XRB vdd vbn vss rhigh w=0.5u l=rbl
+XMNB vbn vbn sb vss sg13_lv_nmos w=0.5u l=1u
+XMNE sb pump_en vss vss sg13_lv_nmos w=0.5u l=0.2u
+* pump_en low: starve gates to vdd, ring held static by the NAND
+XMPZ vbn pump_en vdd vdd sg13_lv_pmos w=0.3u l=0.2u
+* stage 1: NAND2 (pump_en, r5), pull-down starved
+XMP1a r1 pump_en vdd vdd sg13_lv_pmos w=0.3u l=0.2u
+XMP1b r1 r5 vdd vdd sg13_lv_pmos w=0.3u l=0.2u
+XMN1a r1 r5 m1 vss sg13_lv_nmos w=0.3u l=0.2u
+XMN1b m1 pump_en sn1 vss sg13_lv_nmos w=0.3u l=0.2u
+XMN1s sn1 vbn vss vss sg13_lv_nmos w=0.5u l=4u
+* stages 2-5: inverters with starved pull-down (1:1 of the bias)
+XMP2 r2 r1 vdd vdd sg13_lv_pmos w=0.3u l=0.2u
+XMN2 r2 r1 sn2 vss sg13_lv_nmos w=0.3u l=0.2u
+XMN2s sn2 vbn vss vss sg13_lv_nmos w=0.5u l=4u
+XMP3 r3 r2 vdd vdd sg13_lv_pmos w=0.3u l=0.2u
+XMN3 r3 r2 sn3 vss sg13_lv_nmos w=0.3u l=0.2u
+XMN3s sn3 vbn vss vss sg13_lv_nmos w=0.5u l=4u
+XMP4 r4 r3 vdd vdd sg13_lv_pmos w=0.3u l=0.2u
+XMN4 r4 r3 sn4 vss sg13_lv_nmos w=0.3u l=0.2u
+XMN4s sn4 vbn vss vss sg13_lv_nmos w=0.5u l=4u
+XMP5 r5 r4 vdd vdd sg13_lv_pmos w=0.3u l=0.2u
+XMN5 r5 r4 sn5 vss sg13_lv_nmos w=0.3u l=0.2u
+XMN5s sn5 vbn vss vss sg13_lv_nmos w=0.5u l=4u
+* stage loads, about 10 fF each
+XC1 vss r1 vss vss sg13_lv_nmos w=1u l=0.55u
+XC2 vss r2 vss vss sg13_lv_nmos w=1u l=0.55u
+XC3 vss r3 vss vss sg13_lv_nmos w=1u l=0.55u
+XC4 vss r4 vss vss sg13_lv_nmos w=1u l=0.55u
+XC5 vss r5 vss vss sg13_lv_nmos w=1u l=0.55u
+* square up: a follows r5, ab its inverse
+XMP6 ab r5 vdd vdd sg13_lv_pmos w=0.3u l=0.2u
+XMN6 ab r5 vss vss sg13_lv_nmos w=0.3u l=0.2u
+XMP7 a ab vdd vdd sg13_lv_pmos w=0.6u l=0.2u
+XMN7 a ab vss vss sg13_lv_nmos w=0.3u l=0.2u
+* non-overlap: ck = NOR(ab, ckbd), ckb = NOR(a, ckd); two inverters of delay each way
+XMP8a ck8 ab vdd vdd sg13_lv_pmos w=1.2u l=0.2u
+XMP8b ck ckbd ck8 vdd sg13_lv_pmos w=1.2u l=0.2u
+XMN8a ck ab vss vss sg13_lv_nmos w=0.3u l=0.2u
+XMN8b ck ckbd vss vss sg13_lv_nmos w=0.3u l=0.2u
+XMP9a ckb9 a vdd vdd sg13_lv_pmos w=1.2u l=0.2u
+XMP9b ckb ckd ckb9 vdd sg13_lv_pmos w=1.2u l=0.2u
+XMN9a ckb a vss vss sg13_lv_nmos w=0.3u l=0.2u
+XMN9b ckb ckd vss vss sg13_lv_nmos w=0.3u l=0.2u
+XMP10 ckd1 ck vdd vdd sg13_lv_pmos w=0.3u l=0.2u
+XMN10 ckd1 ck vss vss sg13_lv_nmos w=0.15u l=0.5u
+XMP11 ckd ckd1 vdd vdd sg13_lv_pmos w=0.3u l=0.5u
+XMN11 ckd ckd1 vss vss sg13_lv_nmos w=0.15u l=0.2u
+XMP12 ckbd1 ckb vdd vdd sg13_lv_pmos w=0.3u l=0.2u
+XMN12 ckbd1 ckb vss vss sg13_lv_nmos w=0.15u l=0.5u
+XMP13 ckbd ckbd1 vdd vdd sg13_lv_pmos w=0.3u l=0.5u
+XMN13 ckbd ckbd1 vss vss sg13_lv_nmos w=0.15u l=0.2u
+.ends rfsw_nvg_osc
