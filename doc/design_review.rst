@@ -239,3 +239,91 @@ datasheet work, and are covered by it.
      - ``make ratings``, run outside CI, with its figures recorded in the datasheet.
      - ``make ratings`` and its record "Input-power ratings"; the datasheet's absolute
        maximum ratings. Covered (outside CI).
+
+Review of the dual-supply plan
+------------------------------
+
+The plan of the dual-supply variant was read from the specification, the cross-biased macro's
+plan and the variant's own, with cases worked by hand. The first reading found D1 and D2; the
+plan was changed, and a second reading of the change found D3 to D7. Before the review, the
+plan's central claim was checked on the extracted core at ff_1p32V_m40C and 12 dBm with the bias
+lines held at the variant's levels by ideal rails: 1.01 V worst pair on the off arm, 1.57 V on
+the on arm at a 1.20 V gate, 1.50 V in power-down. "Covered" names a bench of
+signoff/rfsw_dsb.toml (or of signoff/tinyrfswitch.toml for the sequencer) that runs in CI.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 40 30 26
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - D1
+     - serious
+     - A deep power-down with the generator stopped falls back to the cross-biased off state
+       (channel at VDD) until the generator has restarted. After every wake the off arm then
+       runs at 2.08 V drain-body for about 0.8 us (ff, 12 dBm), and the clamp falls back to
+       VDD, which gives the on arm 1.69 V gate-body.
+     - No state puts a channel at VDD. Every channel sits at 0 V, off gates sit on vnn (0 V
+       before start-up, -VNN after), the generator and the clamp run from power-up and never
+       stop, and power-down is both gates at -VNN.
+     - p1db's vstress_v over every device of the variant at 12 dBm in TX, RX and power-down;
+       nvg's vstress_v through start-up.
+   * - D2
+     - serious
+     - A driver swinging from vgon (1.20 V) to -VNN (-0.65 V) puts 1.85 V across one device.
+       A pull-down or cascode whose gate sits at VSS has only -vnn (0.45 to 0.65 V) of drive,
+       under threshold plus overdrive at ff and -40 C. A PMOS whose n-well is on vgon sees
+       1.85 V to a drain at vnn.
+     - Pull-up and pull-down each cascoded, the cascode gates biased from vnn upward by a
+       stack between vdd and vnn, the pull-down's input shifted into that domain, and every
+       PMOS in an n-well at its own source.
+     - gdrv at every corner with vnn at -0.45 V (output resistance both ways, fall time, the
+       largest pair of its devices); p1db's vstress_v over the drivers.
+   * - D3
+     - serious
+     - With sel_tx toggling every two cycles an off-going gate arrives every 20 ns and dumps
+       1.2 to 1.3 pC into vnn, about 65 uA against a pump of 8 to 16 uA. vnn rises to about
+       +0.47 V within 0.3 us and both off gates end above their channels (margin about
+       -470 mV).
+     - The sequencer turns an arm on only while arm_ok (vnn below -0.35 V, through a two-flop
+       synchroniser) is high. C_RES is at least 40 pF, so a single change droops vnn by about
+       33 mV and never clears arm_ok.
+     - frame's 1.5 us of arm changes every 20 ns, judged by the bbm rows; the logic bench
+       with arm_ok held low and toggled.
+   * - D4
+     - serious
+     - During start-up the cascode has -vnn = 0 V of drive, so an outgoing gate has no
+       pull-down until vnn passes about -0.4 V (about 0.7 us of pumping). A TX-to-RX request
+       in that time leaves both gates at vgon (margin about -1.1 V).
+     - The cascode bias of D2, present as soon as VDD is. rfsw_dsb_top holds the sequencer
+       in reset until ready (vnn_ok and vgon_ok, the rise synchronised to clk).
+     - nvg with both drivers and rfsw_rf, a TX-to-RX request 1 us after the supply ramp, its
+       both-on margin printed and held to 0 mV.
+   * - D5
+     - serious
+     - A clamp that can only source can't turn its pass device off on a fast supply ramp
+       (its nA amplifier needs 0.9 us to slew against a 0.23 us ramp), so C_VGON holds
+       about VDD for tens of microseconds, and after each turn-on's dip the recovery can
+       overshoot the same way. The on arm then sees 1.32 + 0.37 = 1.69 V gate-body.
+     - A clamp that sinks as well as sources, a soft start, and vgon_ok in ready.
+     - nvg from supply ramps of 1 and 10 us and a turn-on after start-up, its largest vgon
+       held to 1.23 V; a 100 us ramp run once outside CI.
+   * - D6
+     - serious
+     - A pump switch to VSS whose gate swings 0 to VDD while its source sits at vnn conducts
+       once vnn is below -V_th (about -0.3 V at ff and 125 C). vnn then stalls and vnn_ok
+       is never reached.
+     - Switch gates driven in the vnn domain, bodies at the most negative node, every
+       gate-body pair within 1.6 V.
+     - nvg's start-up at every corner (startup_us needs vnn_ok).
+   * - D7
+     - minor
+     - The frame changes arms about 16 times faster than once a microsecond, so vnn drifts
+       from -0.55 V to about -0.41 V. A control-table check against -VNN then fails, and one
+       against the vnn node alone can't see the drift.
+     - An off gate is on the table when it is within 10% of VDD of the vnn node, with vnn
+       below -0.35 V.
+     - frame's mode_errors.

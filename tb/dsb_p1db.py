@@ -1,0 +1,102 @@
+#!/usr/bin/env python3
+"""Input 1 dB compression of the dual-supply variant, ANT to TX at 28 GHz, and the stress of every
+device of the variant at 12 dBm in the TX, RX and power-down states."""
+import os
+import sys
+from pathlib import Path
+
+import command_deck
+import compression
+import stress
+
+ROOT = Path(__file__).resolve().parents[1]
+DECK = ROOT / "tb" / "dsb_p1db.sp"
+VNN_IC = -0.55
+V_GON = 1.18
+# state: drivers' inputs (TX arm, RX arm) and the port whose tone is the gain's
+STATES = {"tx": ("hi", "lo"), "rx": ("lo", "hi"), "pd": ("lo", "lo")}
+
+
+def state_deck(state, power_dbm, header, netlist, vdd, folder):
+    """The level's deck with its state, rails' start and the stress probes of every device."""
+    in_t, in_r = STATES[state]
+    vgon = min(vdd, V_GON)
+    tokens = {"IN_T": in_t, "IN_R": in_r, "VNN_IC": VNN_IC, "VGON_IC": f"{vgon:.4f}",
+              "GT_IC": f"{vgon if in_t == 'hi' else VNN_IC:.4f}",
+              "GR_IC": f"{vgon if in_r == 'hi' else VNN_IC:.4f}",
+              "STRESS_SAVES": "STRESS_SAVES"}
+    text = command_deck.deck_text(DECK, header, netlist, tokens)
+    text = text.replace(".param pin_dbm = 12", f".param pin_dbm = {power_dbm:.6g}")
+    probe = folder / f"dsb_p1db_{state}_probe.sp"
+    probe.write_text(text.replace("STRESS_SAVES", ""))
+    found = stress.devices(probe)
+    text = text.replace("STRESS_SAVES", "\n".join(stress.save_lines(found)))
+    text = text.replace(".endc", "\n".join(stress.control_lines(found)) + "\n.endc")
+    return text, found
+
+
+def run_level(state, power_dbm, folder, header, netlist, vdd):
+    """Kept time and vectors of one level, and the stress peaks of every device over the kept 5 ns."""
+    tag = f"dsb_p1db_{state}_" + f"{power_dbm:.3f}".replace(".", "p").replace("-", "m")
+    text, found = state_deck(state, power_dbm, header, netlist, vdd, folder)
+    data = folder / "p1db_level.txt"
+    if data.exists():
+        data.unlink()
+    try:
+        output = command_deck.run(folder, tag, text)
+    except command_deck.DeckError as error:
+        raise compression.SimulationError(str(error)) from None
+    if not data.exists():
+        raise compression.SimulationError(f"{tag}: no data written")
+    kept = folder / f"{tag}.txt"
+    data.replace(kept)
+    time, vectors = compression.read_level(kept)
+    return time, vectors, stress.read_pairs(output, expected=len(found))
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    header = os.environ["SIGNOFF_HEADER"]
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    gains = {}
+    peaks = {}
+
+    def measure(power_dbm):
+        time, vectors, pairs = run_level("tx", power_dbm, folder, header, netlist, vdd)
+        gain, change = compression.level_gain(time, vectors["v(pant)"], vectors["v(tx)"])
+        print(f"level {power_dbm:.3f} dBm: gain {gain:.4f} dB, change over the kept 5 ns {change:+.4f} dB")
+        if not compression.settled(change):
+            raise RuntimeError(f"level {power_dbm:g} dBm did not settle: {change:+.4f} dB")
+        gains[power_dbm] = gain
+        if abs(power_dbm - compression.STRESS_DBM) < 1e-9:
+            peaks["tx"] = pairs
+        return gain
+
+    p1db, lower_bound, _, failed = compression.search(measure)
+    if failed is not None:
+        print(f"level {failed:g} dBm: the simulator stopped, see its log in this folder")
+    for state in ("rx", "pd"):
+        peaks[state] = run_level(state, compression.STRESS_DBM, folder, header, netlist, vdd)[2]
+    if "tx" not in peaks:
+        raise RuntimeError("the 12 dBm level was not run in TX")
+
+    for state in ("tx", "rx", "pd"):
+        volts, device, pair = stress.worst(peaks[state])
+        print(f"vstress_{state}_v = {volts:.4f}")
+        print(f"largest pair at {compression.STRESS_DBM:g} dBm in {state}: {volts:.4f} V, {pair} of {device}")
+        for block, (volts, device, pair) in sorted(stress.worst_by_block(peaks[state], depth=1).items()):
+            print(f"  {state} {block}: {volts:.4f} V, {pair} of {device}")
+    volts, device, pair = stress.worst([peak for state in peaks.values() for peak in state])
+    print(f"gain0_db = {gains[compression.REFERENCE_DBM]:.4f}")
+    for line in compression.report(p1db, lower_bound, volts, failed):
+        print(line)
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (RuntimeError, ValueError, OSError, KeyError, stress.StressError) as error:
+        print(f"p1db failed: {error}")
+        sys.exit(1)
