@@ -4,6 +4,8 @@ CONFIG  := signoff/tinyrfswitch.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER  := tt_1p20V_27C
 BENCHES := model flow logic sparam p1db wake_tx wake_rx frame idd
+DSB_CONFIG  := signoff/rfsw_dsb.toml
+DSB_BENCHES := sparam p1db gdrv ref nvg wake_tx wake_rx frame idd
 PYTHON  ?= python3
 # the layout scripts need the klayout module, which $PYTHON_EXE has
 KLAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
@@ -42,7 +44,11 @@ benches: deps netlist extract
 	-signoff sim $(CONFIG) $(BENCHES) --corner $(CORNER) --samples 0 -j 6 2>&1 | tee build/benches.log
 	@for b in $(BENCHES); do grep -q "^$$b $(CORNER)" build/benches.log || \
 	  { echo "bench $$b printed no figures (see build/benches.log)"; exit 1; }; done
+	-signoff sim $(DSB_CONFIG) $(DSB_BENCHES) --corner $(CORNER) --samples 0 -j 6 2>&1 | tee build/benches_dsb.log
+	@for b in $(DSB_BENCHES); do grep -q "^$$b $(CORNER)" build/benches_dsb.log || \
+	  { echo "dual-supply bench $$b printed no figures (see build/benches_dsb.log)"; exit 1; }; done
 	@echo "Rows missed at $(CORNER) (signoff/pending says why):"; grep "^row .*missed" build/benches.log || echo "none"
+	@echo "Rows of the dual-supply variant missed at $(CORNER):"; grep "^row .*missed" build/benches_dsb.log || echo "none"
 
 # the real-number model against the transistors at typical
 model: deps netlist extract
@@ -53,6 +59,7 @@ cpu: deps netlist
 	command -v bc >/dev/null && test -x /usr/bin/time || \
 	  { apt-get update -qq && apt-get install -y -qq bc time; }
 	scripts/bench_cpu.sh
+	CONFIG=$(DSB_CONFIG) BENCHES="$(DSB_BENCHES)" scripts/bench_cpu.sh
 
 # shortest benches once at the crossings of the specification's ranges (outside CI)
 crossings: deps netlist extract

@@ -2,11 +2,11 @@
 # CPU seconds of each bench at each corner, one signoff sim each, JOBS at a time.
 # Prints "bench corner cpu_s figures" rows; a run with no figures prints FAILED and the script exits 1.
 set -u
-config=signoff/tinyrfswitch.toml
+config=${CONFIG:-signoff/tinyrfswitch.toml}
 jobs=${JOBS:-4}
 benches=${BENCHES:-"sparam p1db wake_tx wake_rx frame idd"}
 corners=${CORNERS:-"tt_1p20V_27C ss_1p08V_125C ff_1p32V_m40C ss_1p08V_m40C"}
-out=build/cpu
+out=build/cpu/$(basename "$config" .toml)
 mkdir -p "$out"
 
 run_one() {
