@@ -1,0 +1,75 @@
+* rfsw_gdrv: two-level gate driver, g = vgon while in is high, g = vnn while in is low
+.subckt rfsw_gdrv in g vgon vdd vss vnn
+
+* input inverter, VDD domain
+XMPI inb in vdd vdd sg13_lv_pmos w=2u l=0.13u
+XMNI inb in vss vss sg13_lv_nmos w=1u l=0.13u
+* P1's gate p1g = NAND(in, x1b): P1 turns on only once x1 has fallen, i.e. once the
+* shifter has flipped and N1 is turning off (no shoot-through into vnn); off at once
+XMPS x1b x1 vdd vdd sg13_lv_pmos w=1u l=0.13u
+XMNS x1b x1 vss vss sg13_lv_nmos w=0.5u l=0.13u
+XMPA p1g in  vdd vdd sg13_lv_pmos w=3u l=0.13u
+XMPB p1g x1b vdd vdd sg13_lv_pmos w=3u l=0.13u
+XMNA p1g in  na  vss sg13_lv_nmos w=3u l=0.13u
+XMNB na  x1b vss vss sg13_lv_nmos w=3u l=0.13u
+
+* cascode bias vcas = vnn + 0.7 (vdd - vnn): ten equal diodes, each body at its
+* own source so that they share the voltage evenly; a few nA, long and narrow
+XMB1  s1  s1  vnn vnn sg13_lv_nmos w=0.15u l=4u
+XMB2  s2  s2  s1  s1  sg13_lv_nmos w=0.15u l=4u
+XMB3  s3  s3  s2  s2  sg13_lv_nmos w=0.15u l=4u
+XMB4  s4  s4  s3  s3  sg13_lv_nmos w=0.15u l=4u
+XMB5  s5  s5  s4  s4  sg13_lv_nmos w=0.15u l=4u
+XMB6  s6  s6  s5  s5  sg13_lv_nmos w=0.15u l=4u
+XMB7  vcas vcas s6 s6  sg13_lv_nmos w=0.15u l=4u
+XMB8  s8  s8  vcas vcas sg13_lv_nmos w=0.15u l=4u
+XMB9  s9  s9  s8  s8  sg13_lv_nmos w=0.15u l=4u
+XMB10 vdd vdd s9  s9  sg13_lv_nmos w=0.15u l=4u
+* own p-wells; XIBB1 also holds the vnn-bodied devices below
+XIBB2 s1 vdd vss isolbox w=3u l=3u
+XIBB3 s2 vdd vss isolbox w=3u l=3u
+XIBB4 s3 vdd vss isolbox w=3u l=3u
+XIBB5 s4 vdd vss isolbox w=3u l=3u
+XIBB6 s5 vdd vss isolbox w=3u l=3u
+XIBB7 s6 vdd vss isolbox w=3u l=3u
+XIBB8 vcas vdd vss isolbox w=3u l=3u
+XIBB9 s8 vdd vss isolbox w=3u l=3u
+XIBB10 s9 vdd vss isolbox w=3u l=3u
+* divider caps in the same 0.7 : 0.3 ratio: vcas follows a fast ramp of vdd or vnn,
+* and 1 pF holds it against the cascodes' gate-drain kicks (a few fF each)
+XCB1 vcas vnn cap_cmim w=14u l=14u
+XCB2 vdd vcas cap_cmim w=22u l=22u
+
+* level shifter into the vnn domain: x high (near vcas, a follower) while in is low
+* PMOS input, PMOS cascode at VSS (keeps x1 above |Vtp|), NMOS cascode at vcas
+* (keeps x2's swing off the latch), weak latch at vnn that the input overpowers
+XMPX  x1 in  vdd vdd sg13_lv_pmos w=2u l=0.13u
+XMPCX x2 vss x1  x1  sg13_lv_pmos w=2u l=0.13u
+XMNCX x2 vcas x  x   sg13_lv_nmos w=3u l=0.13u
+XMNLX x  y   vnn vnn sg13_lv_nmos w=0.3u l=0.5u
+XMPY  y1 inb vdd vdd sg13_lv_pmos w=2u l=0.13u
+XMPCY y2 vss y1  y1  sg13_lv_pmos w=2u l=0.13u
+XMNCY y2 vcas y  y   sg13_lv_nmos w=3u l=0.13u
+XMNLY y  x   vnn vnn sg13_lv_nmos w=0.3u l=0.5u
+XIBX x vdd vss isolbox w=4u l=4u
+XIBY y vdd vss isolbox w=4u l=4u
+
+* vnn-domain rail vhl (about vcas, follower from vdd, no static load) and an
+* inverter on it driving N1's gate, so the latch sees two small gates only
+XMNF vdd vcas vhl vhl sg13_lv_nmos w=4u l=0.13u
+XIBF vhl vdd vss isolbox w=5u l=5u
+* 2 pF: N1's gate charge (about 30 fC) droops vhl by 15 mV
+XCF vhl vnn cap_cmim w=36u l=36u
+XMPD n1g y vhl vhl sg13_lv_pmos w=4u l=0.13u
+XMND n1g y vnn vnn sg13_lv_nmos w=2u l=0.13u
+
+* output: pull-up P1 from vgon, cascode P2 at VSS; pull-down N1 to vnn, cascode N2 at vcas
+* sized for under 1 kohm each way at ss, -40 C, vnn = -0.45 V
+XMP1 mp p1g vgon vgon sg13_lv_pmos w=12u l=0.13u ng=4
+XMP2 g  vss mp   mp   sg13_lv_pmos w=12u l=0.13u ng=4
+XMN2 g  vcas mn  mn   sg13_lv_nmos w=8u l=0.13u ng=4
+XMN1 mn n1g vnn  vnn  sg13_lv_nmos w=16u l=0.13u ng=8
+XIBN2 mn vdd vss isolbox w=8u l=6u
+* p-well at vnn: N1, the latch and the bottom bias diode
+XIBB1 vnn vdd vss isolbox w=12u l=8u
+.ends rfsw_gdrv
