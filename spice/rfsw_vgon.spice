@@ -1,0 +1,75 @@
+* rfsw_vgon: gate-on clamp, vgon = min(VDD, V_GON) with sourcing and sinking paths, and vgon_ok
+.subckt rfsw_vgon vdd vss vgon vgon_ok ib
+
+* reference current ib (about 50 nA, sourced in), ended in a diode; long devices
+* keep the mirrors' drain-voltage error near 15%
+XMIB ib ib vss vss sg13_lv_nmos w=0.3u l=8u
+* PMOS bias pb: ib mirrored into a PMOS diode
+XMB0 pb ib vss vss sg13_lv_nmos w=0.3u l=8u
+XMB1 pb pb vdd vdd sg13_lv_pmos w=1u l=2u
+
+* V_GON: three long diodes on vgon draw ib at about 1.16 V (tt, 27 C); moderate
+* inversion, so V_GON drifts about -0.8 mV/K and ib +-40% moves it by about +-0.1 V
+XMS3 vgon vgon t2 vss sg13_lv_nmos w=0.15u l=14u
+XMS2 t2 t2 t1 vss sg13_lv_nmos w=0.15u l=14u
+XMS1 t1 t1 vss vss sg13_lv_nmos w=0.15u l=14u
+
+* comparator A: z high while the stack draws less than ib (vgon under V_GON)
+XMZP z pb vdd vdd sg13_lv_pmos w=1u l=2u
+XMZN z t1 vss vss sg13_lv_nmos w=0.15u l=14u
+* pg low (trickle on) while z is high
+XMGN pg z vss vss sg13_lv_nmos w=0.5u l=0.13u
+XMGP pg pb vdd vdd sg13_lv_pmos w=1u l=2u
+* trickle path, 10 ib (0.5 uA): 45 mV/us net of the stack's 50 nA, so the
+* comparator's delay leaves a ripple of about 10 mV; switch in an n-well at its source
+XMCT pt pb vdd vdd sg13_lv_pmos w=10u l=2u
+XMPT vgon pg pt pt sg13_lv_pmos w=1u l=0.13u
+
+* comparator F: zf high while the stack draws less than 0.8 ib (vgon about
+* 40 mV under V_GON): the fast path charges only up to there
+XMFP zf pb vdd vdd sg13_lv_pmos w=0.8u l=2u
+XMFN zf t1 vss vss sg13_lv_nmos w=0.15u l=14u
+XMGFN pf zf vss vss sg13_lv_nmos w=0.5u l=0.13u
+XMGFP pf pb vdd vdd sg13_lv_pmos w=1u l=2u
+* fast path: limit 60 ib (3 uA, soft start: vgon climbs at most 0.3 V/us);
+* switch in an n-well at its source, full drive from the start
+XMCS pm pb vdd vdd sg13_lv_pmos w=60u l=2u ng=6
+XMP vgon pf pm pm sg13_lv_pmos w=10u l=0.13u ng=2
+
+* comparator B: u low while the stack draws more than 1.3 ib (vgon about 50 mV over V_GON)
+XMUP u pb vdd vdd sg13_lv_pmos w=1.3u l=2u
+XMUN u t1 vss vss sg13_lv_nmos w=0.15u l=14u
+* sinking path: PMOS switch on vgon (n-well at its source), limit 20 ib (1 uA)
+XMH h u vgon vgon sg13_lv_pmos w=1u l=0.13u
+XMHL h ib vss vss sg13_lv_nmos w=6u l=8u ng=2
+
+* reservoir C_VGON, 10 pF: a turn-on (about 0.7 pC) dips vgon by 70 mV
+XCV vgon vss cap_cmim w=82u l=82u
+
+* vgon_ok = NOT busy AND (vgon near V_GON OR VDD under V_GON)
+* busy (k high): the fast path is current-limited, pm a |Vtp| under VDD
+XMK k pm vdd vdd sg13_lv_pmos w=0.5u l=0.5u
+XMKN k ib vss vss sg13_lv_nmos w=0.3u l=8u
+* VDD under V_GON (w high): a stack like the sense stack, 4x longer, on VDD,
+* drawing less than 0.2 ib (VDD about 40 mV under V_GON)
+XMR3 vdd vdd r2 vss sg13_lv_nmos w=0.15u l=56u
+XMR2 r2 r2 r1 vss sg13_lv_nmos w=0.15u l=56u
+XMR1 r1 r1 vss vss sg13_lv_nmos w=0.15u l=56u
+XMWP w pb vdd vdd sg13_lv_pmos w=1u l=10u
+XMWN w r1 vss vss sg13_lv_nmos w=0.15u l=56u
+* logic: kb = NOT k, wb = NOT w, n1 = NAND(zf, wb), n2 = NAND(kb, n1), vgon_ok = NOT n2
+XMI1P kb k vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+XMI1N kb k vss vss sg13_lv_nmos w=0.3u l=0.13u
+XMI2P wb w vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+XMI2N wb w vss vss sg13_lv_nmos w=0.3u l=0.13u
+XMN1PA n1 zf vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+XMN1PB n1 wb vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+XMN1NA n1 zf n1s vss sg13_lv_nmos w=0.5u l=0.13u
+XMN1NB n1s wb vss vss sg13_lv_nmos w=0.5u l=0.13u
+XMN2PA n2 kb vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+XMN2PB n2 n1 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+XMN2NA n2 kb n2s vss sg13_lv_nmos w=0.5u l=0.13u
+XMN2NB n2s n1 vss vss sg13_lv_nmos w=0.5u l=0.13u
+XMI3P vgon_ok n2 vdd vdd sg13_lv_pmos w=1u l=0.13u
+XMI3N vgon_ok n2 vss vss sg13_lv_nmos w=0.5u l=0.13u
+.ends rfsw_vgon
