@@ -4,15 +4,21 @@
 * reference current ib (about 50 nA, sourced in), ended in a diode; long devices
 * keep the mirrors' drain-voltage error near 15%
 XMIB ib ib vss vss sg13_lv_nmos w=0.3u l=8u
-* PMOS bias pb: ib mirrored into a PMOS diode
-XMB0 pb ib vss vss sg13_lv_nmos w=0.3u l=8u
-XMB1 pb pb vdd vdd sg13_lv_pmos w=1u l=2u
+* PMOS bias pb: 2 ib mirrored into a PMOS diode (W/L = 1 carries 2 ib); the
+* mirrors' gates on pb are kept to about 0.3 pF, so pb settles within about 2 us
+XMB0 pb ib vss vss sg13_lv_nmos w=0.6u l=8u
+XMB1 pb pb vdd vdd sg13_lv_pmos w=2u l=2u
 
 * V_GON: three long diodes on vgon draw ib at about 1.16 V (tt, 27 C); moderate
 * inversion, so V_GON drifts about -0.8 mV/K and ib +-40% moves it by about +-0.1 V
 XMS3 vgon vgon t2 vss sg13_lv_nmos w=0.15u l=14u
 XMS2 t2 t2 t1 vss sg13_lv_nmos w=0.15u l=14u
 XMS1 t1 t1 vss vss sg13_lv_nmos w=0.15u l=14u
+* caps across the diodes: t1 follows a fast step of vgon at once by 0.3 of it,
+* the diodes' DC share at V_GON; 0.5 pF outweighs the 60 fF of gates on t1
+XCS3 vgon t2 cap_cmim w=18u l=18u
+XCS2 t2 t1 cap_cmim w=18u l=18u
+XCS1 t1 vss cap_cmim w=18u l=21u
 
 * comparator A: z high while the stack draws less than ib (vgon under V_GON)
 XMZP z pb vdd vdd sg13_lv_pmos w=1u l=2u
@@ -20,21 +26,24 @@ XMZN z t1 vss vss sg13_lv_nmos w=0.15u l=14u
 * pg low (trickle on) while z is high
 XMGN pg z vss vss sg13_lv_nmos w=0.5u l=0.13u
 XMGP pg pb vdd vdd sg13_lv_pmos w=1u l=2u
-* trickle path, 10 ib (0.5 uA): 45 mV/us net of the stack's 50 nA, so the
+* trickle path, 20 ib (1 uA): 47 mV/us net of the stack's 50 nA, so the
 * comparator's delay leaves a ripple of about 10 mV; switch in an n-well at its source
-XMCT pt pb vdd vdd sg13_lv_pmos w=10u l=2u
+XMCT pt pb vdd vdd sg13_lv_pmos w=5u l=0.5u
 XMPT vgon pg pt pt sg13_lv_pmos w=1u l=0.13u
 
-* comparator F: zf high while the stack draws less than 0.8 ib (vgon about
-* 40 mV under V_GON): the fast path charges only up to there
-XMFP zf pb vdd vdd sg13_lv_pmos w=0.8u l=2u
+* comparator F: zf high while the stack draws less than 0.7 ib (vgon about
+* 60 mV under V_GON): the fast path charges only up to there, and a turn-on's
+* dip stays above it, so the trickle alone refills it
+XMFP zf pb vdd vdd sg13_lv_pmos w=0.7u l=2u
 XMFN zf t1 vss vss sg13_lv_nmos w=0.15u l=14u
-XMGFN pf zf vss vss sg13_lv_nmos w=0.5u l=0.13u
-XMGFP pf pb vdd vdd sg13_lv_pmos w=1u l=2u
-* fast path: limit 60 ib (3 uA, soft start: vgon climbs at most 0.3 V/us);
-* switch in an n-well at its source, full drive from the start
-XMCS pm pb vdd vdd sg13_lv_pmos w=60u l=2u ng=6
-XMP vgon pf pm pm sg13_lv_pmos w=10u l=0.13u ng=2
+* pf low (fast path on) while zf is high; 2 ib pull-up, drawn only while the
+* fast path is on (charging, or VDD under V_GON)
+XMGFN pf zf vss vss sg13_lv_nmos w=1u l=0.13u
+XMGFP pf pb vdd vdd sg13_lv_pmos w=1u l=1u
+* fast path: limit about 80 ib (4 uA, soft start: vgon climbs at most 0.2 V/us);
+* short, so its gate loads pb little; switch in an n-well at its source
+XMCS pm pb vdd vdd sg13_lv_pmos w=20u l=0.5u ng=2
+XMP vgon pf pm pm sg13_lv_pmos w=4u l=0.13u
 
 * comparator B: u low while the stack draws more than 1.3 ib (vgon about 50 mV over V_GON)
 XMUP u pb vdd vdd sg13_lv_pmos w=1.3u l=2u
@@ -43,10 +52,10 @@ XMUN u t1 vss vss sg13_lv_nmos w=0.15u l=14u
 XMH h u vgon vgon sg13_lv_pmos w=1u l=0.13u
 XMHL h ib vss vss sg13_lv_nmos w=6u l=8u ng=2
 
-* reservoir C_VGON, 10 pF: a turn-on (about 0.7 pC) dips vgon by 70 mV
-XCV vgon vss cap_cmim w=82u l=82u
+* reservoir C_VGON, 20 pF: a turn-on (about 0.7 pC) dips vgon by 35 mV
+XCV vgon vss cap_cmim w=115u l=116u
 
-* vgon_ok = NOT busy AND (vgon near V_GON OR VDD under V_GON)
+* vgon_ok = NOT busy AND vgon up AND (vgon near V_GON OR VDD under V_GON)
 * busy (k high): the fast path is current-limited, pm a |Vtp| under VDD
 XMK k pm vdd vdd sg13_lv_pmos w=0.5u l=0.5u
 XMKN k ib vss vss sg13_lv_nmos w=0.3u l=8u
@@ -57,7 +66,13 @@ XMR2 r2 r2 r1 vss sg13_lv_nmos w=0.15u l=56u
 XMR1 r1 r1 vss vss sg13_lv_nmos w=0.15u l=56u
 XMWP w pb vdd vdd sg13_lv_pmos w=1u l=10u
 XMWN w r1 vss vss sg13_lv_nmos w=0.15u l=56u
-* logic: kb = NOT k, wb = NOT w, n1 = NAND(zf, wb), n2 = NAND(kb, n1), vgon_ok = NOT n2
+* vgon up (a low): vgon over about Vtn, against 0.2 ib; keeps vgon_ok low while
+* VDD is too low for the busy check (under about 0.7 V)
+XMAN a vgon vss vss sg13_lv_nmos w=0.3u l=1u
+XMAP a pb vdd vdd sg13_lv_pmos w=1u l=10u
+XMAIP ab a vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+XMAIN ab a vss vss sg13_lv_nmos w=0.3u l=0.13u
+* logic: kb = NOT k, wb = NOT w, n1 = NAND(zf, wb), n2 = NAND(kb, n1, ab), vgon_ok = NOT n2
 XMI1P kb k vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 XMI1N kb k vss vss sg13_lv_nmos w=0.3u l=0.13u
 XMI2P wb w vdd vdd sg13_lv_pmos w=0.5u l=0.13u
@@ -68,8 +83,12 @@ XMN1NA n1 zf n1s vss sg13_lv_nmos w=0.5u l=0.13u
 XMN1NB n1s wb vss vss sg13_lv_nmos w=0.5u l=0.13u
 XMN2PA n2 kb vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 XMN2PB n2 n1 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
-XMN2NA n2 kb n2s vss sg13_lv_nmos w=0.5u l=0.13u
-XMN2NB n2s n1 vss vss sg13_lv_nmos w=0.5u l=0.13u
+XMN2PC n2 ab vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+XMN2NA n2 kb n2s vss sg13_lv_nmos w=0.6u l=0.13u
+XMN2NB n2s n1 n2t vss sg13_lv_nmos w=0.6u l=0.13u
+XMN2NC n2t ab vss vss sg13_lv_nmos w=0.6u l=0.13u
+* 40 fF holds n2 at VDD (vgon_ok low) on a fast supply ramp, before the checks work
+XCN2 n2 vdd cap_cmim w=5u l=5u
 XMI3P vgon_ok n2 vdd vdd sg13_lv_pmos w=1u l=0.13u
 XMI3N vgon_ok n2 vss vss sg13_lv_nmos w=0.5u l=0.13u
 .ends rfsw_vgon
