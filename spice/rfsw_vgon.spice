@@ -9,8 +9,8 @@ XMIB ib ib vss vss sg13_lv_nmos w=0.3u l=8u
 XMB0 pb ib vss vss sg13_lv_nmos w=0.6u l=8u
 XMB1 pb pb vdd vdd sg13_lv_pmos w=2u l=2u
 
-* V_GON: three long diodes on vgon draw ib at about 1.16 V (tt, 27 C); moderate
-* inversion, so V_GON drifts about -0.8 mV/K and ib +-40% moves it by about +-0.1 V
+* V_GON: three long diodes on vgon draw ib at 1.16 V (tt, 27 C); moderate
+* inversion: -1.1 mV/K, and ib of 30 or 70 nA moves it by -150 or +120 mV
 XMS3 vgon vgon t2 vss sg13_lv_nmos w=0.15u l=14u
 XMS2 t2 t2 t1 vss sg13_lv_nmos w=0.15u l=14u
 XMS1 t1 t1 vss vss sg13_lv_nmos w=0.15u l=14u
@@ -31,8 +31,8 @@ XMGP pg pb vdd vdd sg13_lv_pmos w=1u l=2u
 XMCT pt pb vdd vdd sg13_lv_pmos w=5u l=0.5u
 XMPT vgon pg pt pt sg13_lv_pmos w=1u l=0.13u
 
-* comparator F: zf high while the stack draws less than 0.7 ib (vgon about
-* 60 mV under V_GON): the fast path charges only up to there, and a turn-on's
+* comparator F: zf high while the stack draws less than 0.7 ib (vgon 100 mV
+* under V_GON): the fast path charges only up to there, and a turn-on's
 * dip stays above it, so the trickle alone refills it
 XMFP zf pb vdd vdd sg13_lv_pmos w=0.7u l=2u
 XMFN zf t1 vss vss sg13_lv_nmos w=0.15u l=14u
@@ -45,8 +45,8 @@ XMGFP pf pb vdd vdd sg13_lv_pmos w=1u l=1u
 XMCS pm pb vdd vdd sg13_lv_pmos w=20u l=0.5u ng=2
 XMP vgon pf pm pm sg13_lv_pmos w=4u l=0.13u
 
-* comparator B: u low while the stack draws more than 1.3 ib (vgon about 50 mV over V_GON)
-XMUP u pb vdd vdd sg13_lv_pmos w=1.3u l=2u
+* comparator B: u low while the stack draws more than 1.2 ib (vgon over V_GON + 55 mV)
+XMUP u pb vdd vdd sg13_lv_pmos w=1.2u l=2u
 XMUN u t1 vss vss sg13_lv_nmos w=0.15u l=14u
 * sinking path: PMOS switch on vgon (n-well at its source), limit 20 ib (1 uA)
 XMH h u vgon vgon sg13_lv_pmos w=1u l=0.13u
@@ -60,11 +60,11 @@ XCV vgon vss cap_cmim w=115u l=116u
 XMK k pm vdd vdd sg13_lv_pmos w=0.5u l=0.5u
 XMKN k ib vss vss sg13_lv_nmos w=0.3u l=8u
 * VDD under V_GON (w high): a stack like the sense stack, 4x longer, on VDD,
-* drawing less than 0.2 ib (VDD about 40 mV under V_GON)
+* drawing less than about 0.25 ib (VDD under 1.11 V, V_GON - 45 mV, at tt)
 XMR3 vdd vdd r2 vss sg13_lv_nmos w=0.15u l=56u
 XMR2 r2 r2 r1 vss sg13_lv_nmos w=0.15u l=56u
 XMR1 r1 r1 vss vss sg13_lv_nmos w=0.15u l=56u
-XMWP w pb vdd vdd sg13_lv_pmos w=1u l=10u
+XMWP w pb vdd vdd sg13_lv_pmos w=1u l=8u
 XMWN w r1 vss vss sg13_lv_nmos w=0.15u l=56u
 * vgon up (a low): vgon over about Vtn, against 0.2 ib; keeps vgon_ok low while
 * VDD is too low for the busy check (under about 0.7 V)
