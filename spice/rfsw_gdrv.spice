@@ -5,26 +5,33 @@
 XMPI inb in vdd vdd sg13_lv_pmos w=2u l=0.13u
 XMNI inb in vss vss sg13_lv_nmos w=1u l=0.13u
 * P1's gate p1g = NAND(in, x1b): P1 turns on only once x1 has fallen, i.e. once the
-* shifter has flipped and N1 is turning off (no shoot-through into vnn); off at once
-XMPS x1b x1 vdd vdd sg13_lv_pmos w=1u l=0.13u
-XMNS x1b x1 vss vss sg13_lv_nmos w=0.5u l=0.13u
+* shifter has flipped and N1 is turning off (no shoot-through into vnn); off at once;
+* the x1 inverter switches high (strong PMOS) to see x1 fall early
+XMPS x1b x1 vdd vdd sg13_lv_pmos w=2u l=0.13u
+XMNS x1b x1 vss vss sg13_lv_nmos w=0.3u l=0.13u
 XMPA p1g in  vdd vdd sg13_lv_pmos w=3u l=0.13u
 XMPB p1g x1b vdd vdd sg13_lv_pmos w=3u l=0.13u
 XMNA p1g in  na  vss sg13_lv_nmos w=3u l=0.13u
 XMNB na  x1b vss vss sg13_lv_nmos w=3u l=0.13u
+* 6 fF on the NAND's inner node: in's edge couples it 0.2 V under VSS without
+XCNA na vss cap_cmim w=2u l=2u
 
-* cascode bias vcas = vnn + 0.7 (vdd - vnn): ten equal diodes, each body at its
-* own source so that they share the voltage evenly; a few nA, long and narrow
-XMB1  s1  s1  vnn vnn sg13_lv_nmos w=0.15u l=4u
-XMB2  s2  s2  s1  s1  sg13_lv_nmos w=0.15u l=4u
-XMB3  s3  s3  s2  s2  sg13_lv_nmos w=0.15u l=4u
-XMB4  s4  s4  s3  s3  sg13_lv_nmos w=0.15u l=4u
-XMB5  s5  s5  s4  s4  sg13_lv_nmos w=0.15u l=4u
-XMB6  s6  s6  s5  s5  sg13_lv_nmos w=0.15u l=4u
-XMB7  vcas vcas s6 s6  sg13_lv_nmos w=0.15u l=4u
-XMB8  s8  s8  vcas vcas sg13_lv_nmos w=0.15u l=4u
-XMB9  s9  s9  s8  s8  sg13_lv_nmos w=0.15u l=4u
-XMB10 vdd vdd s9  s9  sg13_lv_nmos w=0.15u l=4u
+* cascode bias vcas = vnn + 0.75 (vdd - vnn): twelve equal diodes, each body at
+* its own source so that they share the voltage evenly; a few nA, long and narrow.
+* 0.75: the followers' high level (vcas - Vth) still drives the latch at ss, -40 C,
+* and vcas - vnn stays at 1.48 V at 1.32 V and vnn = -0.65 V
+XMB1 s1 s1 vnn vnn sg13_lv_nmos w=0.15u l=4u
+XMB2 s2 s2 s1 s1 sg13_lv_nmos w=0.15u l=4u
+XMB3 s3 s3 s2 s2 sg13_lv_nmos w=0.15u l=4u
+XMB4 s4 s4 s3 s3 sg13_lv_nmos w=0.15u l=4u
+XMB5 s5 s5 s4 s4 sg13_lv_nmos w=0.15u l=4u
+XMB6 s6 s6 s5 s5 sg13_lv_nmos w=0.15u l=4u
+XMB7 s7 s7 s6 s6 sg13_lv_nmos w=0.15u l=4u
+XMB8 s8 s8 s7 s7 sg13_lv_nmos w=0.15u l=4u
+XMB9 vcas vcas s8 s8 sg13_lv_nmos w=0.15u l=4u
+XMB10 s10 s10 vcas vcas sg13_lv_nmos w=0.15u l=4u
+XMB11 s11 s11 s10 s10 sg13_lv_nmos w=0.15u l=4u
+XMB12 vdd vdd s11 s11 sg13_lv_nmos w=0.15u l=4u
 * own p-wells; XIBB1 also holds the vnn-bodied devices below
 XIBB2 s1 vdd vss isolbox w=3u l=3u
 XIBB3 s2 vdd vss isolbox w=3u l=3u
@@ -32,12 +39,14 @@ XIBB4 s3 vdd vss isolbox w=3u l=3u
 XIBB5 s4 vdd vss isolbox w=3u l=3u
 XIBB6 s5 vdd vss isolbox w=3u l=3u
 XIBB7 s6 vdd vss isolbox w=3u l=3u
-XIBB8 vcas vdd vss isolbox w=3u l=3u
+XIBB8 s7 vdd vss isolbox w=3u l=3u
 XIBB9 s8 vdd vss isolbox w=3u l=3u
-XIBB10 s9 vdd vss isolbox w=3u l=3u
-* divider caps in the same 0.7 : 0.3 ratio: vcas follows a fast ramp of vdd or vnn,
+XIBB10 vcas vdd vss isolbox w=3u l=3u
+XIBB11 s10 vdd vss isolbox w=3u l=3u
+XIBB12 s11 vdd vss isolbox w=3u l=3u
+* divider caps in the same 0.75 : 0.25 ratio: vcas follows a fast ramp of vdd or vnn,
 * and 1 pF holds it against the cascodes' gate-drain kicks (a few fF each)
-XCB1 vcas vnn cap_cmim w=14u l=14u
+XCB1 vcas vnn cap_cmim w=14u l=12u
 XCB2 vdd vcas cap_cmim w=22u l=22u
 
 * level shifter into the vnn domain: x high (near vcas, a follower) while in is low
@@ -52,6 +61,10 @@ XMPCY y2 vss y1  y1  sg13_lv_pmos w=2u l=0.13u
 XMNCY y2 vcas y  y   sg13_lv_nmos w=3u l=0.13u
 XMNLY y  x   vnn vnn sg13_lv_nmos w=0.3u l=0.5u
 XIBX x vdd vss isolbox w=4u l=4u
+* 14 fF on x1 and y1: the input's edge, through the input device's gate-drain
+* overlap, lifts them about 0.18 V over VDD without (1.5 V to PCX's gate at ff)
+XCX1 x1 vss cap_cmim w=3u l=3u
+XCY1 y1 vss cap_cmim w=3u l=3u
 XIBY y vdd vss isolbox w=4u l=4u
 
 * vnn-domain rail vhl (about vcas, follower from vdd, no static load) and an
