@@ -20,18 +20,18 @@ XCNA na vss cap_cmim w=2u l=2u
 * its own source so that they share the voltage evenly; a few nA, long and narrow.
 * 0.75: the followers' high level (vcas - Vth) still drives the latch at ss, -40 C,
 * and vcas - vnn stays at 1.48 V at 1.32 V and vnn = -0.65 V
-XMB1 s1 s1 vnn vnn sg13_lv_nmos w=0.15u l=4u
-XMB2 s2 s2 s1 s1 sg13_lv_nmos w=0.15u l=4u
-XMB3 s3 s3 s2 s2 sg13_lv_nmos w=0.15u l=4u
-XMB4 s4 s4 s3 s3 sg13_lv_nmos w=0.15u l=4u
-XMB5 s5 s5 s4 s4 sg13_lv_nmos w=0.15u l=4u
-XMB6 s6 s6 s5 s5 sg13_lv_nmos w=0.15u l=4u
-XMB7 s7 s7 s6 s6 sg13_lv_nmos w=0.15u l=4u
-XMB8 s8 s8 s7 s7 sg13_lv_nmos w=0.15u l=4u
-XMB9 vcas vcas s8 s8 sg13_lv_nmos w=0.15u l=4u
-XMB10 s10 s10 vcas vcas sg13_lv_nmos w=0.15u l=4u
-XMB11 s11 s11 s10 s10 sg13_lv_nmos w=0.15u l=4u
-XMB12 vdd vdd s11 s11 sg13_lv_nmos w=0.15u l=4u
+XMB1 s1 s1 vnn vnn sg13_lv_nmos w=0.15u l=8u
+XMB2 s2 s2 s1 s1 sg13_lv_nmos w=0.15u l=8u
+XMB3 s3 s3 s2 s2 sg13_lv_nmos w=0.15u l=8u
+XMB4 s4 s4 s3 s3 sg13_lv_nmos w=0.15u l=8u
+XMB5 s5 s5 s4 s4 sg13_lv_nmos w=0.15u l=8u
+XMB6 s6 s6 s5 s5 sg13_lv_nmos w=0.15u l=8u
+XMB7 s7 s7 s6 s6 sg13_lv_nmos w=0.15u l=8u
+XMB8 s8 s8 s7 s7 sg13_lv_nmos w=0.15u l=8u
+XMB9 vcas vcas s8 s8 sg13_lv_nmos w=0.15u l=8u
+XMB10 s10 s10 vcas vcas sg13_lv_nmos w=0.15u l=8u
+XMB11 s11 s11 s10 s10 sg13_lv_nmos w=0.15u l=8u
+XMB12 vdd vdd s11 s11 sg13_lv_nmos w=0.15u l=8u
 * own p-wells; XIBB1 also holds the vnn-bodied devices below
 XIBB2 s1 vdd vss isolbox w=3u l=3u
 XIBB3 s2 vdd vss isolbox w=3u l=3u
