@@ -87,6 +87,9 @@ XMN2PC n2 ab vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 XMN2NA n2 kb n2s vss sg13_lv_nmos w=0.6u l=0.13u
 XMN2NB n2s n1 n2t vss sg13_lv_nmos w=0.6u l=0.13u
 XMN2NC n2t ab vss vss sg13_lv_nmos w=0.6u l=0.13u
+* 6 fF on each inner node of the NAND: its inputs' edges couple them 0.18 V under VSS without
+XCN2S n2s vss cap_cmim w=2u l=2u
+XCN2T n2t vss cap_cmim w=2u l=2u
 * 40 fF holds n2 at VDD (vgon_ok low) on a fast supply ramp, before the checks work
 XCN2 n2 vdd cap_cmim w=5u l=5u
 XMI3P vgon_ok n2 vdd vdd sg13_lv_pmos w=1u l=0.13u
