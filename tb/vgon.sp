@@ -33,7 +33,7 @@ Rrx rx 0 50
 .save v(xc.n2) v(xc.n2s) v(xc.n2t) v(xc.pb) v(xc.pf) v(xc.pg)
 .save v(xc.pm) v(xc.pt) v(xc.r1) v(xc.r2) v(xc.t1) v(xc.t2)
 .save v(xc.u) v(xc.w) v(xc.wb) v(xc.z) v(xc.zf)
-.save v(ok) v(gline) vdd#branch
+.save v(gline) vdd#branch
 .control
 let trk = 1u
 let ramp_us = 1e6 * trk
