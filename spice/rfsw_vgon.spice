@@ -40,10 +40,11 @@ XMFN zf t1 vss vss sg13_lv_nmos w=0.15u l=14u
 * fast path is on (charging, or VDD under V_GON)
 XMGFN pf zf vss vss sg13_lv_nmos w=1u l=0.13u
 XMGFP pf pb vdd vdd sg13_lv_pmos w=1u l=1u
-* fast path: limit about 80 ib (4 uA, soft start: vgon climbs at most 0.2 V/us);
-* short, so its gate loads pb little; switch in an n-well at its source
-XMCS pm pb vdd vdd sg13_lv_pmos w=20u l=0.5u ng=2
-XMP vgon pf pm pm sg13_lv_pmos w=4u l=0.13u
+* fast path: limit about 160 ib by the mirror ratio (soft start: vgon climbs at
+* most 0.33 V/us at tt into C_VGON); short, so its gate loads pb little; switch in
+* an n-well at its source
+XMCS pm pb vdd vdd sg13_lv_pmos w=40u l=0.5u ng=4
+XMP vgon pf pm pm sg13_lv_pmos w=8u l=0.13u ng=2
 
 * comparator B: u low while the stack draws more than 1.2 ib (vgon over V_GON + 55 mV)
 XMUP u pb vdd vdd sg13_lv_pmos w=1.2u l=2u
