@@ -25,6 +25,7 @@ SKIP_PREFIXES = ("sg13g2_",)
 PAIRS = ("gd", "gs", "ds", "gb", "db", "sb")
 GROUND = {"0", "gnd"}
 TAG = "stress_pair"
+SAVES_TOKEN = "STRESS_SAVES"
 
 Device = namedtuple("Device", "path d g s b")
 
@@ -142,6 +143,19 @@ def control_lines(found):
             names.append(f"$&{name}")
         lines.append(f"echo \"{TAG} {device.path} " + " ".join(names) + "\"")
     return lines
+
+
+def probed(text, probe_path, within=None):
+    """A deck's text with the saves and peak lines of its devices (under `within`) put in: the
+    saves in place of the line SAVES_TOKEN, the peaks before the last .endc. The deck is written
+    to probe_path without them first, so that its includes are read as ngspice will read them."""
+    if SAVES_TOKEN not in text or ".endc" not in text:
+        raise StressError(f"{probe_path}: no {SAVES_TOKEN} line or no .endc in the deck")
+    Path(probe_path).write_text(text.replace(SAVES_TOKEN, ""))
+    found = devices(probe_path, within=within)
+    text = text.replace(SAVES_TOKEN, "\n".join(save_lines(found)))
+    head, tail = text.rsplit(".endc", 1)
+    return head + "\n".join(control_lines(found)) + "\n.endc" + tail, found
 
 
 def read_pairs(text, expected=None):

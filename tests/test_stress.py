@@ -81,3 +81,26 @@ def test_peaks_from_ngspice(tmp_path):
     second = {pair: value for value, path, pair in peaks if path == "xtop.xm2"}
     assert second["ds"] == pytest.approx(1.2 / 3, abs=0.01)
     assert second["sb"] == pytest.approx(abs(-0.8 / 3 - 0.1), abs=0.01)
+
+
+def test_probed_puts_saves_and_peaks_in(tmp_path):
+    text = (CASES / "stress_top.sp").read_text().replace("STRESS_LINES", "")
+    text = text.replace(".control", "STRESS_SAVES\n.control")
+    (tmp_path / "stress_block.spice").write_text((CASES / "stress_block.spice").read_text())
+    probed, found = stress.probed(text, tmp_path / "probe.sp", within="xtop")
+    assert [device.path for device in found] == ["xtop.xm1", "xtop.xm2"]
+    assert "STRESS_SAVES" not in probed and ".save v(b) v(d) v(g) v(out) v(xtop.mid)" in probed
+    lines = probed.splitlines()
+    assert lines.index(".endc") > max(k for k, line in enumerate(lines) if line.startswith("echo \"stress_pair"))
+    with pytest.raises(stress.StressError, match="no STRESS_SAVES"):
+        stress.probed(text.replace("STRESS_SAVES", ""), tmp_path / "probe.sp")
+
+
+def test_bench_figures_exactly_once():
+    import stress_bench
+    output = "rout_up_ohm = 330.7\nvhi0                =  1.2e+00\nfall_ns = 7.75e-02\n"
+    assert stress_bench.figures(output, ["rout_up_ohm", "fall_ns"]) == [("rout_up_ohm", 330.7), ("fall_ns", 0.0775)]
+    with pytest.raises(ValueError, match="no figure rout_down_ohm"):
+        stress_bench.figures(output, ["rout_down_ohm"])
+    with pytest.raises(ValueError, match="printed twice"):
+        stress_bench.figures(output + "fall_ns = 1\n", ["fall_ns"])
