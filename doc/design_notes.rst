@@ -387,3 +387,67 @@ Logic bench at the end of the CI run
    1,371 s. Its tone at ANT made the model solve the network at every 0.1 ns bias step
    through 8,000 random cycles, while none of its checks reads tx or rx. The tone now stays on
    for the directed sequence only, and the bench takes 16 s with the same counts and checks.
+
+Dual-supply variant: gate driver and clamp
+------------------------------------------
+
+Figures in this section come from the gdrv bench (``signoff sim signoff/rfsw_dsb.toml gdrv``)
+and from development runs of the clamp alone from a supply ramp, on the extracted core.
+
+Level shifter stuck at ss_1p08V_m40C
+   With a 0.6/0.13 um latch in the shifter into the vnn domain, the gate line stuck at
+   -0.26 V while 0.78 mA flowed from vgon to vnn. The followers' high level (vcas minus a
+   threshold) is only about 0.1 V at that corner and can't overpower such a latch. The latch is
+   now weak (two small gates), N1 is driven through an inverter on its own rail (vhl), and the
+   cascode bias moved from 0.70 to 0.75 of the way from vnn to VDD.
+
+Shoot-through into vnn on a rise
+   Driven straight from the input, the pull-up turned on while the pull-down was still on and
+   pushed 3 pC into vnn per rise at ss_1p08V_m40C. The pull-up's gate is now NAND(in, not x1),
+   so it waits for the shifter to flip: about 0.1 pC a rise at tt.
+
+Edge spikes past the rails
+   Input edges coupled through the gate-drain overlaps pushed the shifter's nodes 0.18 V over
+   VDD and the NAND's inner node 0.2 V under VSS, giving 1.5 V pairs at ff_1p32V_m40C. Small
+   cap_cmim loads (6 to 14 fF) on those nodes bring the pairs to about 1.43 V; the same fix on
+   the clamp's vgon_ok gate took it from 1.50 to 1.33 V.
+
+Driver's operating point at ss_1p08V_m40C
+   With rfsw_rf as its load the driver's operating point does not converge in ngspice's 100
+   iterations at ss_1p08V_m40C, where its bias currents are in the pA range. The gdrv bench
+   powers up from zero (uic); 8 um long bias diodes let the driver alone converge, and
+   ``itl1=500`` converges with the load as well.
+
+Clamp that never regulated
+   The clamp's first reference stack (two 80 um diodes) sat in strong inversion, so its current
+   changed by about 0.25% per mV, and the bias mirror read 60% high from its drain voltage:
+   the comparator never tripped and vgon stayed at VDD. Mirrors 8 um long and a stack of three
+   0.15/14 um diodes now set V_GON near 1.16 V at tt, with the trip points set by DC sweeps.
+
+Relaxation oscillation in the clamp
+   The stack's own 50 nA bled C_VGON, and the switched source with the comparator's delay and
+   the shunt made a 30 to 40 mV limit cycle drawing 1.3 uA. A fast path now stops 100 mV below
+   V_GON, a 1 uA trickle finishes the charge, and the shunt acts from V_GON + 55 mV.
+
+Comparator lag after a turn-on
+   The stack's inner nodes held their charge, so the comparators saw vgon about 80 mV late and
+   the fast path overshot by 115 mV at ff_1p32V_m40C. Capacitors across the stack in its DC
+   ratio, and C_VGON raised to 20 pF so that a turn-on's dip (35 to 40 mV) stays above the
+   fast path's threshold, removed the overshoot.
+
+Slow clamp start
+   About 3 pF of mirror gates on the PMOS bias node, charged by 50 nA, kept every source off
+   for several microseconds after the ramp. Short devices for the large mirrors and a bias
+   diode at twice ib fixed it.
+
+vgon_ok glitches
+   vgon_ok followed VDD up to 0.56 V during a 1 us ramp and dropped at every turn-on while the
+   fast path was busy. A 40 fF capacitor from the gate's output to vdd, a "vgon up" term and
+   the fast path's threshold below the turn-on dip removed both.
+
+V_GON drifts with temperature
+   The clamp's reference is three diodes in moderate inversion, so V_GON falls by about
+   1.1 mV/K at a constant ib (1.232 V at -40 C, 1.043 V at 125 C, DC sweeps) and moves by about
+   6 mV per nA of ib. At tt, -40 C and 1.32 V vgon settles at 1.25 V and peaks at 1.27 V, over
+   the 1.23 V aim; at ff_1p32V_m40C V_GON is only 0.98 V. The corners of the clamp belong to
+   the next step of the variant.
