@@ -1,9 +1,16 @@
 * rfsw_nvg_osc: gated current-starved ring oscillator with non-overlapping two-phase outputs
-* pump_en high: runs at about 30 MHz; pump_en low: stops with ck high, ckb low, no bias current
+* pump_en high: runs at about 30 MHz while slow is low (start-up), a few MHz while slow is high
+* pump_en low: stops with ck high, ckb low, no bias current
 * ck and ckb are never high together (both low for about 1 ns at each change)
-.subckt rfsw_nvg_osc vdd vss pump_en ck ckb
-* bias, on only while pump_en: about 2 uA through rhigh into a diode NMOS
-XRB vdd vbn vss rhigh w=0.5u l=rbl
+.subckt rfsw_nvg_osc vdd vss pump_en slow ck ckb
+* bias, on only while pump_en: 5.4 Mohm rhigh into a diode NMOS (slow rate)
+XRB1 vdd rb1 vss rhigh w=0.5u l=500u
+XRB2 rb1 rb2 vss rhigh w=0.5u l=500u
+XRB3 rb2 rb3 vss rhigh w=0.5u l=500u
+XRB4 rb3 vbn vss rhigh w=0.5u l=500u
+* fast rate while slow is low: 360 kohm in parallel
+XMPF rf slow vdd vdd sg13_lv_pmos w=1u l=0.13u
+XRF rf vbn vss rhigh w=0.5u l=110u
 XMNB vbn vbn sb vss sg13_lv_nmos w=0.5u l=1u
 XMNE sb pump_en vss vss sg13_lv_nmos w=0.5u l=0.2u
 * pump_en low: starve gates to vdd, ring held static by the NAND

@@ -1,0 +1,64 @@
+* rfsw_nvg_det: vnn level detector by current comparison, with hysteresis
+* sense: NMOS gate on vss, two Vgs plus I*R above vnn; I(vnn) grows as vnn falls
+* pump_en high while vnn above -0.55 V; vnn_ok high below -0.45 V; arm_ok high below -0.35 V
+.subckt rfsw_nvg_det vdd vss vnn ib pump_en vnn_ok arm_ok
+* ratios from unit devices: NMOS w=1u l=16u, PMOS w=0.5u l=0.5u (small gates: vps settles in tens of ns)
+* bias: ib (50 nA) into four NMOS units and their cascode; each sink unit carries ib/4
+XMNDC ib ib vb1 vss sg13_lv_nmos w=1u l=1u
+XMND vb1 vb1 vss vss sg13_lv_nmos w=4u l=16u ng=4
+* sense branch vdd -> PMOS diode (4 units) -> two NMOS -> 4 Mohm -> vnn; 50 nA at -0.55 V
+XMPS vps vps vdd vdd sg13_lv_pmos w=2u l=0.5u ng=4
+XMS1 vps vss s1 s1 sg13_lv_nmos w=1u l=1u
+XMS2 s1 s1 s2 s2 sg13_lv_nmos w=1u l=1u
+* 2 Vgs (CTAT) plus I*R (PTAT): threshold -0.50 to -0.61 V from 125 to -40 C
+XRS1 s2 rs1 vss rhigh w=0.5u l=309u
+XRS2 rs1 rs2 vss rhigh w=0.5u l=309u
+XRS3 rs2 rs3 vss rhigh w=0.5u l=309u
+XRS4 rs3 vnn vss rhigh w=0.5u l=309u
+* 0.8 pF speed-up: s2 follows vnn without the 4 Mohm RC; while the pump pulls vnn down,
+* C*dV/dt adds to I and stops the burst early (smaller ripple)
+XCF s2 vnn cap_cmim w=23u l=23u
+* each sense NMOS in its own isolbox, p-well on its source
+XIS1 s1 vdd vss isolbox w=3.5u l=3.5u
+XIS2 s2 vdd vss isolbox w=3.5u l=3.5u
+* sinks cascoded by small devices (a long cascode loads n with its channel)
+* levels as I(vnn)/ib: 1.0, 0.75, 0.5; at tt (5 mV/us sweep) -0.56, -0.51/-0.49, -0.47/-0.41 V
+* pump_en: copy 8 units (2 I) against sink 8 units (2 ib), twice the current for speed
+XMC3 n3 vps vdd vdd sg13_lv_pmos w=4u l=0.5u ng=8
+XMK3 k3 vb1 vss vss sg13_lv_nmos w=8u l=16u ng=8
+XMK3C n3 ib k3 vss sg13_lv_nmos w=1u l=1u
+* vnn_ok: copy 4 units (I) against sink 3 units (0.75 ib)
+XMC2 n2 vps vdd vdd sg13_lv_pmos w=2u l=0.5u ng=4
+XMK2 k2 vb1 vss vss sg13_lv_nmos w=3u l=16u ng=3
+XMK2C n2 ib k2 vss sg13_lv_nmos w=1u l=1u
+* arm_ok: copy 2 units (I/2) against sink 1 unit (ib/4)
+XMC1 n1 vps vdd vdd sg13_lv_pmos w=1u l=0.5u ng=2
+XMK1 k1 vb1 vss vss sg13_lv_nmos w=1u l=16u
+XMK1C n1 ib k1 vss sg13_lv_nmos w=1u l=1u
+* hysteresis: about 1/20 of a unit (l=160u) more sink while the output says not yet (pump_en: l=80u on 8 units)
+XMH3 h3 vb1 vss vss sg13_lv_nmos w=1u l=80u
+XMHS3 n3 y3 h3 vss sg13_lv_nmos w=1u l=0.5u
+XMH2 h2 vb1 vss vss sg13_lv_nmos w=1u l=160u
+XMHS2 n2 y2 h2 vss sg13_lv_nmos w=1u l=0.5u
+XMH1 h1 vb1 vss vss sg13_lv_nmos w=1u l=160u
+XMHS1 n1 y1 h1 vss sg13_lv_nmos w=1u l=0.5u
+* first inverters, pull-down starved at ib: no crowbar beyond 50 nA on a slow node
+XMY3p y3 n3 vdd vdd sg13_lv_pmos w=0.3u l=0.5u
+XMY3n y3 n3 f3 vss sg13_lv_nmos w=0.3u l=0.5u
+XMY3s f3 vb1 vss vss sg13_lv_nmos w=4u l=16u ng=4
+XMY2p y2 n2 vdd vdd sg13_lv_pmos w=0.3u l=0.5u
+XMY2n y2 n2 f2 vss sg13_lv_nmos w=0.3u l=0.5u
+XMY2s f2 vb1 vss vss sg13_lv_nmos w=4u l=16u ng=4
+XMY1p y1 n1 vdd vdd sg13_lv_pmos w=0.3u l=0.5u
+XMY1n y1 n1 f1 vss sg13_lv_nmos w=0.3u l=0.5u
+XMY1s f1 vb1 vss vss sg13_lv_nmos w=4u l=16u ng=4
+* output buffers to full logic levels
+XMZ3p z3 y3 vdd vdd sg13_lv_pmos w=0.3u l=0.3u
+XMZ3n z3 y3 vss vss sg13_lv_nmos w=0.3u l=0.3u
+XMO3p pump_en z3 vdd vdd sg13_lv_pmos w=0.6u l=0.2u
+XMO3n pump_en z3 vss vss sg13_lv_nmos w=0.3u l=0.2u
+XMO2p vnn_ok y2 vdd vdd sg13_lv_pmos w=0.6u l=0.2u
+XMO2n vnn_ok y2 vss vss sg13_lv_nmos w=0.3u l=0.2u
+XMO1p arm_ok y1 vdd vdd sg13_lv_pmos w=0.6u l=0.2u
+XMO1n arm_ok y1 vss vss sg13_lv_nmos w=0.3u l=0.2u
+.ends rfsw_nvg_det
