@@ -13,7 +13,11 @@
 .param pin_dbm = 12
 .param vsource = {sqrt(8*50*1e-3*10**(pin_dbm/10))}
 
-Vdd vdd 0 {vdd}
+* supply up in 5 ns from 0 V, the reservoirs and gate lines started at their levels by .ic: with
+* the rails held by .ic ngspice finds no operating point for the generator's detector. The
+* reference then starts in about 0.7 us, after the kept window, so the bias blocks' own stress
+* here is not their regulating state's; the nvg bench judges that over start-up and regulation
+Vdd vdd 0 PWL(0 0 5n {vdd})
 
 * drivers' inputs from tie cells through the sequencer's buffers: IN_T and IN_R name the state
 XHI hi vdd 0 sg13g2_tiehi
@@ -23,12 +27,12 @@ XBR in_r IN_R vdd 0 sg13g2_buf_4
 .include tb/dsb_bias.inc
 
 * the reservoirs start at their regulated levels; the gate lines at the rails they are driven to
-.ic v(vnn)=VNN_IC v(vgon)=VGON_IC v(gt)=GT_IC v(gr)=GR_IC
+.ic v(vnn)=VNN_IC v(vgon)=VGON_IC v(gate_tx)=GT_IC v(gate_rx)=GR_IC
 
-XRF ant tx rx gt 0 gr 0 vdd 0 rfsw_rf
+XRF ant tx rx gate_tx 0 gate_rx 0 vdd 0 rfsw_rf
 
-* the tone ramps up over 2 ns: a full-power step at t = 0 stalls the solver at 24 dBm
-BANT pant 0 v = {vsource} * min(time / 2n, 1) * sin(2 * 3.14159265358979 * 28e9 * time)
+* the tone ramps up over 2 ns once the supply is up: a full-power step stalls the solver
+BANT pant 0 v = {vsource} * min(max((time - 5n) / 2n, 0), 1) * sin(2 * 3.14159265358979 * 28e9 * time)
 RANT pant ant 50
 RTX tx 0 50
 RRX rx 0 50

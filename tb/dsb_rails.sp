@@ -20,12 +20,12 @@ XBT in_t hi vdd 0 sg13g2_buf_4
 XBR in_r lo vdd 0 sg13g2_buf_4
 .include tb/dsb_bias.inc
 
-XRF ant tx rx gt 0 gr 0 vdd 0 rfsw_rf
+XRF ant tx rx gate_tx 0 gate_rx 0 vdd 0 rfsw_rf
 RANT ant 0 50
 RTX tx 0 50
 RRX rx 0 50
 
-.save v(vnn) v(vgon) v(vnn_ok) v(vgon_ok) v(gt) v(gr)
+.save v(vnn) v(vgon) v(vnn_ok) v(vgon_ok) v(gate_tx) v(gate_rx)
 .control
 tran 2n RAILS_STOP
 meas tran vnn_avg avg v(vnn) from=RAILS_FROM to=RAILS_STOP

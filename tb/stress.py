@@ -24,6 +24,8 @@ MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
 SKIP_PREFIXES = ("sg13g2_",)
 PAIRS = ("gd", "gs", "ds", "gb", "db", "sb")
 GROUND = {"0", "gnd"}
+# names that ngspice's expressions read as operators: a net so named can't be probed
+OPERATORS = {"gt", "lt", "ge", "le", "ne", "eq", "and", "or", "not"}
 TAG = "stress_pair"
 SAVES_TOKEN = "STRESS_SAVES"
 
@@ -118,6 +120,8 @@ def devices(deck, search=(ROOT,), within=None):
 
 
 def _vector(net):
+    if net in OPERATORS:
+        raise StressError(f"net {net} reads as an operator in ngspice's expressions: rename it in the deck")
     return "0" if net in GROUND else f"v({net})"
 
 

@@ -104,3 +104,9 @@ def test_bench_figures_exactly_once():
         stress_bench.figures(output, ["rout_down_ohm"])
     with pytest.raises(ValueError, match="printed twice"):
         stress_bench.figures(output + "fall_ns = 1\n", ["fall_ns"])
+
+
+def test_operator_named_net_fails():
+    device = stress.Device("xm1", "gt", "g", "s", "b")
+    with pytest.raises(stress.StressError, match="operator"):
+        stress.control_lines([device])
