@@ -21,21 +21,24 @@ XCF s2 vnn cap_cmim w=23u l=23u
 * each sense NMOS in its own isolbox, p-well on its source
 XIS1 s1 vdd vss isolbox w=3.5u l=3.5u
 XIS2 s2 vdd vss isolbox w=3.5u l=3.5u
+* 14 fF on s1: no bare p-well node
+XCS1 s1 vss cap_cmim w=3u l=3u
 * sinks cascoded by small devices (a long cascode loads n with its channel)
-* levels as I(vnn)/ib: 1.0, 0.75, 0.5; at tt (5 mV/us sweep) -0.56, -0.51/-0.49, -0.47/-0.41 V
+* levels as I(vnn)/ib: 1.0, 0.67, 0.33; at tt (0.5 mV/us sweep, falling/rising vnn):
+* pump_en -0.564/-0.552 V, vnn_ok -0.488/-0.465 V, arm_ok -0.387/-0.354 V
 * pump_en: copy 8 units (2 I) against sink 8 units (2 ib), twice the current for speed
 XMC3 n3 vps vdd vdd sg13_lv_pmos w=4u l=0.5u ng=8
 XMK3 k3 vb1 vss vss sg13_lv_nmos w=8u l=16u ng=8
 XMK3C n3 ib k3 vss sg13_lv_nmos w=1u l=1u
-* vnn_ok: copy 4 units (I) against sink 3 units (0.75 ib)
-XMC2 n2 vps vdd vdd sg13_lv_pmos w=2u l=0.5u ng=4
-XMK2 k2 vb1 vss vss sg13_lv_nmos w=3u l=16u ng=3
+* vnn_ok: copy 3 units (3/4 I) against sink 2 units (ib/2): I = 0.67 ib
+XMC2 n2 vps vdd vdd sg13_lv_pmos w=1.5u l=0.5u ng=3
+XMK2 k2 vb1 vss vss sg13_lv_nmos w=2u l=16u ng=2
 XMK2C n2 ib k2 vss sg13_lv_nmos w=1u l=1u
-* arm_ok: copy 2 units (I/2) against sink 1 unit (ib/4)
-XMC1 n1 vps vdd vdd sg13_lv_pmos w=1u l=0.5u ng=2
+* arm_ok: copy 3 units (3/4 I) against sink 1 unit (ib/4): I = 0.33 ib
+XMC1 n1 vps vdd vdd sg13_lv_pmos w=1.5u l=0.5u ng=3
 XMK1 k1 vb1 vss vss sg13_lv_nmos w=1u l=16u
 XMK1C n1 ib k1 vss sg13_lv_nmos w=1u l=1u
-* hysteresis: about 1/20 of a unit (l=160u) more sink while the output says not yet (pump_en: l=80u on 8 units)
+* hysteresis: a tenth of a unit by W/L (l=160u) more sink while the output says not yet (pump_en: l=80u)
 XMH3 h3 vb1 vss vss sg13_lv_nmos w=1u l=80u
 XMHS3 n3 y3 h3 vss sg13_lv_nmos w=1u l=0.5u
 XMH2 h2 vb1 vss vss sg13_lv_nmos w=1u l=160u
