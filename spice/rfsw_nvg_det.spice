@@ -1,6 +1,6 @@
 * rfsw_nvg_det: vnn level detector by current comparison, with hysteresis
 * sense: NMOS gate on vss, two Vgs plus I*R above vnn; I(vnn) grows as vnn falls
-* pump_en high while vnn above -0.55 V; vnn_ok high below -0.45 V; arm_ok high below -0.35 V
+* pump_en high while vnn above about -0.56 V; vnn_ok high below about -0.49 V; arm_ok below about -0.39 V (tt)
 .subckt rfsw_nvg_det vdd vss vnn ib pump_en vnn_ok arm_ok
 * ratios from unit devices: NMOS w=1u l=16u, PMOS w=0.5u l=0.5u (small gates: vps settles in tens of ns)
 * bias: ib (50 nA) into four NMOS units and their cascode; each sink unit carries ib/4
@@ -10,7 +10,7 @@ XMND vb1 vb1 vss vss sg13_lv_nmos w=4u l=16u ng=4
 XMPS vps vps vdd vdd sg13_lv_pmos w=2u l=0.5u ng=4
 XMS1 vps vss s1 s1 sg13_lv_nmos w=1u l=1u
 XMS2 s1 s1 s2 s2 sg13_lv_nmos w=1u l=1u
-* 2 Vgs (CTAT) plus I*R (PTAT): threshold -0.50 to -0.61 V from 125 to -40 C
+* 2 Vgs (CTAT) plus I*R (PTAT) set the level
 XRS1 s2 rs1 vss rhigh w=0.5u l=309u
 XRS2 rs1 rs2 vss rhigh w=0.5u l=309u
 XRS3 rs2 rs3 vss rhigh w=0.5u l=309u
