@@ -76,20 +76,30 @@ def main():
     p1db, lower_bound, _, failed = compression.search(measure)
     if failed is not None:
         print(f"level {failed:g} dBm: the simulator stopped, see its log in this folder")
+    failed_states = []
     for state in ("rx", "pd"):
-        peaks[state] = run_level(state, compression.STRESS_DBM, folder, header, netlist, vdd)[2]
+        try:
+            peaks[state] = run_level(state, compression.STRESS_DBM, folder, header, netlist, vdd)[2]
+        except compression.SimulationError as error:
+            failed_states.append(state)
+            print(f"{state} at {compression.STRESS_DBM:g} dBm: {error}")
     if "tx" not in peaks:
         raise RuntimeError("the 12 dBm level was not run in TX")
 
-    for state in ("tx", "rx", "pd"):
+    for state in peaks:
         volts, device, pair = stress.worst(peaks[state])
         print(f"vstress_{state}_v = {volts:.4f}")
         print(f"largest pair at {compression.STRESS_DBM:g} dBm in {state}: {volts:.4f} V, {pair} of {device}")
         for block, (volts, device, pair) in sorted(stress.worst_by_block(peaks[state], depth=1).items()):
             print(f"  {state} {block}: {volts:.4f} V, {pair} of {device}")
-    volts, device, pair = stress.worst([peak for state in peaks.values() for peak in state])
     print(f"gain0_db = {gains[compression.REFERENCE_DBM]:.4f}")
-    for line in compression.report(p1db, lower_bound, volts, failed):
+    lines = compression.report(p1db, lower_bound, stress.worst([peak for state in peaks.values() for peak in state])[0],
+                               failed)
+    for line in lines:
+        # the stress figure stands only when every state ran: a state that can't be simulated is no pass
+        if line.startswith("vstress_v") and failed_states:
+            print(f"no vstress_v: the {' and '.join(failed_states)} state did not run at {compression.STRESS_DBM:g} dBm")
+            continue
         print(line)
     return 0
 
