@@ -33,7 +33,7 @@ build/rfsw_seq.spice: rtl/rfsw_seq.sv rtl/synth.tcl scripts/spice_netlist.py
 	TMPDIR=/tmp yosys -q -l build/rfsw_seq.synth.log -c rtl/synth.tcl
 	$(PYTHON) scripts/spice_netlist.py build/rfsw_seq.json --top rfsw_seq \
 	  --kit $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice \
-	  --ports "clk rst_n pd sel_tx g_tx c_tx g_rx c_rx idle" -o $@
+	  --ports "clk rst_n pd sel_tx arm_ok g_tx c_tx g_rx c_rx idle" -o $@
 
 # main benches at typical, side by side, no mismatch samples; every figure and missed row is
 # printed, and the target fails only where a bench printed no figures

@@ -119,7 +119,7 @@ module rfsw_model #(
   localparam real SETTLED_V = 1e-6;              // bias error taken as settled
 
   rfsw_seq #(.N_DEAD(N_DEAD)) sequencer (
-      .clk, .rst_n, .pd, .sel_tx, .g_tx, .c_tx, .g_rx, .c_rx, .idle
+      .clk, .rst_n, .pd, .sel_tx, .arm_ok(1'b1), .g_tx, .c_tx, .g_rx, .c_rx, .idle
   );
 
   // bias lines; an unknown line biases its arm off

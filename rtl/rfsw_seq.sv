@@ -4,6 +4,9 @@
 // for N_DEAD full clock periods, so a change of arm takes two edges and a wake from a finished
 // power-down one. rst_n turns both arms off asynchronously and restarts the dead-time count.
 // idle rises at the edge that ends the dead count in power-down, and only then may the clock stop.
+// arm_ok (the negative supply ready, tied high where there is none) reaches the logic through two
+// flops cleared by rst_n: an arm turns on only while the synchronised arm_ok is high, and an arm
+// that is on stays on when it falls. After a reset the first turn-on waits for the synchroniser.
 module rfsw_seq #(
     parameter int N_DEAD = 1
 ) (
@@ -11,6 +14,7 @@ module rfsw_seq #(
     input  logic rst_n,
     input  logic pd,
     input  logic sel_tx,
+    input  logic arm_ok,
     output logic g_tx,
     output logic c_tx,
     output logic g_rx,
@@ -24,11 +28,23 @@ module rfsw_seq #(
   logic tx_next, rx_next;
   logic [COUNT_WIDTH-1:0] dead_count, count_next;
   logic dead_done;
+  logic arm_ok_meta, arm_ok_sync;
 
-  // request and dead time
+  // arm_ok synchroniser
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      arm_ok_meta <= 1'b0;
+      arm_ok_sync <= 1'b0;
+    end else begin
+      arm_ok_meta <= arm_ok;
+      arm_ok_sync <= arm_ok_meta;
+    end
+  end
+
+  // request and dead time; a turn-on also needs the synchronised arm_ok
   assign dead_done = (dead_count == COUNT_WIDTH'(N_DEAD));
-  assign tx_next = !pd && sel_tx && (tx_on || dead_done);
-  assign rx_next = !pd && !sel_tx && (rx_on || dead_done);
+  assign tx_next = !pd && sel_tx && (tx_on || (dead_done && arm_ok_sync));
+  assign rx_next = !pd && !sel_tx && (rx_on || (dead_done && arm_ok_sync));
 
   // Counts the edges at which both arms stay off, the edge that turns an arm off included.
   always_comb begin

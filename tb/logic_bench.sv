@@ -1,4 +1,4 @@
-// Self-checking bench of rfsw_seq inside rfsw_model: directed, then seeded random pd, sel_tx and rst_n
+// Self-checking bench of rfsw_seq inside rfsw_model: directed, then seeded random pd, sel_tx, arm_ok and rst_n
 `timescale 1ns/1ps
 module logic_bench;
   parameter int N_DEAD = 1;
@@ -22,8 +22,10 @@ module logic_bench;
   localparam int MIN_STOPS = 10;
   localparam int MIN_RESETS = 20;
   localparam int MIN_IDLE_RISES = 20;
+  localparam int MIN_ARM_HOLDS = 20;
+  localparam int MIN_ARM_DROPS = 20;
 
-  logic clk, rst_n, pd, sel_tx;
+  logic clk, rst_n, pd, sel_tx, arm_ok;
   logic idle, g_tx, c_tx, g_rx, c_rx;
   real ant, tx, rx, vgc_tx, vgc_rx;
 
@@ -32,9 +34,13 @@ module logic_bench;
       .ant, .tx, .rx, .vgc_tx, .vgc_rx
   );
 
+  // the model ties the sequencer's arm_ok high; the bench drives it
+  initial force dut.sequencer.arm_ok = arm_ok;
+
   int table_errors = 0, dead_time_errors = 0, wake_errors = 0, idle_errors = 0;
-  int overlap_errors = 0, unknown_errors = 0, coverage_misses = 0;
+  int overlap_errors = 0, unknown_errors = 0, coverage_misses = 0, arm_ok_errors = 0;
   int state_checks = 0, turn_ons = 0, changes = 0, wakes = 0, stops = 0, resets = 0;
+  int arm_holds = 0, arm_drops = 0;
   int idle_rises = 0, model_tx_on = 0, model_rx_on = 0;
   int seed_state = SEED;
   bit started = 0;
@@ -69,6 +75,8 @@ module logic_bench;
   real edge_time = -1.0;
   real reset_time = -1.0;
   bit edge_sampled_pd, edge_sampled_sel, edge_sampled;
+  bit edge_arm_ready = 0;
+  int arm_ok_pending = 0;
   int reset_pending = 0;
   real restart_time = -1.0e9;
   real idle_rise_time = -1.0;
@@ -82,25 +90,36 @@ module logic_bench;
 
   // Reference: the architecture's rules. The arm that is not requested turns off at the edge,
   // the requested one turns on at an edge once both arms have been off for N_DEAD edges (the
-  // edge that turned the last one off counted), reset turns both off and restarts the count,
-  // and idle is high in power-down once the count is done.
+  // edge that turned the last one off counted) and arm_ok was high at the two edges before,
+  // reset turns both off and restarts the count and the arm_ok stages, and idle is high in
+  // power-down once the count is done.
   int expected = OFF;
   int expected_count = 0;
   bit expected_idle = 0;
   bit expected_wake = 0;
+  bit arm_stage_1 = 0, arm_stage_2 = 0;
 
   always @(posedge clk or negedge rst_n) begin : reference
     int requested, next_state;
+    bit arm_ready;
     if (!rst_n) begin
       expected = OFF;
       expected_count = 0;
       expected_idle = 0;
       expected_wake = 0;
+      arm_stage_1 = 0;
+      arm_stage_2 = 0;
     end else begin
+      arm_ready = arm_stage_2;
+      arm_stage_2 = arm_stage_1;
+      arm_stage_1 = arm_ok;
       requested = pd ? OFF : (sel_tx ? TX : RX);
-      expected_wake = (requested != OFF) && expected_idle;
+      expected_wake = (requested != OFF) && expected_idle && arm_ready;
       if (expected != OFF && expected != requested) next_state = OFF;
-      else if (expected == OFF && requested != OFF && expected_count >= N_DEAD) next_state = requested;
+      else if (expected == OFF && requested != OFF && expected_count >= N_DEAD) begin
+        next_state = arm_ready ? requested : OFF;
+        if (!arm_ready && started) arm_holds++;
+      end
       else next_state = expected;
       if (next_state == OFF) expected_count = expected_count < N_DEAD ? expected_count + 1 : N_DEAD;
       else expected_count = 0;
@@ -127,9 +146,9 @@ module logic_bench;
       fail(idle_errors, $sformatf("%s: idle %b, %b expected", when, idle, expected_idle));
   endtask
 
-  // Wake from a finished power-down served at its first edge; idle risen with the count done
-  task automatic check_after_edge();
-    check_state("after an edge");
+  // idle risen with the count done, judged just after the edge, before a reset can follow it
+  localparam real IDLE_CHECK = 0.01;
+  task automatic check_idle_rise();
     if (started && idle_rise_time == edge_time) begin
       idle_rises++;
       if (!(edge_sampled && edge_sampled_pd))
@@ -139,6 +158,11 @@ module logic_bench;
                                     tx_on || rx_on || off_edge_pending ? 0 : edge_index - off_edge + 1,
                                     N_DEAD));
     end
+  endtask
+
+  // Wake from a finished power-down served at its first edge
+  task automatic check_after_edge();
+    check_state("after an edge");
     if (started && expected_wake) begin
       wakes++;
       if (lines_state() != (edge_sampled_sel ? TX : RX))
@@ -177,6 +201,9 @@ module logic_bench;
         if (tx_now && !tx_on && rx_on || rx_now && !rx_on && tx_on)
           fail(dead_time_errors, $sformatf("%s on at the instant the other arm went off",
                                            tx_now && !tx_on ? "TX" : "RX"));
+        else if (!edge_arm_ready)
+          fail(arm_ok_errors, $sformatf("%s on at an edge with the synchronised arm_ok low",
+                                        tx_now && !tx_on ? "TX" : "RX"));
         else if (off_edge_pending || edge_index - off_edge < N_DEAD)
           fail(dead_time_errors, $sformatf("%s on %0d sampled edges after both arms were off",
                                            tx_now && !tx_on ? "TX" : "RX",
@@ -256,6 +283,19 @@ module logic_bench;
     join_none
   endtask
 
+  // arm_ok moves away from the edges, as a comparator's output would
+  task automatic arm_ok_change(input real after, input logic level);
+    arm_ok_pending++;
+    fork
+      begin
+        #(after);
+        if (started && arm_ok === 1'b1 && level === 1'b0) arm_drops++;
+        arm_ok = level;
+        arm_ok_pending--;
+      end
+    join_none
+  endtask
+
   // one period from a rising edge, pd and sel_tx moving INPUT_DELAY after it
   task automatic run_cycle(input logic next_pd, input logic next_sel);
     edge_sampled = (rst_n === 1'b1);
@@ -266,11 +306,15 @@ module logic_bench;
     end
     edge_sampled_pd = pd;
     edge_sampled_sel = sel_tx;
+    // the reference's second arm_ok stage before this edge, which the edge uses
+    edge_arm_ready = edge_sampled && arm_stage_2;
     edge_time = $realtime;
     clk = 1'b1;
     fork
       begin
-        #(SETTLE);
+        #(IDLE_CHECK);
+        check_idle_rise();
+        #(SETTLE - IDLE_CHECK);
         check_after_edge();
       end
       begin
@@ -346,6 +390,27 @@ module logic_bench;
     run_cycle(1'b0, 1'b1);
     hold(N_DEAD + 2);
 
+    // arm_ok low: a change of arm and a wake wait for it, one that is on stays on
+    arm_ok_change(3.0, 1'b0);
+    hold(2);
+    run_cycle(1'b0, 1'b0);
+    hold(N_DEAD + 3);
+    arm_ok_change(4.0, 1'b1);
+    hold(N_DEAD + 3);
+    arm_ok_change(7.0, 1'b0);
+    hold(3);
+    run_cycle(1'b1, 1'b0);
+    hold(N_DEAD + 1);
+    run_cycle(1'b0, 1'b1);
+    hold(3);
+    arm_ok_change(2.0, 1'b1);
+    hold(N_DEAD + 3);
+    // a low pulse shorter than a period, between two edges
+    arm_ok_change(4.0, 1'b0);
+    arm_ok_change(8.0, 1'b1);
+    run_cycle(1'b0, 1'b0);
+    hold(N_DEAD + 3);
+
     // a request that moves at every edge
     repeat (3) begin
       run_cycle(1'b0, 1'b0);
@@ -380,6 +445,10 @@ module logic_bench;
         reset_pulse(offset, clear_of_edges(offset + random_real(0.3, 3.0 * PERIOD)) - offset);
       end
 
+      // arm_ok falls now and then and stays low for a few periods, away from the edges
+      if (arm_ok_pending == 0 && random_below(100) < (arm_ok ? 4 : 30))
+        arm_ok_change(random_real(0.3, PERIOD - 0.3), !arm_ok);
+
       run_cycle(next_pd, next_sel);
 
       if (reset_pending == 0 && idle === 1'b1 && random_below(100) < 10)
@@ -399,6 +468,10 @@ module logic_bench;
       fail(coverage_misses, $sformatf("%0d reset pulses, %0d needed", resets, MIN_RESETS));
     if (idle_rises < MIN_IDLE_RISES)
       fail(coverage_misses, $sformatf("%0d rises of idle, %0d needed", idle_rises, MIN_IDLE_RISES));
+    if (arm_holds < MIN_ARM_HOLDS)
+      fail(coverage_misses, $sformatf("%0d turn-ons held by arm_ok, %0d needed", arm_holds, MIN_ARM_HOLDS));
+    if (arm_drops < MIN_ARM_DROPS)
+      fail(coverage_misses, $sformatf("%0d falls of arm_ok, %0d needed", arm_drops, MIN_ARM_DROPS));
     if (model_tx_on == 0 || model_rx_on == 0)
       fail(coverage_misses, "an arm never turned on in the model");
   endtask
@@ -408,6 +481,7 @@ module logic_bench;
     clk = 1'b0;
     pd = 1'b1;
     sel_tx = 1'b1;
+    arm_ok = 1'b1;
     // Icarus gives no negedge for a declared initial value, so rst_n is driven low here
     #(1.0);
     reset_time = $realtime;
@@ -432,12 +506,13 @@ module logic_bench;
 
     $display("logic bench, N_DEAD %0d, seed %0d: %0d sampled edges, %0d state checks, %0d arm turn-ons,",
              N_DEAD, SEED, edge_index, state_checks, turn_ons);
-    $display("  %0d changes of arm, %0d wakes, %0d clock stops, %0d reset pulses, %0d rises of idle",
+    $display("  %0d changes of arm, %0d wakes, %0d clock stops, %0d reset pulses, %0d rises of idle,",
              changes, wakes, stops, resets, idle_rises);
-    $display("  misses: table %0d, dead time %0d, wake %0d, idle %0d, both on %0d, unknown %0d, coverage %0d",
-             table_errors, dead_time_errors, wake_errors, idle_errors, overlap_errors,
+    $display("  %0d falls of arm_ok, %0d turn-ons held by arm_ok", arm_drops, arm_holds);
+    $display("  misses: table %0d, dead time %0d, arm_ok %0d, wake %0d, idle %0d, both on %0d, unknown %0d, coverage %0d",
+             table_errors, dead_time_errors, arm_ok_errors, wake_errors, idle_errors, overlap_errors,
              unknown_errors, coverage_misses);
-    $display("failures = %0d", table_errors + dead_time_errors + wake_errors + idle_errors +
+    $display("failures = %0d", table_errors + dead_time_errors + arm_ok_errors + wake_errors + idle_errors +
              overlap_errors + unknown_errors + coverage_misses);
     $finish;
   end

@@ -7,10 +7,10 @@ module logic_reset;
   localparam int SHOWN = 10;
 
   // every input unknown until driven, every flop unknown until reset
-  logic clk, rst_n, pd, sel_tx;
+  logic clk, rst_n, pd, sel_tx, arm_ok;
   wire g_tx, c_tx, g_rx, c_rx, idle;
 
-  rfsw_seq dut (.clk, .rst_n, .pd, .sel_tx, .g_tx, .c_tx, .g_rx, .c_rx, .idle);
+  rfsw_seq dut (.clk, .rst_n, .pd, .sel_tx, .arm_ok, .g_tx, .c_tx, .g_rx, .c_rx, .idle);
 
   int samples = 0, unknown = 0;
   bit judged = 0;
@@ -61,6 +61,7 @@ module logic_reset;
     #(21.3);
     pd = 1'b1;
     sel_tx = 1'b1;
+    arm_ok = 1'b1;
 
     // released 2 ns after an edge, as the frame controller's flop does
     @(posedge clk);
@@ -78,10 +79,12 @@ module logic_reset;
     rst_n = 1'b0;
     pd = 1'bx;
     sel_tx = 1'bx;
+    arm_ok = 1'bx;
     repeat (2) @(posedge clk);
     #(INPUT_DELAY);
     pd = 1'b0;
     sel_tx = 1'b1;
+    arm_ok = 1'b1;
     #(1.8);
     rst_n = 1'b1;
     repeat (4) @(posedge clk);

@@ -7,7 +7,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 SCRIPT = ROOT / "scripts" / "spice_netlist.py"
-SEQ_PORTS = "clk rst_n pd sel_tx g_tx c_tx g_rx c_rx idle"
+SEQ_PORTS = "clk rst_n pd sel_tx arm_ok g_tx c_tx g_rx c_rx idle"
 
 
 def run(netlist, kit, output, *extra):
@@ -146,3 +146,12 @@ def test_sequencer_takes_c_from_q_n(tmp_path):
         flop = [words for words in flops if words[0] == driver_input[f"g_{arm}"]]
         assert len(flop) == 1
         assert driver_input[f"c_{arm}"] == flop[0][1]
+
+    # arm_ok through two flops on clk, both cleared by rst_n, the second feeding the logic
+    sync = {words[2]: words for words in cells.values()
+            if words[-1] == "sg13g2_dfrbpq_1" and words[1] == "clk" and words[3] == "rst_n"}
+    assert "arm_ok" in sync
+    second = sync.get(sync["arm_ok"][0])
+    assert second is not None
+    users = [words for words in cells.values() if second[0] in words[1:-3]]
+    assert users and all(words[-1] != "sg13g2_dfrbpq_1" for words in users)
