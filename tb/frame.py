@@ -148,8 +148,8 @@ def check_bursts(columns, bursts=BURSTS):
                            + " ns do not match the burst table")
 
 
-def state_check(columns, start, state):
-    """Port levels against the incident tone and the bias error of one settled state."""
+def port_levels(columns, start):
+    """Level at each port against the incident tone over a burst's window, in dB."""
     time = columns["time"]
     window = (start + TONE_WINDOW_S[0], start + TONE_WINDOW_S[1])
     # incident wave: half the 50 ohm source's open-circuit tone
@@ -160,11 +160,20 @@ def state_check(columns, start, state):
     for name, arm in ARMS.items():
         amplitude = tone_amplitude(time, columns[arm["port"]], *window)
         level[name] = 20 * np.log10(max(amplitude, 1e-30) / incident)
+    return level
+
+
+def bias_window(columns, start):
+    """Samples of the window before a burst, where the bias is judged."""
+    time = columns["time"]
     before = (time >= start + BIAS_WINDOW_S[0]) & (time <= start + BIAS_WINDOW_S[1])
     if np.count_nonzero(before) < 2:
         raise MeasureError(f"no bias samples before the burst at {start * 1e9:g} ns")
-    bias = bias_error(columns, state, before)
+    return before
 
+
+def level_faults(level, state):
+    """Selected port's loss and the other port's isolation against the state's limits."""
     faults = []
     if state == "pd":
         faults += [f"{name} {level[name]:.2f} dB" for name in ARMS if level[name] > -ISOLATION_DB]
@@ -174,6 +183,14 @@ def state_check(columns, start, state):
             faults.append(f"{state} {level[state]:.2f} dB")
         if level[other] - level[state] > -ISOLATION_DB:
             faults.append(f"{other} only {level[state] - level[other]:.2f} dB below {state}")
+    return faults
+
+
+def state_check(columns, start, state):
+    """Port levels against the incident tone and the bias error of one settled state."""
+    level = port_levels(columns, start)
+    bias = bias_error(columns, state, bias_window(columns, start))
+    faults = level_faults(level, state)
     if bias > BIAS_TOLERANCE:
         faults.append(f"bias {bias:.3f} of VDD off the table")
     return level, bias, faults

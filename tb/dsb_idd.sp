@@ -1,0 +1,42 @@
+* dsb_idd: supply current of the dual-supply variant with the clock stopped, TX and power-down, the generator regulating
+.include tb/dsb_blocks.inc
+
+.param tper=10n tedge=50p
+
+* Vdd feeds the IP alone; the clock gate has its own supply, so i(Vdd) is the IP's current
+Vdd vdd 0 {vdd}
+Xdut ant tx rx clk rst_n pd sel_tx idle vnn_ok vdd 0 rfsw_dsb_top
+* vnn starts 50 mV above its level, so that a regulation cycle runs once the clock has stopped
+.ic v(xdut.vnn)={vnn0+0.05} v(xdut.vgon)={vgon0}
+
+* RF ports, no tone
+Rant ant 0 50
+Rtx tx 0 50
+Rrx rx 0 50
+
+* clock through a kit clock gate, running 0-50 ns and 1500-1530 ns
+Vbench vbench 0 {vdd}
+Vclk clks 0 PULSE(0 {vdd} {0.5*tper-0.5*tedge} {tedge} {tedge} {0.5*tper-tedge} {tper})
+Rclk clks clkfree 50
+Ven ens 0 PWL(0 {vdd} 50.2n {vdd} {50.2n+tedge} 0 1500.2n 0 {1500.2n+tedge} {vdd} 1530.2n {vdd} {1530.2n+tedge} 0)
+Ren ens enable 50
+Xgate clk clkfree enable vbench 0 sg13g2_lgcp_1
+
+* TX from reset (on at 45 ns at the latest); pd rises 0.2 ns after the edge at 1515 ns
+Vrst rsts 0 PWL(0 0 2n 0 {2n+tedge} {vdd})
+Rrst rsts rst_n 50
+Vpd pds 0 PWL(0 0 1515.2n 0 {1515.2n+tedge} {vdd})
+Rpd pds pd 50
+Vsel sels 0 {vdd}
+Rsel sels sel_tx 50
+
+.save vdd#branch v(vdd) v(idle) v(xdut.vnn) v(xdut.vgon) v(xdut.gt) v(xdut.gr) v(xdut.xnvg.pump_en)
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=10
+* 1.45 us from each clock stop: a regulation cycle, then the drift of vnn between cycles
+tran 1n 3000n
+wrdata idd.data vdd#branch v(vdd) v(idle) v(xdut.vnn) v(xdut.vgon) v(xdut.gt) v(xdut.gr) v(xdut.xnvg.pump_en)
+.endc
+.end

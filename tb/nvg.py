@@ -1,0 +1,200 @@
+#!/usr/bin/env python3
+"""Start-up of the dual-supply variant from a 1 us and a 10 us supply ramp (tb/nvg.sp, one run a
+ramp): time to vnn_ok and to ready, the largest vgon, the both-arms-on margin through start-up and
+a TX-to-RX request 1 us after the ramp, the settled vnn with its ripple over whole regulation
+cycles, the droop at an arm change after it has settled, and the largest terminal-pair voltage of
+every device over the run. Each figure is printed once a ramp, slow ramp last."""
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+import command_deck
+import frame
+import stress
+import wrdata
+
+ROOT = Path(__file__).resolve().parents[1]
+DECK = ROOT / "tb" / "nvg.sp"
+# ramp length and the run's end: the droop's arm change is 4 us after the ramp
+RAMPS_S = (1e-6, 10e-6)
+AFTER_RAMP_S = 5.1e-6
+
+VNN = "v(xdut.vnn)"
+VGON = "v(xdut.vgon)"
+# the arms' gates and channel nodes, as the frame's margin reads them
+ARM_NODES = tuple(node for arm in frame.ARMS.values() for node in arm["gates"] + arm["nodes"])
+COLUMNS = ("time", "v(vdd)", "v(vnn_ok)", "v(sel_tx)", "v(xdut.ready)", VNN, VGON,
+           "v(xdut.xnvg.pump_en)", "v(xdut.gt)", "v(xdut.gr)") + ARM_NODES
+MARGIN_TAIL_S = 300e-9
+SETTLED_WINDOW_S = 1.5e-6
+DROOP_BEFORE_S = 50e-9
+DROOP_AFTER_S = 500e-9
+RECOVERY_S = 1e-6
+
+
+class MeasureError(Exception):
+    pass
+
+
+def read_run(path, names=COLUMNS):
+    try:
+        header, rows = wrdata.read(path, "time")
+    except (OSError, ValueError) as error:
+        raise MeasureError(str(error)) from None
+    columns = {name.lower(): rows[:, k] for k, name in enumerate(header)}
+    missing = [name for name in names if name not in columns]
+    if missing:
+        raise MeasureError(f"{path}: no column {', '.join(missing)}")
+    if np.any(np.diff(columns["time"]) < 0):
+        raise MeasureError(f"{path}: time runs backwards")
+    keep = np.concatenate(([True], np.diff(columns["time"]) > 0))
+    return {name: values[keep] for name, values in columns.items()}
+
+
+def crossings(time, signal, level, rising=True):
+    """Times at which the signal crosses level (an array of the same length, or a number)."""
+    level = np.broadcast_to(level, signal.shape)
+    above = signal > level
+    index = np.nonzero((~above[:-1] & above[1:]) if rising else (above[:-1] & ~above[1:]))[0]
+    d0 = signal[index] - level[index]
+    d1 = signal[index + 1] - level[index + 1]
+    return time[index] + d0 / (d0 - d1) * (time[index + 1] - time[index])
+
+
+def logic_edges(columns, name, rising=True):
+    """Edges of a logic node through half the supply as it stands at each instant."""
+    return crossings(columns["time"], columns[name], 0.5 * columns["v(vdd)"], rising)
+
+
+def one_edge(columns, name, rising):
+    edges = logic_edges(columns, name, rising)
+    if len(edges) != 1:
+        raise MeasureError(f"{name}: {len(edges)} {'rising' if rising else 'falling'} edges, one expected")
+    return float(edges[0])
+
+
+def rise_held(columns, name, check):
+    """Time of the last rise of a logic node before check; it must be high at check."""
+    time = columns["time"]
+    value = np.interp(check, time, columns[name])
+    if not value > 0.5 * np.interp(check, time, columns["v(vdd)"]):
+        raise MeasureError(f"{name} low at {check * 1e6:.3f} us")
+    rises = logic_edges(columns, name)
+    rises = rises[rises < check]
+    if len(rises) == 0:
+        raise MeasureError(f"{name} high from the start: no rise to time")
+    return float(rises[-1])
+
+
+def inside(columns, start, stop):
+    time = columns["time"]
+    if start < time[0] or stop > time[-1] or stop <= start:
+        raise MeasureError(f"window {start * 1e6:g}-{stop * 1e6:g} us outside the record")
+    mask = (time >= start) & (time <= stop)
+    if np.count_nonzero(mask) < 3:
+        raise MeasureError(f"fewer than 3 samples in {start * 1e6:g}-{stop * 1e6:g} us")
+    return mask
+
+
+def ripple(columns, start, stop):
+    """Settled vnn (time average) and its peak-to-peak between the first and last rise of pump_en
+    in [start, stop], so over whole regulation cycles."""
+    rises = logic_edges(columns, "v(xdut.xnvg.pump_en)")
+    rises = rises[(rises >= start) & (rises <= stop)]
+    if len(rises) < 2:
+        raise MeasureError(f"{len(rises)} rises of pump_en in {start * 1e6:.3f}-{stop * 1e6:.3f} us: "
+                           "no whole regulation cycle")
+    mask = inside(columns, rises[0], rises[-1])
+    time, vnn = columns["time"][mask], columns[VNN][mask]
+    level = float(np.sum(0.5 * (vnn[1:] + vnn[:-1]) * np.diff(time)) / (time[-1] - time[0]))
+    return level, float(vnn.max() - vnn.min()), len(rises) - 1
+
+
+def droop(columns, change):
+    """Rise of vnn after an arm change above its level just before it, and its offset 1 us later."""
+    before = float(columns[VNN][inside(columns, change - DROOP_BEFORE_S, change)].mean())
+    peak = float(columns[VNN][inside(columns, change, change + DROOP_AFTER_S)].max())
+    later = float(np.interp(change + RECOVERY_S, columns["time"], columns[VNN]))
+    if change + RECOVERY_S > columns["time"][-1]:
+        raise MeasureError("the run ends before the droop's recovery time")
+    return peak - before, later - before
+
+
+def measure(columns):
+    """Figures of one ramp's run, and lines that say where they come from."""
+    request = one_edge(columns, "v(sel_tx)", rising=False)
+    change = one_edge(columns, "v(sel_tx)", rising=True)
+    settled_start = change - SETTLED_WINDOW_S
+    if settled_start <= request:
+        raise MeasureError("the settled window starts before the request")
+    startup = rise_held(columns, "v(vnn_ok)", settled_start)
+    ready = rise_held(columns, "v(xdut.ready)", settled_start)
+
+    # both-arms-on margin from the ramp's start through the request
+    mask = inside(columns, columns["time"][0], request + MARGIN_TAIL_S)
+    least, when = frame.margin({name: values[mask] for name, values in columns.items()})
+
+    level, peak_to_peak, cycles = ripple(columns, settled_start, change)
+    rise, recovery = droop(columns, change)
+    figures = {
+        "startup_us": startup * 1e6,
+        "ready_us": ready * 1e6,
+        "vgon_max_v": float(columns[VGON].max()),
+        "margin_mv": least * 1e3,
+        "vnn_v": level,
+        "ripple_mv": peak_to_peak * 1e3,
+        "droop_mv": rise * 1e3,
+    }
+    notes = [f"request at {request * 1e6:.4f} us, arm change at {change * 1e6:.4f} us",
+             f"least margin at {when * 1e6:.4f} us",
+             f"ripple over {cycles} regulation cycles from {settled_start * 1e6:.3f} us",
+             f"vnn {recovery * 1e3:+.2f} mV off its level 1 us after the change"]
+    return figures, notes
+
+
+def run_ramp(ramp, folder, header, netlist):
+    tag = f"nvg_{ramp * 1e6:g}us"
+    data = folder / f"{tag}.data"
+    tokens = {"RAMP_S": f"{ramp:g}", "STOP_S": f"{ramp + AFTER_RAMP_S:g}", "DATA_FILE": data.name,
+              "STRESS_SAVES": "STRESS_SAVES"}
+    text = command_deck.deck_text(DECK, header, netlist, tokens)
+    probe = folder / f"{tag}_probe.sp"
+    probe.write_text(text.replace("STRESS_SAVES", ""))
+    found = stress.devices(probe, within="xdut")
+    text = text.replace("STRESS_SAVES", "\n".join(stress.save_lines(found)))
+    text = text.replace(".endc", "\n".join(stress.control_lines(found)) + "\n.endc")
+    if data.exists():
+        data.unlink()
+    output = command_deck.run(folder, tag, text)
+    figures, notes = measure(read_run(data))
+    volts, device, pair = stress.worst(stress.read_pairs(output, expected=len(found)))
+    figures["vstress_v"] = volts
+    notes.append(f"largest pair {volts:.4f} V, {pair} of {device}")
+    return figures, notes
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    header = os.environ["SIGNOFF_HEADER"]
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    results = []
+    for ramp in RAMPS_S:
+        figures, notes = run_ramp(ramp, folder, header, netlist)
+        for note in notes:
+            print(f"* {ramp * 1e6:g} us ramp: {note}")
+        results.append(figures)
+    print("* each figure once a ramp: " + ", then ".join(f"{ramp * 1e6:g} us" for ramp in RAMPS_S))
+    for name in results[0]:
+        for figures in results:
+            print(f"{name} = {figures[name]:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (MeasureError, command_deck.DeckError, stress.StressError, OSError, KeyError) as error:
+        print(f"nvg failed: {error}")
+        sys.exit(1)
