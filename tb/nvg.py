@@ -27,6 +27,7 @@ VGON = "v(xdut.vgon)"
 ARM_NODES = tuple(node for arm in frame.ARMS.values() for node in arm["gates"] + arm["nodes"])
 COLUMNS = ("time", "v(vdd)", "v(vnn_ok)", "v(sel_tx)", "v(xdut.ready)", VNN, VGON,
            "v(xdut.xnvg.pump_en)", "v(xdut.gt)", "v(xdut.gr)") + ARM_NODES
+LOGIC_VDD = 0.5
 MARGIN_TAIL_S = 300e-9
 SETTLED_WINDOW_S = 1.5e-6
 DROOP_BEFORE_S = 50e-9
@@ -64,8 +65,10 @@ def crossings(time, signal, level, rising=True):
 
 
 def logic_edges(columns, name, rising=True):
-    """Edges of a logic node through half the supply as it stands at each instant."""
-    return crossings(columns["time"], columns[name], 0.5 * columns["v(vdd)"], rising)
+    """Edges of a logic node through half the supply as it stands at each instant, once the
+    supply is above LOGIC_VDD (below it a node that follows the supply crosses at random)."""
+    edges = crossings(columns["time"], columns[name], 0.5 * columns["v(vdd)"], rising)
+    return edges[np.interp(edges, columns["time"], columns["v(vdd)"]) > LOGIC_VDD]
 
 
 def one_edge(columns, name, rising):

@@ -1,0 +1,162 @@
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "tb"))
+import dsb_idd  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+VDD = 1.2
+VNN = -0.55
+VGON = 1.18
+PUMP_EN = "v(xdut.xnvg.pump_en)"
+
+# each state: steady current, burst (start, stop, extra current), vnn before and after it, drift
+STATE_SHAPES = {
+    "active": dict(steady=0.5e-6, burst=(0, 250e-9, 30e-6), vnn=(-0.50, -0.56), drift=1e3),
+    "pd": dict(steady=0.8e-6, burst=(1525e-9, 1625e-9, 30e-6), vnn=(-0.53, -0.56), drift=2e3),
+}
+
+
+def idd_columns(shapes=STATE_SHAPES, sign=-1.0):
+    time = np.arange(0, 3000.5e-9, 0.5e-9)
+    current = np.zeros_like(time)
+    vnn = np.zeros_like(time)
+    enable = np.zeros_like(time)
+    idle = np.zeros_like(time)
+    gt = np.zeros_like(time)
+    gr = np.zeros_like(time)
+    for name, (start, end) in (("active", (0.0, 1525e-9)), ("pd", (1525e-9, 3000.5e-9))):
+        shape = shapes[name]
+        part = (time >= start) & (time < end)
+        b0, b1, extra = shape["burst"]
+        burst = part & (time >= b0) & (time < b1)
+        current[part] = shape["steady"]
+        current[burst] += extra
+        enable[burst] = VDD
+        v0, v1 = shape["vnn"]
+        fraction = np.clip((time - b0) / (b1 - b0), 0, 1)
+        vnn[part] = (v0 + (v1 - v0) * fraction + shape["drift"] * np.clip(time - b1, 0, None))[part]
+        if name == "active":
+            gt[part], gr[part] = VGON, vnn[part]
+        else:
+            gt[part], gr[part], idle[part] = vnn[part], vnn[part], VDD
+    return {"time": time, dsb_idd.SUPPLY_CURRENT: sign * current, "v(vdd)": np.full_like(time, VDD),
+            "v(idle)": idle, "v(xdut.vnn)": vnn, "v(xdut.vgon)": np.full_like(time, VGON),
+            "v(xdut.gt)": gt, "v(xdut.gr)": gr, PUMP_EN: enable}
+
+
+def expected(name, shapes=STATE_SHAPES):
+    """Known answer built by hand from the shapes, over the part of the burst after the clock stop."""
+    shape = shapes[name]
+    stop = dict((n, s) for n, s, _ in dsb_idd.STATES)[name]
+    b0, b1, extra = shape["burst"]
+    start = stop + dsb_idd.SETTLE_S
+    v0, v1 = shape["vnn"]
+    pumped = (v1 - v0) * ((b1 - start) / (b1 - b0)) + 0.0
+    pumped = -pumped - shape["drift"] * dsb_idd.BURST_TAIL_S
+    per_volt = extra * (b1 - start) / pumped
+    return shape["steady"] + per_volt * shape["drift"]
+
+
+def test_known_currents():
+    columns = idd_columns()
+    for name, stop, end in dsb_idd.STATES:
+        average, _ = dsb_idd.state_current(columns, name, stop, end)
+        assert average == pytest.approx(expected(name), rel=5e-3)
+    # by hand for the active state: 0.5 uA + 30 uA x 194.8 ns / (46.75 mV - 0.02 mV) x 1 mV/us
+    assert expected("active") == pytest.approx(0.5e-6 + 30e-6 * 194.8e-9 / 0.046732 * 1e3, rel=1e-4)
+    assert expected("active") == pytest.approx(0.625e-6, rel=1e-3)
+
+
+def test_sign_of_the_supply_current():
+    # a supply current of the wrong sign gives negative charge: the burst's share turns negative
+    columns = idd_columns(sign=+1.0)
+    average, _ = dsb_idd.state_current(columns, "active", 50.2e-9, 1500e-9)
+    assert average < 0
+
+
+def test_drift_scales_the_burst_share():
+    shapes = {name: dict(shape) for name, shape in STATE_SHAPES.items()}
+    shapes["active"]["drift"] = 2e3
+    one = dsb_idd.state_current(idd_columns(), "active", 50.2e-9, 1500e-9)[0]
+    two = dsb_idd.state_current(idd_columns(shapes), "active", 50.2e-9, 1500e-9)[0]
+    assert (two - 0.5e-6) == pytest.approx(2 * (one - 0.5e-6), rel=2e-2)
+
+
+def test_falling_vnn_between_bursts_fails():
+    shapes = {name: dict(shape) for name, shape in STATE_SHAPES.items()}
+    shapes["active"]["drift"] = -1e3
+    with pytest.raises(dsb_idd.MeasureError):
+        dsb_idd.state_current(idd_columns(shapes), "active", 50.2e-9, 1500e-9)
+
+
+def test_last_burst_taken():
+    # two bursts after the stop: the window runs to the end of the later one
+    columns = idd_columns()
+    time = columns["time"]
+    second = (time >= 300e-9) & (time < 320e-9)
+    columns[PUMP_EN] = np.where(second, VDD, columns[PUMP_EN])
+    assert dsb_idd.burst_end(columns, 55.2e-9, 1500e-9) == pytest.approx(320e-9, abs=1e-9)
+    assert dsb_idd.burst_end(idd_columns(), 55.2e-9, 1500e-9) == pytest.approx(250e-9, abs=1e-9)
+
+
+def test_no_burst_fails():
+    columns = idd_columns()
+    columns[PUMP_EN] = np.zeros_like(columns["time"])
+    with pytest.raises(dsb_idd.MeasureError):
+        dsb_idd.state_current(columns, "active", 50.2e-9, 1500e-9)
+
+
+@pytest.mark.parametrize("node, state, when, volts", [
+    ("v(xdut.gt)", "active", 1500e-9, -0.13),
+    ("v(xdut.gr)", "active", 1500e-9, +0.13),
+    ("v(xdut.gt)", "pd", 3000e-9, +0.13),
+    ("v(idle)", "pd", 3000e-9, -VDD),
+    ("v(xdut.vnn)", "pd", 3000e-9, +0.25),
+])
+def test_controls_off_the_table(node, state, when, volts):
+    columns = idd_columns()
+    near = np.abs(columns["time"] - when) < 2e-9
+    columns[node] = np.where(near, columns[node] + volts, columns[node])
+    stop, end = {n: (s, e) for n, s, e in dsb_idd.STATES}[state]
+    with pytest.raises(dsb_idd.MeasureError):
+        dsb_idd.state_current(columns, state, stop, end)
+
+
+def write(path, columns, drop=None):
+    names = [name for name in dsb_idd.COLUMNS if name != drop]
+    np.savetxt(path, np.column_stack([columns[name] for name in names]), header=" ".join(names),
+               comments="", fmt="%.12e")
+    return path
+
+
+def run(path):
+    return subprocess.run([sys.executable, str(ROOT / "tb" / "dsb_idd.py"), str(path)],
+                          capture_output=True, text=True)
+
+
+def test_command_line(tmp_path):
+    result = run(write(tmp_path / "idd.data", idd_columns()))
+    assert result.returncode == 0, result.stderr
+    values = dict(line.split(" = ") for line in result.stdout.splitlines() if " = " in line)
+    assert float(values["active_ua"]) == pytest.approx(expected("active") * 1e6, rel=5e-3)
+    assert float(values["pd_ua"]) == pytest.approx(expected("pd") * 1e6, rel=5e-3)
+
+
+@pytest.mark.parametrize("drop", [PUMP_EN, dsb_idd.SUPPLY_CURRENT, "v(idle)"])
+def test_missing_column_fails(tmp_path, drop):
+    result = run(write(tmp_path / "idd.data", idd_columns(), drop=drop))
+    assert result.returncode != 0
+    assert "_ua" not in result.stdout
+
+
+def test_garbled_and_absent_files_fail(tmp_path):
+    for path in (CASES / "frame_garbled.data", tmp_path / "absent.data"):
+        result = run(path)
+        assert result.returncode != 0
+        assert "_ua" not in result.stdout
