@@ -2,8 +2,9 @@
 """Start-up of the dual-supply variant from a 1 us and a 10 us supply ramp (tb/nvg.sp, one run a
 ramp): time to vnn_ok and to ready, the largest vgon, the both-arms-on margin through start-up and
 a TX-to-RX request 1 us after the ramp, the settled vnn with its ripple over whole regulation
-cycles, the droop at an arm change after it has settled, and the largest terminal-pair voltage of
-every device over the run. Each figure is printed once a ramp, slow ramp last."""
+cycles (with the clock stopped for 30 us after the request), the droop at an arm change after it,
+and the largest terminal-pair voltage of every device over the run. Each figure is printed once a
+ramp, slow ramp last."""
 import os
 import sys
 from pathlib import Path
@@ -17,9 +18,9 @@ import wrdata
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "tb" / "nvg.sp"
-# ramp length and the run's end: the droop's arm change is 4 us after the ramp
+# ramp length and the run's end: the droop's arm change is 31.7 us after the ramp
 RAMPS_S = (1e-6, 10e-6)
-AFTER_RAMP_S = 5.1e-6
+AFTER_RAMP_S = 32.81e-6
 
 VNN = "v(xdut.vnn)"
 VGON = "v(xdut.vgon)"
@@ -29,7 +30,9 @@ COLUMNS = ("time", "v(vdd)", "v(vnn_ok)", "v(sel_tx)", "v(xdut.ready)", VNN, VGO
            "v(xdut.xnvg.pump_en)", "v(xdut.gt)", "v(xdut.gr)") + ARM_NODES
 LOGIC_VDD = 0.5
 MARGIN_TAIL_S = 300e-9
-SETTLED_WINDOW_S = 1.5e-6
+# settled window: from 2.5 us after the request to 0.2 us before the arm change
+SETTLED_AFTER_REQUEST_S = 2.5e-6
+SETTLED_BEFORE_CHANGE_S = 0.2e-6
 DROOP_BEFORE_S = 50e-9
 DROOP_AFTER_S = 500e-9
 RECOVERY_S = 1e-6
@@ -129,9 +132,10 @@ def measure(columns):
     """Figures of one ramp's run, and lines that say where they come from."""
     request = one_edge(columns, "v(sel_tx)", rising=False)
     change = one_edge(columns, "v(sel_tx)", rising=True)
-    settled_start = change - SETTLED_WINDOW_S
-    if settled_start <= request:
-        raise MeasureError("the settled window starts before the request")
+    settled_start = request + SETTLED_AFTER_REQUEST_S
+    settled_stop = change - SETTLED_BEFORE_CHANGE_S
+    if settled_stop <= settled_start:
+        raise MeasureError("no settled window between the request and the change")
     startup = rise_held(columns, "v(vnn_ok)", settled_start)
     ready = rise_held(columns, "v(xdut.ready)", settled_start)
 
@@ -139,7 +143,7 @@ def measure(columns):
     mask = inside(columns, columns["time"][0], request + MARGIN_TAIL_S)
     least, when = frame.margin({name: values[mask] for name, values in columns.items()})
 
-    level, peak_to_peak, cycles = ripple(columns, settled_start, change)
+    level, peak_to_peak, cycles = ripple(columns, settled_start, settled_stop)
     rise, recovery = droop(columns, change)
     figures = {
         "startup_us": startup * 1e6,

@@ -1,5 +1,5 @@
 * nvg: the variant from a supply ramp: start-up, a TX-to-RX request 1 us after the ramp, vnn settled and its droop at an arm change
-* tb/nvg.py runs it once a ramp: RAMP_S is the ramp's length, the others follow it; the corner's
+* tb/nvg.py runs it once a ramp: RAMP_S is the ramp's length, the rest follows it; the corner's
 * header and netlist (rfsw_core, rfsw_seq) come in front
 .include spice/ind_q.spice
 .include spice/rfsw_rf.spice
@@ -13,8 +13,9 @@
 .include spice/rfsw_dsb_top.spice
 
 .param tramp=RAMP_S tper=10n tedge=50p
-* TX-to-RX request 1 us after the ramp, RX-to-TX change for the droop 4 us after it
-.param treq={tramp+1u+5.2n} tchange={tramp+4u+5.2n}
+* TX-to-RX request 1 us after the ramp; the clock stops 0.5 us later for 30 us, so that vnn
+* regulates for whole cycles at little cost; RX-to-TX change for the droop 0.2 us after it restarts
+.param treq={tramp+1u+5.2n} tquiet={tramp+1.5u+2n} trun={tramp+31.5u+2n} tchange={tramp+31.7u+5.2n}
 
 * supply from 0 V, nothing in the circuit set by .ic
 Vdd vdd 0 PWL(0 0 {tramp} {vdd})
@@ -26,9 +27,11 @@ Rtx tx 0 50
 Rrx rx 0 50
 
 * inputs from the chip's own logic on the ramping supply, through 50 ohm with 50 ps edges:
-* the clock from the start, rst_n released at 50 ns, pd low, sel_tx asking TX, then RX, then TX
+* the clock from the start (stopped low in the quiet time), rst_n released at 50 ns, pd low,
+* sel_tx asking TX, then RX, then TX
 Vclk clks 0 PULSE(0 1 {0.5*tper-0.5*tedge} {tedge} {tedge} {0.5*tper-tedge} {tper})
-Bclk clkv 0 V = v(vdd) * v(clks)
+Ven ens 0 PWL(0 1 {tquiet} 1 {tquiet+tedge} 0 {trun} 0 {trun+tedge} 1)
+Bclk clkv 0 V = v(vdd) * v(clks) * v(ens)
 Rclk clkv clk 50
 Vrst rsts 0 PWL(0 0 50n 0 {50n+tedge} 1)
 Brst rstv 0 V = v(vdd) * v(rsts)
@@ -51,8 +54,8 @@ STRESS_SAVES
 set wr_singlescale
 set wr_vecnames
 option numdgt=8
-* the clock's edges set the steps; 2 ns at most between them
-tran 1n STOP_S 0 2n
+* the clock's edges set the steps; 5 ns at most between them
+tran 1n STOP_S 0 5n
 wrdata DATA_FILE v(vdd) v(vnn_ok) v(sel_tx) v(xdut.ready) v(xdut.vnn) v(xdut.vgon) v(xdut.xnvg.pump_en)
 + v(xdut.gt) v(xdut.gr)
 + v(xdut.xrf.dt) v(xdut.xrf.st) v(xdut.xrf.dr) v(xdut.xrf.sr)

@@ -13,7 +13,7 @@ CASES = ROOT / "tests" / "cases"
 VDD = 1.2
 RAMP = 1e-6
 REQUEST = 2.0052e-6
-CHANGE = 5.0052e-6
+CHANGE = 7.0052e-6
 PERIOD = 0.2e-6   # regulation cycle
 HYSTERESIS = 0.02
 DROOP = 0.03
@@ -25,23 +25,23 @@ def step(time, at, width=50e-12):
 
 def nvg_columns():
     """One ramp's run: vnn_ok glitches high early in the ramp, rises for good at 2.0 us, ready 30 ns
-    later; vnn pumped to -0.55 V by 2.5 us, a sawtooth of 20 mV from 3 to 4.9 us (pump_en rising at
+    later; vnn pumped to -0.55 V by 2.5 us, a sawtooth of 20 mV from 3 to 6.9 us (pump_en rising at
     each cycle's start), a 30 mV droop at the change that decays in 0.2 us; vgon peaks at 1.21 V at
     1.1 us."""
-    time = np.unique(np.concatenate((np.arange(0, 6.1e-6, 1e-9), [REQUEST, CHANGE])))
+    time = np.unique(np.concatenate((np.arange(0, 8.1e-6, 1e-9), [REQUEST, CHANGE])))
     vdd = VDD * np.clip(time / RAMP, 0, 1)
     logic = lambda rises: vdd * sum(step(time, a) - step(time, b) for a, b in rises)
     vnn = -0.55 * np.clip((time - 1e-6) / 1.5e-6, 0, 1)
     phase = np.clip(time - 3e-6, 0, None) % PERIOD / PERIOD
-    cycling = (time >= 3e-6) & (time < 4.9e-6)
+    cycling = (time >= 3e-6) & (time < 6.9e-6)
     saw = np.where(cycling, HYSTERESIS * (phase - 0.5), 0.0)
     vnn = vnn + saw + DROOP * np.exp(-np.clip(time - CHANGE, 0, None) / 0.2e-6) * (time >= CHANGE)
     enable = np.where(cycling & (phase < 0.1), VDD, 0.0) + np.where(time < 2.5e-6, vdd, 0.0)
     vgon = np.minimum(vdd, 1.18) + 0.03 * np.exp(-((time - 1.1e-6) / 20e-9) ** 2)
     columns = {"time": time, "v(vdd)": vdd,
-               "v(vnn_ok)": logic([(0.2e-6, 0.3e-6), (2.0e-6, 7e-6)]),
-               "v(xdut.ready)": logic([(2.03e-6, 7e-6)]),
-               "v(sel_tx)": logic([(0, REQUEST), (CHANGE, 7e-6)]),
+               "v(vnn_ok)": logic([(0.2e-6, 0.3e-6), (2.0e-6, 9e-6)]),
+               "v(xdut.ready)": logic([(2.03e-6, 9e-6)]),
+               "v(sel_tx)": logic([(0, REQUEST), (CHANGE, 9e-6)]),
                nvg.VNN: vnn, nvg.VGON: vgon, "v(xdut.xnvg.pump_en)": enable}
     # arms: channels at 0 V; TX on until the request, RX on after it; off gates at vnn
     tx_on = (time >= 2.06e-6) & (time < REQUEST + 10e-9)
@@ -67,7 +67,8 @@ def test_known_figures():
     assert figures["droop_mv"] == pytest.approx(1e3 * DROOP, rel=0.05)
     # both gates at 0 V over 0 V channels at the ramp's start
     assert figures["margin_mv"] == pytest.approx(0.0, abs=1e-6)
-    assert "6 regulation cycles" in notes[2]
+    # rises of pump_en at 4.6 to 6.8 us in the window 4.5052-6.8052 us
+    assert "11 regulation cycles" in notes[2]
 
 
 def test_margin_sign_and_window():
@@ -91,14 +92,14 @@ def test_ripple_whole_cycles_takes_the_largest(first, second):
     # two spikes at the same phase of the sawtooth (+5 mV), in whole cycles from 3.6 us
     for at, height in ((3.75e-6, first), (4.15e-6, second)):
         columns[nvg.VNN] = columns[nvg.VNN] + height * ((time >= at) & (time < at + 10e-9))
-    level, peak_to_peak, cycles = nvg.ripple(columns, 3.5052e-6, CHANGE)
+    level, peak_to_peak, cycles = nvg.ripple(columns, 3.5052e-6, 5.0052e-6)
     assert peak_to_peak == pytest.approx(0.04 + 0.005 + HYSTERESIS / 2, abs=1.5e-3)
-    assert cycles == 6
+    assert cycles == 7
 
 
 def test_ripple_needs_whole_cycles():
     columns = nvg_columns()
-    columns["v(xdut.xnvg.pump_en)"] = np.where(columns["time"] > 3.1e-6, 0.0, columns["v(xdut.xnvg.pump_en)"])
+    columns["v(xdut.xnvg.pump_en)"] = np.where(columns["time"] > 4.65e-6, 0.0, columns["v(xdut.xnvg.pump_en)"])
     with pytest.raises(nvg.MeasureError):
         nvg.measure(columns)
 
@@ -113,7 +114,7 @@ def test_droop_sign():
 
 def test_vnn_ok_low_at_the_settled_window_fails():
     columns = nvg_columns()
-    columns["v(vnn_ok)"] = np.where(columns["time"] > 3.4e-6, 0.0, columns["v(vnn_ok)"])
+    columns["v(vnn_ok)"] = np.where(columns["time"] > 4.4e-6, 0.0, columns["v(vnn_ok)"])
     with pytest.raises(nvg.MeasureError):
         nvg.measure(columns)
 
@@ -122,7 +123,7 @@ def test_swapped_request_edges_fail():
     # sel_tx asking RX first and TX after: two rising edges, which the bench never makes
     columns = nvg_columns()
     time = columns["time"]
-    columns["v(sel_tx)"] = columns["v(vdd)"] * (step(time, REQUEST) - step(time, CHANGE) + step(time, 5.5e-6))
+    columns["v(sel_tx)"] = columns["v(vdd)"] * (step(time, REQUEST) - step(time, CHANGE) + step(time, 7.5e-6))
     with pytest.raises(nvg.MeasureError):
         nvg.measure(columns)
 
