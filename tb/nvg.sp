@@ -1,6 +1,7 @@
 * nvg: the variant from a supply ramp: start-up, a TX-to-RX request 1 us after the ramp, vnn settled and its droop at an arm change
 * tb/nvg.py runs it once a ramp: RAMP_S is the ramp's length, the rest follows it; the corner's
-* header and netlist (rfsw_core, rfsw_seq) come in front
+* header and netlist (rfsw_core) come in front
+.include build/rfsw_seq.spice
 .include spice/ind_q.spice
 .include spice/rfsw_rf.spice
 .include spice/rfsw_ref.spice
