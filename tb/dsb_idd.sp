@@ -6,8 +6,9 @@
 * Vdd feeds the IP alone; the clock gate has its own supply, so i(Vdd) is the IP's current
 Vdd vdd 0 {vdd}
 Xdut ant tx rx clk rst_n pd sel_tx idle vnn_ok vdd 0 rfsw_dsb_top
-* vnn starts 50 mV above its level, so that a regulation cycle runs once the clock has stopped
-.ic v(xdut.vnn)={vnn0+0.05} v(xdut.vgon)={vgon0}
+* vnn starts 50 mV above its level, so that a regulation cycle runs once the clock has stopped;
+* the pump starts stopped (a running oscillator has no operating point)
+.ic v(xdut.vnn)={vnn0+0.05} v(xdut.vgon)={vgon0} v(xdut.xnvg.pump_en)=0
 
 * RF ports, no tone
 Rant ant 0 50
