@@ -4,7 +4,8 @@ ramp): time to vnn_ok and to ready, the largest vgon, the both-arms-on margin th
 a TX-to-RX request 1 us after the ramp, the settled vnn with its ripple over whole regulation
 cycles (with the clock stopped for 30 us after the request), the droop at an arm change after it,
 and the largest terminal-pair voltage of every device over the run. Each figure is printed once a
-ramp, slow ramp last."""
+ramp, slow ramp last; --ramp-us picks the ramps, so that each can be a bench of its own."""
+import argparse
 import os
 import sys
 from pathlib import Path
@@ -137,7 +138,7 @@ def measure(columns):
     if settled_stop <= settled_start:
         raise MeasureError("no settled window between the request and the change")
     startup = rise_held(columns, "v(vnn_ok)", settled_start)
-    ready = rise_held(columns, "v(xdut.ready)", settled_start)
+    ready = rise_held(columns, "v(xdut.ready)", settled_stop)
 
     # both-arms-on margin from the ramp's start through the request
     mask = inside(columns, columns["time"][0], request + MARGIN_TAIL_S)
@@ -182,17 +183,24 @@ def run_ramp(ramp, folder, header, netlist):
     return figures, notes
 
 
-def main():
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--ramp-us", type=float, action="append",
+                        help="one ramp's length in us (repeat for more); default 1 and 10")
+    args = parser.parse_args(argv)
+    ramps = [value * 1e-6 for value in args.ramp_us] if args.ramp_us else list(RAMPS_S)
+    if any(not value > 0 for value in ramps):
+        parser.error("a ramp must be longer than zero")
     folder = Path(os.environ["SIGNOFF_DIR"])
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
     results = []
-    for ramp in RAMPS_S:
+    for ramp in ramps:
         figures, notes = run_ramp(ramp, folder, header, netlist)
         for note in notes:
             print(f"* {ramp * 1e6:g} us ramp: {note}")
         results.append(figures)
-    print("* each figure once a ramp: " + ", then ".join(f"{ramp * 1e6:g} us" for ramp in RAMPS_S))
+    print("* each figure once a ramp: " + ", then ".join(f"{ramp * 1e6:g} us" for ramp in ramps))
     for name in results[0]:
         for figures in results:
             print(f"{name} = {figures[name]:.4f}")

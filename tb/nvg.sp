@@ -28,10 +28,10 @@ Rtx tx 0 50
 Rrx rx 0 50
 
 * inputs from the chip's own logic on the ramping supply, through 50 ohm with 50 ps edges:
-* the clock from the start (stopped low in the quiet time), rst_n released at 50 ns, pd low,
-* sel_tx asking TX, then RX, then TX
+* the clock from the ramp's end (as from a clock source on the same supply; stopped low in the
+* quiet time), rst_n released at 50 ns, pd low, sel_tx asking TX, then RX, then TX
 Vclk clks 0 PULSE(0 1 {0.5*tper-0.5*tedge} {tedge} {tedge} {0.5*tper-tedge} {tper})
-Ven ens 0 PWL(0 1 {tquiet} 1 {tquiet+tedge} 0 {trun} 0 {trun+tedge} 1)
+Ven ens 0 PWL(0 0 {tramp} 0 {tramp+tedge} 1 {tquiet} 1 {tquiet+tedge} 0 {trun} 0 {trun+tedge} 1)
 Bclk clkv 0 V = v(vdd) * v(clks) * v(ens)
 Rclk clkv clk 50
 Vrst rsts 0 PWL(0 0 50n 0 {50n+tedge} 1)
