@@ -9,8 +9,8 @@ per burst, and the average current is
     I = I_between + (supply charge of a burst per volt of vnn it pumps) x (drift rate of vnn),
 
 the charge per burst times the burst rate, with the reservoir's capacitance cancelled. The charge
-per volt comes from the cycle that the bench starts after each clock stop, the steady current and
-the drift from the quiet time after it. The figures stand only if the gate lines sit on the
+per volt comes from the cycle that an off-going gate starts just before each clock stop, the
+steady current and the drift from the quiet time after it. The figures stand only if the gate lines sit on the
 variant's table at the end of each state.
 """
 import argparse
@@ -26,7 +26,7 @@ COLUMNS = ("time", SUPPLY_CURRENT, "v(vdd)", "v(idle)", "v(xdut.vnn)", "v(xdut.v
 
 # the deck's states: clock stop, end of the state; the burst's window starts SETTLE_S after the
 # stop, and the quiet window QUIET_GAP_S after the burst's pump_en falls
-STATES = (("active", 50.2e-9, 1500e-9), ("pd", 1530.2e-9, 3000e-9))
+STATES = (("active", 80.2e-9, 1500e-9), ("pd", 1530.2e-9, 3000e-9))
 SETTLE_S = 5e-9
 BURST_TAIL_S = 20e-9
 QUIET_GAP_S = 50e-9

@@ -6,29 +6,31 @@
 * Vdd feeds the IP alone; the clock gate has its own supply, so i(Vdd) is the IP's current
 Vdd vdd 0 {vdd}
 Xdut ant tx rx clk rst_n pd sel_tx idle vnn_ok vdd 0 rfsw_dsb_top
-* vnn starts 50 mV above its level, so that a regulation cycle runs once the clock has stopped;
-* the pump starts stopped (a running oscillator has no operating point)
-.ic v(xdut.vnn)={vnn0+0.05} v(xdut.vgon)={vgon0} v(xdut.xnvg.pump_en)=0
+* reservoirs at their regulated levels, the pump between bursts (a running oscillator has no
+* operating point)
+.ic v(xdut.vnn)={vnn0} v(xdut.vgon)={vgon0} v(xdut.xnvg.pump_en)=0
 
 * RF ports, no tone
 Rant ant 0 50
 Rtx tx 0 50
 Rrx rx 0 50
 
-* clock through a kit clock gate, running 0-50 ns and 1500-1530 ns
+* clock through a kit clock gate, running 0-80 ns and 1500-1530 ns
 Vbench vbench 0 {vdd}
 Vclk clks 0 PULSE(0 {vdd} {0.5*tper-0.5*tedge} {tedge} {tedge} {0.5*tper-tedge} {tper})
 Rclk clks clkfree 50
-Ven ens 0 PWL(0 {vdd} 50.2n {vdd} {50.2n+tedge} 0 1500.2n 0 {1500.2n+tedge} {vdd} 1530.2n {vdd} {1530.2n+tedge} 0)
+Ven ens 0 PWL(0 {vdd} 80.2n {vdd} {80.2n+tedge} 0 1500.2n 0 {1500.2n+tedge} {vdd} 1530.2n {vdd} {1530.2n+tedge} 0)
 Ren ens enable 50
 Xgate clk clkfree enable vbench 0 sg13g2_lgcp_1
 
-* TX from reset (on at 45 ns at the latest); pd rises 0.2 ns after the edge at 1515 ns
+* RX from reset (on at 45 ns at the latest), then TX: the RX gate's fall at 65 ns starts a
+* regulation cycle, which runs once the clock has stopped; pd rises 0.2 ns after the edge at
+* 1515 ns, and the TX gate's fall at 1525 ns starts the next
 Vrst rsts 0 PWL(0 0 2n 0 {2n+tedge} {vdd})
 Rrst rsts rst_n 50
 Vpd pds 0 PWL(0 0 1515.2n 0 {1515.2n+tedge} {vdd})
 Rpd pds pd 50
-Vsel sels 0 {vdd}
+Vsel sels 0 PWL(0 0 55.2n 0 {55.2n+tedge} {vdd})
 Rsel sels sel_tx 50
 
 .save vdd#branch v(vdd) v(idle) v(xdut.vnn) v(xdut.vgon) v(xdut.gt) v(xdut.gr) v(xdut.xnvg.pump_en)

@@ -68,23 +68,23 @@ def test_known_currents():
     for name, stop, end in dsb_idd.STATES:
         average, _ = dsb_idd.state_current(columns, name, stop, end)
         assert average == pytest.approx(expected(name), rel=5e-3)
-    # by hand for the active state: 0.5 uA + 30 uA x 194.8 ns / (46.75 mV - 0.02 mV) x 1 mV/us
-    assert expected("active") == pytest.approx(0.5e-6 + 30e-6 * 194.8e-9 / 0.046732 * 1e3, rel=1e-4)
-    assert expected("active") == pytest.approx(0.625e-6, rel=1e-3)
+    # by hand for the active state: 30 uA for 250 ns pumps 60 mV, 125 pC a volt; at 1 mV/us of
+    # drift that is 0.125 uA over the 0.5 uA between bursts
+    assert expected("active") == pytest.approx(0.5e-6 + 30e-6 * 250e-9 / 0.06 * 1e3, rel=1e-3)
 
 
 def test_sign_of_the_supply_current():
     # a supply current of the wrong sign gives negative charge: the burst's share turns negative
     columns = idd_columns(sign=+1.0)
-    average, _ = dsb_idd.state_current(columns, "active", 50.2e-9, 1500e-9)
+    average, _ = dsb_idd.state_current(columns, "active", 80.2e-9, 1500e-9)
     assert average < 0
 
 
 def test_drift_scales_the_burst_share():
     shapes = {name: dict(shape) for name, shape in STATE_SHAPES.items()}
     shapes["active"]["drift"] = 2e3
-    one = dsb_idd.state_current(idd_columns(), "active", 50.2e-9, 1500e-9)[0]
-    two = dsb_idd.state_current(idd_columns(shapes), "active", 50.2e-9, 1500e-9)[0]
+    one = dsb_idd.state_current(idd_columns(), "active", 80.2e-9, 1500e-9)[0]
+    two = dsb_idd.state_current(idd_columns(shapes), "active", 80.2e-9, 1500e-9)[0]
     assert (two - 0.5e-6) == pytest.approx(2 * (one - 0.5e-6), rel=2e-2)
 
 
@@ -92,7 +92,7 @@ def test_falling_vnn_between_bursts_fails():
     shapes = {name: dict(shape) for name, shape in STATE_SHAPES.items()}
     shapes["active"]["drift"] = -1e3
     with pytest.raises(dsb_idd.MeasureError):
-        dsb_idd.state_current(idd_columns(shapes), "active", 50.2e-9, 1500e-9)
+        dsb_idd.state_current(idd_columns(shapes), "active", 80.2e-9, 1500e-9)
 
 
 def test_last_burst_taken():
@@ -101,15 +101,15 @@ def test_last_burst_taken():
     time = columns["time"]
     second = (time >= 300e-9) & (time < 320e-9)
     columns[PUMP_EN] = np.where(second, VDD, columns[PUMP_EN])
-    assert dsb_idd.burst_end(columns, 55.2e-9, 1500e-9) == pytest.approx(320e-9, abs=1e-9)
-    assert dsb_idd.burst_end(idd_columns(), 55.2e-9, 1500e-9) == pytest.approx(250e-9, abs=1e-9)
+    assert dsb_idd.burst_end(columns, 85.2e-9, 1500e-9) == pytest.approx(320e-9, abs=1e-9)
+    assert dsb_idd.burst_end(idd_columns(), 85.2e-9, 1500e-9) == pytest.approx(250e-9, abs=1e-9)
 
 
 def test_no_burst_fails():
     columns = idd_columns()
     columns[PUMP_EN] = np.zeros_like(columns["time"])
     with pytest.raises(dsb_idd.MeasureError):
-        dsb_idd.state_current(columns, "active", 50.2e-9, 1500e-9)
+        dsb_idd.state_current(columns, "active", 80.2e-9, 1500e-9)
 
 
 @pytest.mark.parametrize("node, state, when, volts", [
