@@ -168,11 +168,7 @@ def run_ramp(ramp, folder, header, netlist):
     tokens = {"RAMP_S": f"{ramp:g}", "STOP_S": f"{ramp + AFTER_RAMP_S:g}", "DATA_FILE": data.name,
               "STRESS_SAVES": "STRESS_SAVES"}
     text = command_deck.deck_text(DECK, header, netlist, tokens)
-    probe = folder / f"{tag}_probe.sp"
-    probe.write_text(text.replace("STRESS_SAVES", ""))
-    found = stress.devices(probe, within="xdut")
-    text = text.replace("STRESS_SAVES", "\n".join(stress.save_lines(found)))
-    text = text.replace(".endc", "\n".join(stress.control_lines(found)) + "\n.endc")
+    text, found = stress.probed(text, folder / f"{tag}_probe.sp", within="xdut")
     if data.exists():
         data.unlink()
     output = command_deck.run(folder, tag, text)
