@@ -12,5 +12,9 @@
 .include spice/rfsw_gdrv.spice
 .include spice/rfsw_dsb_top.spice
 
-* regulated levels of the reservoirs, set by .ic in every bench that starts regulating
-.param vnn0=-0.55 vgon0={min(vdd, 1.18)}
+* regulated levels of the reservoirs; every bench that includes this file starts regulating
+.param vnn0=-0.58 vgon0={min(vdd, 1.18)}
+* the pump between bursts (a running oscillator has no operating point); the detector's sense
+* nodes near their levels; vnn0 just past the detector's trip (pump_en low), else no operating point
+.ic v(xdut.vnn)={vnn0} v(xdut.vgon)={vgon0} v(xdut.xnvg.pump_en)=0
+.ic v(xdut.xnvg.xdet.s2)={vnn0+0.218} v(xdut.xnvg.xdet.s1)={vnn0+0.41}

@@ -7,9 +7,7 @@
 
 Vdd vdd 0 {vdd}
 Xdut ant tx rx clk rst_n pd sel_tx idle vnn_ok vdd 0 rfsw_dsb_top
-* reservoirs at their regulated levels, the pump between bursts (a running oscillator has no
-* operating point)
-.ic v(xdut.vnn)={vnn0} v(xdut.vgon)={vgon0} v(xdut.xnvg.pump_en)=0
+* reservoirs at their regulated levels by .ic (tb/dsb_blocks.inc)
 
 * RF ports; the burst gate is bench-only
 Vburst gate 0 PWL(0 0
@@ -36,10 +34,11 @@ Ren ens enable 50
 Xgate clk clkfree enable vbench 0 sg13g2_lgcp_1
 
 * pd and sel_tx from 50 ohm sources with 50 ps edges, 0.2 ns after a clock edge as a frame controller's flops would move them
+* pd rises at 1 ns, in reset (pd high at the operating point leaves it unsolved)
 * reset released at 2 ns; reset pulse 232.5-234 ns, 1 ns before an edge, in TX
 Vrst rsts 0 PWL(0 0 2n 0 {2n+tedge} {vdd} 232.5n {vdd} {232.5n+tedge} 0 234n 0 {234n+tedge} {vdd})
 Rrst rsts rst_n 50
-Vpd pds 0 PWL(0 {vdd} 50.2n {vdd} {50.2n+tedge} 0 300.2n 0 {300.2n+tedge} {vdd} 375.2n {vdd} {375.2n+tedge} 0)
+Vpd pds 0 PWL(0 0 1n 0 {1n+tedge} {vdd} 50.2n {vdd} {50.2n+tedge} 0 300.2n 0 {300.2n+tedge} {vdd} 375.2n {vdd} {375.2n+tedge} 0)
 Rpd pds pd 50
 * as tb/frame.sp to 500 ns; then sel_tx toggles every 2 cycles from 500.2 to 1980.2 ns and asks
 * for RX from there, which the bench's last burst at 2296 ns must find settled

@@ -9,9 +9,11 @@ per burst, and the average current is
     I = I_between + (supply charge of a burst per volt of vnn it pumps) x (drift rate of vnn),
 
 the charge per burst times the burst rate, with the reservoir's capacitance cancelled. The charge
-per volt comes from the cycle that an off-going gate starts just before each clock stop, the
-steady current and the drift from the quiet time after it. The figures stand only if the gate lines sit on the
-variant's table at the end of each state.
+per volt is the pump's at the run's corner: it comes from the burst that the active state's arm
+changes start just before its clock stop, and serves both states (a power-down entry may not lift
+vnn past the detector's trip). The steady current and the drift come from each state's quiet time,
+after any burst of its own. The figures stand only if the gate lines sit on the variant's table
+at the end of each state.
 """
 import argparse
 import sys
@@ -26,7 +28,7 @@ COLUMNS = ("time", SUPPLY_CURRENT, "v(vdd)", "v(idle)", "v(xdut.vnn)", "v(xdut.v
 
 # the deck's states: clock stop, end of the state; the burst's window starts SETTLE_S after the
 # stop, and the quiet window QUIET_GAP_S after the burst's pump_en falls
-STATES = (("active", 80.2e-9, 1500e-9), ("pd", 1530.2e-9, 3000e-9))
+STATES = (("active", 140.2e-9, 3000e-9), ("pd", 3030.2e-9, 4500e-9))
 SETTLE_S = 5e-9
 BURST_TAIL_S = 20e-9
 QUIET_GAP_S = 50e-9
@@ -79,8 +81,9 @@ def charge(columns, start, stop):
     return float(np.sum(0.5 * (current[1:] + current[:-1]) * np.diff(time)))
 
 
-def burst_end(columns, start, stop):
-    """Time of the last fall of pump_en through its mid level in [start, stop]."""
+def burst_end(columns, start, stop, needed=True):
+    """Time of the last fall of pump_en through its mid level in [start, stop]; None if there is
+    none and none is needed."""
     inside = window(columns, start, stop)
     time = columns["time"][inside]
     enable = columns["v(xdut.xnvg.pump_en)"][inside]
@@ -88,8 +91,14 @@ def burst_end(columns, start, stop):
     high = enable > mid
     falls = np.nonzero(high[:-1] & ~high[1:])[0]
     if len(falls) == 0:
-        raise MeasureError(f"no pump burst ends in {start * 1e9:g}-{stop * 1e9:g} ns")
+        if high[-1]:
+            raise MeasureError(f"pump burst still running at {stop * 1e9:g} ns")
+        if needed:
+            raise MeasureError(f"no pump burst ends in {start * 1e9:g}-{stop * 1e9:g} ns")
+        return None
     k = falls[-1]
+    if high[-1]:
+        raise MeasureError(f"pump burst still running at {stop * 1e9:g} ns")
     return time[k] + (mid - enable[k]) * (time[k + 1] - time[k]) / (enable[k + 1] - enable[k])
 
 
@@ -112,14 +121,16 @@ def table_error(columns, state, when):
     return faults
 
 
-def state_current(columns, state, stop_clock, end):
-    """Average supply current of one state over whole regulation cycles, and its parts."""
+def state_current(columns, state, stop_clock, end, per_volt=None):
+    """Average supply current of one state over whole regulation cycles, the charge per volt
+    pumped, and a note. Without per_volt the state's own burst gives it (and must exist)."""
     faults = table_error(columns, state, end)
     if faults:
         raise MeasureError(f"{state}: controls off the table at {end * 1e9:g} ns: " + "; ".join(faults))
     burst_start = stop_clock + SETTLE_S
-    burst_stop = burst_end(columns, burst_start, end) + BURST_TAIL_S
-    quiet_start = burst_stop + QUIET_GAP_S
+    last = burst_end(columns, burst_start, end, needed=per_volt is None)
+    burst_stop = burst_start if last is None else last + BURST_TAIL_S
+    quiet_start = burst_stop if last is None else burst_stop + QUIET_GAP_S
     if end - quiet_start < MIN_QUIET_S:
         raise MeasureError(f"{state}: quiet window {(end - quiet_start) * 1e9:.0f} ns, "
                            f"{MIN_QUIET_S * 1e9:g} ns needed")
@@ -131,15 +142,31 @@ def state_current(columns, state, stop_clock, end):
         raise MeasureError(f"{state}: vnn falls by {-drift * 1e-6:.3g} V/us between bursts")
     drift = max(drift, 0.0)
 
-    pumped = at(columns, "v(xdut.vnn)", burst_start) - at(columns, "v(xdut.vnn)", burst_stop)
-    if pumped < MIN_BURST_V:
-        raise MeasureError(f"{state}: the burst moves vnn by {pumped * 1e3:.2f} mV")
-    extra = charge(columns, burst_start, burst_stop) - steady * (burst_stop - burst_start)
-    per_volt = extra / pumped
+    source = "its own burst"
+    if per_volt is None:
+        pumped = at(columns, "v(xdut.vnn)", burst_start) - at(columns, "v(xdut.vnn)", burst_stop)
+        if pumped < MIN_BURST_V:
+            raise MeasureError(f"{state}: the burst moves vnn by {pumped * 1e3:.2f} mV")
+        extra = charge(columns, burst_start, burst_stop) - steady * (burst_stop - burst_start)
+        per_volt = extra / pumped
+        source = f"burst {burst_start * 1e9:.0f}-{burst_stop * 1e9:.0f} ns"
+    else:
+        source = "the active state's burst"
     average = steady + per_volt * drift
-    note = (f"{state}: {steady * 1e6:.4f} uA between bursts, {per_volt * 1e12:.1f} pC a volt pumped, "
-            f"vnn drift {drift * 1e-6 * 1e3:.4f} mV/us, burst {burst_start * 1e9:.0f}-{burst_stop * 1e9:.0f} ns")
-    return average, note
+    note = (f"{state}: {steady * 1e6:.4f} uA between bursts (from {quiet_start * 1e9:.0f} ns), "
+            f"{per_volt * 1e12:.1f} pC a volt pumped ({source}), "
+            f"vnn drift {drift * 1e-6 * 1e3:.4f} mV/us")
+    return average, per_volt, note
+
+
+def measure(columns):
+    """(state, average current, note) of each state; the first state's burst gives the charge
+    per volt for all."""
+    results, per_volt = [], None
+    for name, stop, end in STATES:
+        average, per_volt, note = state_current(columns, name, stop, end, per_volt)
+        results.append((name, average, note))
+    return results
 
 
 def main(argv=None):
@@ -149,7 +176,7 @@ def main(argv=None):
     path = wrdata.run_file(args.data, "idd.data", parser)
     try:
         columns = read_idd(path)
-        results = [(name, *state_current(columns, name, stop, end)) for name, stop, end in STATES]
+        results = measure(columns)
     except MeasureError as error:
         print(f"dsb_idd: {error}", file=sys.stderr)
         return 1

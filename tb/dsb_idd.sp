@@ -6,31 +6,29 @@
 * Vdd feeds the IP alone; the clock gate has its own supply, so i(Vdd) is the IP's current
 Vdd vdd 0 {vdd}
 Xdut ant tx rx clk rst_n pd sel_tx idle vnn_ok vdd 0 rfsw_dsb_top
-* reservoirs at their regulated levels, the pump between bursts (a running oscillator has no
-* operating point)
-.ic v(xdut.vnn)={vnn0} v(xdut.vgon)={vgon0} v(xdut.xnvg.pump_en)=0
+* reservoirs at their regulated levels by .ic (tb/dsb_blocks.inc)
 
 * RF ports, no tone
 Rant ant 0 50
 Rtx tx 0 50
 Rrx rx 0 50
 
-* clock through a kit clock gate, running 0-80 ns and 1500-1530 ns
+* clock through a kit clock gate, running 0-140 ns and 3000-3030 ns
 Vbench vbench 0 {vdd}
 Vclk clks 0 PULSE(0 {vdd} {0.5*tper-0.5*tedge} {tedge} {tedge} {0.5*tper-tedge} {tper})
 Rclk clks clkfree 50
-Ven ens 0 PWL(0 {vdd} 80.2n {vdd} {80.2n+tedge} 0 1500.2n 0 {1500.2n+tedge} {vdd} 1530.2n {vdd} {1530.2n+tedge} 0)
+Ven ens 0 PWL(0 {vdd} 140.2n {vdd} {140.2n+tedge} 0 3000.2n 0 {3000.2n+tedge} {vdd} 3030.2n {vdd} {3030.2n+tedge} 0)
 Ren ens enable 50
 Xgate clk clkfree enable vbench 0 sg13g2_lgcp_1
 
-* RX from reset (on at 45 ns at the latest), then TX: the RX gate's fall at 65 ns starts a
-* regulation cycle, which runs once the clock has stopped; pd rises 0.2 ns after the edge at
-* 1515 ns, and the TX gate's fall at 1525 ns starts the next
+* RX from reset (on at 45 ns at the latest), then TX, RX, TX 30 ns apart: three off-going gates
+* lift vnn past the detector's trip, so a regulation cycle runs once the clock has stopped at
+* 140 ns; pd rises 0.2 ns after the edge at 3015 ns and the TX gate falls at 3025 ns
 Vrst rsts 0 PWL(0 0 2n 0 {2n+tedge} {vdd})
 Rrst rsts rst_n 50
-Vpd pds 0 PWL(0 0 1515.2n 0 {1515.2n+tedge} {vdd})
+Vpd pds 0 PWL(0 0 3015.2n 0 {3015.2n+tedge} {vdd})
 Rpd pds pd 50
-Vsel sels 0 PWL(0 0 55.2n 0 {55.2n+tedge} {vdd})
+Vsel sels 0 PWL(0 0 55.2n 0 {55.2n+tedge} {vdd} 85.2n {vdd} {85.2n+tedge} 0 115.2n 0 {115.2n+tedge} {vdd})
 Rsel sels sel_tx 50
 
 .save vdd#branch v(vdd) v(idle) v(xdut.vnn) v(xdut.vgon) v(xdut.gt) v(xdut.gr) v(xdut.xnvg.pump_en)
@@ -38,8 +36,9 @@ Rsel sels sel_tx 50
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
-* 1.45 us from each clock stop: a regulation cycle, then the drift of vnn between cycles
-tran 1n 3000n
+* from each clock stop: a regulation cycle (about 1.3 us of slow pumping at tt), then the drift
+* of vnn between cycles; steps of 5 ns at most
+tran 1n 4500n 0 5n
 wrdata idd.data vdd#branch v(vdd) v(idle) v(xdut.vnn) v(xdut.vgon) v(xdut.gt) v(xdut.gr) v(xdut.xnvg.pump_en)
 .endc
 .end

@@ -8,9 +8,7 @@
 
 Vdd vdd 0 {vdd}
 Xdut ant tx rx clk rst_n pd sel_tx idle vnn_ok vdd 0 rfsw_dsb_top
-* reservoirs at their regulated levels, the pump between bursts (a running oscillator has no
-* operating point)
-.ic v(xdut.vnn)={vnn0} v(xdut.vgon)={vgon0} v(xdut.xnvg.pump_en)=0
+* reservoirs at their regulated levels by .ic (tb/dsb_blocks.inc)
 
 * RF ports; the tone ramps in over the 4 ns before the wake edge, so that the run before it
 * has no tone and takes coarse steps
