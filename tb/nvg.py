@@ -2,7 +2,7 @@
 """Start-up of the dual-supply variant from a 1 us and a 10 us supply ramp (tb/nvg.sp, one run a
 ramp): time to vnn_ok and to ready, the largest vgon, the both-arms-on margin through start-up and
 a TX-to-RX request 1 us after the ramp, the settled vnn with its ripple over whole regulation
-cycles (with the clock stopped for 30 us after the request), the droop at an arm change after it,
+cycles (with the clock stopped for 60 us after the request), the droop at an arm change after it,
 and the largest terminal-pair voltage of every device over the run. Each figure is printed once a
 ramp, slow ramp last; --ramp-us picks the ramps, so that each can be a bench of its own."""
 import argparse
@@ -19,9 +19,9 @@ import wrdata
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "tb" / "nvg.sp"
-# ramp length and the run's end: the droop's arm change is 31.7 us after the ramp
+# ramp length and the run's end: the droop's arm change is 61.7 us after the ramp
 RAMPS_S = (1e-6, 10e-6)
-AFTER_RAMP_S = 32.81e-6
+AFTER_RAMP_S = 62.81e-6
 
 VNN = "v(xdut.vnn)"
 VGON = "v(xdut.vgon)"

@@ -14,9 +14,9 @@
 .include spice/rfsw_dsb_top.spice
 
 .param tramp=RAMP_S tper=10n tedge=50p
-* TX-to-RX request 1 us after the ramp; the clock stops 0.5 us later for 30 us, so that vnn
+* TX-to-RX request 1 us after the ramp; the clock stops 0.5 us later for 60 us, so that vnn
 * regulates for whole cycles at little cost; RX-to-TX change for the droop 0.2 us after it restarts
-.param treq={tramp+1u+5.2n} tquiet={tramp+1.5u+2n} trun={tramp+31.5u+2n} tchange={tramp+31.7u+5.2n}
+.param treq={tramp+1u+5.2n} tquiet={tramp+1.5u+2n} trun={tramp+61.5u+2n} tchange={tramp+61.7u+5.2n}
 
 * supply from 0 V, nothing in the circuit set by .ic
 Vdd vdd 0 PWL(0 0 {tramp} {vdd})
@@ -55,8 +55,8 @@ STRESS_SAVES
 set wr_singlescale
 set wr_vecnames
 option numdgt=8
-* the clock's edges set the steps; 5 ns at most between them
-tran 1n STOP_S 0 5n
+* the clock's edges set the steps while it runs; 20 ns at most between them
+tran 1n STOP_S 0 20n
 wrdata DATA_FILE v(vdd) v(vnn_ok) v(sel_tx) v(xdut.ready) v(xdut.vnn) v(xdut.vgon) v(xdut.xnvg.pump_en)
 + v(xdut.gt) v(xdut.gr)
 + v(xdut.xrf.dt) v(xdut.xrf.st) v(xdut.xrf.dr) v(xdut.xrf.sr)
