@@ -27,12 +27,15 @@ COLUMNS = ("time", SUPPLY_CURRENT, "v(vdd)", "v(idle)", "v(xdut.vnn)", "v(xdut.v
            "v(xdut.gt)", "v(xdut.gr)", "v(xdut.xnvg.pump_en)")
 
 # the deck's states: clock stop, end of the state; the burst's window starts SETTLE_S after the
-# stop, and the quiet window QUIET_GAP_S after the burst's pump_en falls
-STATES = (("active", 140.2e-9, 3000e-9), ("pd", 3030.2e-9, 4500e-9))
+# stop, and the quiet window QUIET_GAP_S after the burst's pump_en falls, at most the last QUIET_S
+STATES = (("active", 140.2e-9, 6000e-9), ("pd", 6030.2e-9, 7500e-9))
 SETTLE_S = 5e-9
 BURST_TAIL_S = 20e-9
 QUIET_GAP_S = 50e-9
 MIN_QUIET_S = 500e-9
+QUIET_S = 1e-6
+# vgon still recovering from a turn-on's dip would count its reservoir's charge as steady current
+VGON_DRIFT_MAX_V_PER_S = 2e3
 MIN_BURST_V = 1e-3
 # a drift of vnn downwards beyond this means no steady state between bursts
 DRIFT_TOLERANCE_V_PER_S = 1.0
@@ -131,6 +134,7 @@ def state_current(columns, state, stop_clock, end, per_volt=None):
     last = burst_end(columns, burst_start, end, needed=per_volt is None)
     burst_stop = burst_start if last is None else last + BURST_TAIL_S
     quiet_start = burst_stop if last is None else burst_stop + QUIET_GAP_S
+    quiet_start = max(quiet_start, end - QUIET_S)
     if end - quiet_start < MIN_QUIET_S:
         raise MeasureError(f"{state}: quiet window {(end - quiet_start) * 1e9:.0f} ns, "
                            f"{MIN_QUIET_S * 1e9:g} ns needed")
@@ -141,6 +145,9 @@ def state_current(columns, state, stop_clock, end, per_volt=None):
     if drift < -DRIFT_TOLERANCE_V_PER_S:
         raise MeasureError(f"{state}: vnn falls by {-drift * 1e-6:.3g} V/us between bursts")
     drift = max(drift, 0.0)
+    vgon_drift = np.polyfit(columns["time"][quiet], columns["v(xdut.vgon)"][quiet], 1)[0]
+    if abs(vgon_drift) > VGON_DRIFT_MAX_V_PER_S:
+        raise MeasureError(f"{state}: vgon moves by {vgon_drift * 1e-6 * 1e3:.2f} mV/us in the quiet window")
 
     source = "its own burst"
     if per_volt is None:

@@ -21,12 +21,12 @@ STATE_SHAPES = {
     "active": dict(steady=0.5e-6, burst=(100e-9, 1400e-9, 6e-6), vnn=(-0.53, -0.59), drift=1e3),
     "pd": dict(steady=0.8e-6, burst=None, vnn=(-0.57, -0.57), drift=2e3),
 }
-BOUNDS = {"active": (0.0, 3025e-9), "pd": (3025e-9, 4500.5e-9)}
+BOUNDS = {"active": (0.0, 6025e-9), "pd": (6025e-9, 7500.5e-9)}
 TIMES = {name: (stop, end) for name, stop, end in dsb_idd.STATES}
 
 
 def idd_columns(shapes=STATE_SHAPES, sign=-1.0):
-    time = np.arange(0, 4500.5e-9, 0.5e-9)
+    time = np.arange(0, 7500.5e-9, 0.5e-9)
     current = np.zeros_like(time)
     vnn = np.zeros_like(time)
     enable = np.zeros_like(time)
@@ -84,7 +84,7 @@ def test_power_down_burst_moves_its_quiet_window():
     # a burst of its own in power-down: its charge per volt is still the active state's, and its
     # quiet window starts after it
     shapes = {name: dict(shape) for name, shape in STATE_SHAPES.items()}
-    shapes["pd"] = dict(steady=0.8e-6, burst=(3030e-9, 3200e-9, 6e-6), vnn=(-0.55, -0.56), drift=2e3)
+    shapes["pd"] = dict(steady=0.8e-6, burst=(6030e-9, 6800e-9, 6e-6), vnn=(-0.55, -0.56), drift=2e3)
     results = {name: average for name, average, _ in dsb_idd.measure(idd_columns(shapes))}
     assert results["pd"] == pytest.approx(expected("pd", shapes), rel=5e-3)
 
@@ -122,16 +122,25 @@ def test_last_burst_taken():
     time = columns["time"]
     second = (time >= 1500e-9) & (time < 1520e-9)
     columns[PUMP_EN] = np.where(second, VDD, columns[PUMP_EN])
-    assert dsb_idd.burst_end(columns, 145.2e-9, 3000e-9) == pytest.approx(1520e-9, abs=1e-9)
-    assert dsb_idd.burst_end(idd_columns(), 145.2e-9, 3000e-9) == pytest.approx(1400e-9, abs=1e-9)
+    assert dsb_idd.burst_end(columns, 145.2e-9, 6000e-9) == pytest.approx(1520e-9, abs=1e-9)
+    assert dsb_idd.burst_end(idd_columns(), 145.2e-9, 6000e-9) == pytest.approx(1400e-9, abs=1e-9)
 
 
 def test_burst_running_at_the_end_fails():
     columns = idd_columns()
-    late = columns["time"] >= 2900e-9
+    late = columns["time"] >= 5900e-9
     columns[PUMP_EN] = np.where(late, VDD, columns[PUMP_EN])
     with pytest.raises(dsb_idd.MeasureError):
-        dsb_idd.burst_end(columns, 145.2e-9, 3000e-9)
+        dsb_idd.burst_end(columns, 145.2e-9, 6000e-9)
+
+
+@pytest.mark.parametrize("slope", [+5e3, -5e3])
+def test_vgon_still_moving_fails(slope):
+    # either way: a vgon recovering (or sagging) in the quiet window is not the steady state
+    columns = idd_columns()
+    columns["v(xdut.vgon)"] = VGON + slope * (columns["time"] - 6000e-9)
+    with pytest.raises(dsb_idd.MeasureError):
+        dsb_idd.state_current(columns, "active", *TIMES["active"])
 
 
 def test_no_burst_fails():
@@ -142,11 +151,11 @@ def test_no_burst_fails():
 
 
 @pytest.mark.parametrize("node, state, when, volts", [
-    ("v(xdut.gt)", "active", 3000e-9, -0.13),
-    ("v(xdut.gr)", "active", 3000e-9, +0.13),
-    ("v(xdut.gt)", "pd", 4500e-9, +0.13),
-    ("v(idle)", "pd", 4500e-9, -VDD),
-    ("v(xdut.vnn)", "pd", 4500e-9, +0.25),
+    ("v(xdut.gt)", "active", 6000e-9, -0.13),
+    ("v(xdut.gr)", "active", 6000e-9, +0.13),
+    ("v(xdut.gt)", "pd", 7500e-9, +0.13),
+    ("v(idle)", "pd", 7500e-9, -VDD),
+    ("v(xdut.vnn)", "pd", 7500e-9, +0.25),
 ])
 def test_controls_off_the_table(node, state, when, volts):
     columns = idd_columns()
