@@ -451,3 +451,70 @@ V_GON drifts with temperature
    6 mV per nA of ib. At tt, -40 C and 1.32 V vgon settles at 1.25 V and peaks at 1.27 V, over
    the 1.23 V aim; at ff_1p32V_m40C V_GON is only 0.98 V. The corners of the clamp belong to
    the next step of the variant.
+
+Dual-supply variant: generator, reference and top
+-------------------------------------------------
+
+Figures in this section come from development decks of the generator alone (rfsw_ref and
+rfsw_nvg with a 40 nA load, single-threaded ngspice at tt) unless a bench is named.
+
+Accumulation reservoir at -0.55 V
+   C_RES as an NMOS with its gate on vnn and source, drain and body on VSS gave 2.3 fF/um2,
+   because -0.55 V is not past flat-band. It is now an inversion capacitor, gate on VSS and
+   channel and p-well on vnn in an isolbox: 46.6 pF at -0.55 V by an AC run (4,000 um2).
+
+Ring oscillator that limited nothing
+   Long current-limiting devices in the ring fed its edges with their own channel charge, so it
+   ran at 300 to 600 MHz with small swings. A bias mirror switched by pump_en and a 10 fF MOS
+   load on each stage set it to 30 MHz.
+
+Undefined oscillator bias length
+   A development version of the oscillator gave its bias resistor ``l=rbl``, a parameter
+   defined nowhere. The lengths are now written out.
+
+Detector levels from narrow mirrors
+   Narrow mirror copies in deep subthreshold carried the wrong ratios, and uncascoded sinks
+   carried 35% more current at high drain voltage, so vnn_ok and arm_ok switched near -0.50 and
+   -0.45 V. The ratios are now built from equal unit devices of one length, with cascoded sinks
+   (levels at tt: pump_en -0.564/-0.552 V, vnn_ok -0.488/-0.465 V, arm_ok -0.387/-0.354 V).
+
+Slow detector, large ripple
+   The detector's nA nodes need 0.3 to 0.6 us to swing, so every burst overshoots: at 30 MHz
+   vnn fell 60 to 100 mV past the level. A slow pump rate once vnn_ok is high, a 0.8 pF
+   capacitor that adds C dV/dt to the sense current, and a pump_en branch at twice the current
+   brought the ripple from about 110 to 45-65 mV, still over the 30 mV aim. A faster
+   comparator is the next step.
+
+vnn rises above 0 V on a supply ramp
+   During a 1 us ramp vnn rises to between +0.2 and +0.6 V before the pump pulls it down,
+   because the reservoir's isolbox couples the ramp into vnn through its well junctions and
+   C_RES is only about 6 pF at 0 V. With the detector's output inverted (the planted fault) vnn
+   sits at +0.5 V after 8 us. Off gates then sit above their channels during start-up. Not
+   fixed: candidates are the reservoir's n-well on a node that does not ramp, or a clamp of vnn
+   to VSS until the reference is up.
+
+A load present before the supply
+   A bench's ideal 40 nA load on vnn, present from t = 0, lifted vnn to +0.48 V in the
+   starting solution and stopped the transient at 186 ns. A real load needs VDD, so the
+   bench's load now follows the supply ramp.
+
+No operating point with vnn set by .ic
+   A running ring oscillator has no operating point, and with vnn set below 0 V the detector's
+   sense chain did not converge either. The whole-circuit benches start the pump stopped and
+   set the detector's sense nodes near their levels by .ic (tb/dsb_blocks.inc). p1db, whose
+   deck has no sequencer, ramps its supply over 5 ns under the .ic'd rails instead.
+
+A gate line named gt
+   ngspice's expressions read gt as an operator, so the stress lines of a deck whose gate line
+   was called gt did not parse. The variant's command decks call them gate_tx and gate_rx, and
+   tb/stress.py refuses such a net by name.
+
+arm_ok as an unconstrained input
+   The flow counted the new arm_ok input as unconstrained (one violation). It now has an input
+   delay in rtl/rfsw_seq.sdc.
+
+ready can reset the sequencer in normal use
+   A fall of ready resets the sequencer at once. vnn_ok has little hysteresis (it falls near
+   -0.465 V) and vgon_ok falls when vgon dips more than 40 mV, so a large droop or a turn-on dip
+   can turn both arms off before arm_ok acts. Latching vnn_ok and vgon_ok once set is the fix
+   to make; it is not made yet.
