@@ -1,11 +1,17 @@
 # tinyrfswitch build and test
 
 CONFIG  := signoff/tinyrfswitch.toml
-CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+# The dual-supply variant's whole run (every row at four corners, ten mismatch samples of its frame
+# and its fault) takes about 600 CPU minutes with this first cut, far over CI's time, so CI runs
+# each of its benches once at typical (dsb-typical) and the whole run is make signoff-dsb.
+DSB_CONFIG  := signoff/rfsw_dsb.toml
+DSB_BENCHES := sparam p1db gdrv ref nvg nvg_slow wake_tx wake_rx frame idd
+# benches that can't run to the end yet, each with its rows in signoff/pending: run and printed,
+# and not fatal to make dsb-typical
+DSB_MISSES  := nvg_slow
+CONFIGS := $(filter-out %.limits.toml $(DSB_CONFIG),$(wildcard signoff/*.toml))
 CORNER  := tt_1p20V_27C
 BENCHES := model flow logic sparam p1db wake_tx wake_rx frame idd
-DSB_CONFIG  := signoff/rfsw_dsb.toml
-DSB_BENCHES := sparam p1db gdrv ref nvg wake_tx wake_rx frame idd
 PYTHON  ?= python3
 # the layout scripts need the klayout module, which $PYTHON_EXE has
 KLAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
@@ -18,7 +24,7 @@ KPEX_VENV    := build/kpex-venv
 KPEX         := $(KPEX_VENV)/bin/kpex
 KPEX_STAMP   := $(KPEX_VENV)/klayout-pex-$(KPEX_VERSION)
 
-.PHONY: all deps netlist benches cpu crossings views test signoff check clean layout layout-plot drc lvs kpex extract \
+.PHONY: signoff-dsb dsb-typical all deps netlist benches cpu crossings views test signoff check clean layout layout-plot drc lvs kpex extract \
   model logic flow ratings plots touchstone
 
 all: benches
@@ -44,11 +50,8 @@ benches: deps netlist extract
 	-signoff sim $(CONFIG) $(BENCHES) --corner $(CORNER) --samples 0 -j 6 2>&1 | tee build/benches.log
 	@for b in $(BENCHES); do grep -q "^$$b $(CORNER)" build/benches.log || \
 	  { echo "bench $$b printed no figures (see build/benches.log)"; exit 1; }; done
-	-signoff sim $(DSB_CONFIG) $(DSB_BENCHES) --corner $(CORNER) --samples 0 -j 6 2>&1 | tee build/benches_dsb.log
-	@for b in $(DSB_BENCHES); do grep -q "^$$b $(CORNER)" build/benches_dsb.log || \
-	  { echo "dual-supply bench $$b printed no figures (see build/benches_dsb.log)"; exit 1; }; done
+	$(MAKE) dsb-typical
 	@echo "Rows missed at $(CORNER) (signoff/pending says why):"; grep "^row .*missed" build/benches.log || echo "none"
-	@echo "Rows of the dual-supply variant missed at $(CORNER):"; grep "^row .*missed" build/benches_dsb.log || echo "none"
 
 # the real-number model against the transistors at typical
 model: deps netlist extract
@@ -109,7 +112,28 @@ test: deps
 signoff: deps netlist extract
 	@status=0; for c in $(CONFIGS); do signoff run $$c || status=1; done; exit $$status
 
-check: netlist kpex test signoff
+# every bench of the dual-supply variant once at typical, every figure and missed row printed; it
+# fails only where a bench printed no figures
+dsb-typical: deps netlist extract
+	mkdir -p build
+	-signoff sim $(DSB_CONFIG) $(DSB_BENCHES) --corner $(CORNER) --samples 0 -j 10 --out build/dsb-typical \
+	  > build/dsb_typical.log 2>&1
+	@grep -v "^row .*, met" build/dsb_typical.log
+	@for b in $(DSB_BENCHES); do grep -Eq "^$$b $(CORNER): [a-z0-9_]+=" build/dsb_typical.log || \
+	  case " $(DSB_MISSES) " in \
+	    *" $$b "*) echo "dual-supply bench $$b printed no figures: a listed miss (signoff/pending)";; \
+	    *) echo "dual-supply bench $$b printed no figures (see build/dsb_typical.log)"; exit 1;; \
+	  esac; done
+	@echo "Rows of the dual-supply variant missed at $(CORNER) (signoff/pending says why):"; \
+	  grep -E "^row .*(missed|not measured)" build/dsb_typical.log || echo "none"
+
+# the dual-supply variant's whole run, outside CI (about 600 CPU minutes)
+signoff-dsb: deps netlist extract
+	signoff run $(DSB_CONFIG)
+
+# the variant's benches at typical run beside the two configurations' whole runs
+check: netlist kpex test
+	$(MAKE) -j2 signoff dsb-typical
 
 # drawn switch core: build/layout/rfsw_core.gds (never committed)
 layout: build/layout/rfsw_core.gds

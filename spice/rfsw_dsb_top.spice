@@ -13,10 +13,13 @@ Xvgon vdd vss vgon vgon_ok ib_vgon rfsw_vgon
 Xdtx g_tx gt vgon vdd vss vnn rfsw_gdrv
 Xdrx g_rx gr vgon vdd vss vnn rfsw_gdrv
 
-* ready = vnn_ok and vgon_ok; rise synchronised by two flops, fall at once
-Xrdy ready vnn_ok vgon_ok vdd vss sg13g2_and2_1
-Xrs1 ready_m ready_mb clk ready ready vdd vss sg13g2_dfrbp_1
-Xrs2 ready_s ready_sb clk ready_m ready vdd vss sg13g2_dfrbp_1
+* ready: set once vnn_ok and vgon_ok are both high, the rise synchronised by two flops; held
+* after that while vnn_ok stays high, and cleared at once when it falls. vgon_ok leaves it
+* alone once set, because each turn-on dips vgon and a run of arm changes can pull it under
+* vgon_ok's level while the gates still switch correctly
+Xrdy ready vnn_ok vgon_ok ready_s vdd vss sg13g2_a21o_1
+Xrs1 ready_m ready_mb clk ready vnn_ok vdd vss sg13g2_dfrbp_1
+Xrs2 ready_s ready_sb clk ready_m vnn_ok vdd vss sg13g2_dfrbp_1
 Xrst seq_rst_n rst_n ready_s vdd vss sg13g2_and2_1
 
 * sequencer; c_tx and c_rx unused

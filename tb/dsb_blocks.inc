@@ -17,4 +17,6 @@
 * the pump between bursts (a running oscillator has no operating point); the detector's sense
 * nodes near their levels; vnn0 just past the detector's trip (pump_en low), else no operating point
 .ic v(xdut.vnn)={vnn0} v(xdut.vgon)={vgon0} v(xdut.xnvg.pump_en)=0
+* the ready latch set, as the regulating reservoirs imply; without it there is no operating point
+.ic v(xdut.ready)={vdd} v(xdut.ready_m)={vdd} v(xdut.ready_s)={vdd}
 .ic v(xdut.xnvg.xdet.s2)={vnn0+0.218} v(xdut.xnvg.xdet.s1)={vnn0+0.41}
