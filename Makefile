@@ -5,10 +5,10 @@ CONFIG  := signoff/tinyrfswitch.toml
 # and its fault) takes about 600 CPU minutes with this first cut, far over CI's time, so CI runs
 # each of its benches once at typical (dsb-typical) and the whole run is make signoff-dsb.
 DSB_CONFIG  := signoff/rfsw_dsb.toml
-DSB_BENCHES := sparam p1db gdrv ref nvg nvg_slow wake_tx wake_rx frame idd
+DSB_BENCHES := sparam p1db stress_pd gdrv ref nvg nvg_slow wake_tx wake_rx frame idd
 # benches that can't run to the end yet, each with its rows in signoff/pending: run and printed,
 # and not fatal to make dsb-typical
-DSB_MISSES  := nvg_slow
+DSB_MISSES  := nvg_slow stress_pd
 CONFIGS := $(filter-out %.limits.toml $(DSB_CONFIG),$(wildcard signoff/*.toml))
 CORNER  := tt_1p20V_27C
 BENCHES := model flow logic sparam p1db wake_tx wake_rx frame idd

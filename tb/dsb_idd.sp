@@ -4,7 +4,9 @@
 .param tper=10n tedge=50p
 
 * Vdd feeds the IP alone; the clock gate has its own supply, so i(Vdd) is the IP's current
-Vdd vdd 0 {vdd}
+* the supply comes up in 5 ns under the .ic'd reservoirs: from a full supply at t = 0 ngspice
+* finds no operating point here; the reference starts within 0.7 us, long before the windows
+Vdd vdd 0 PWL(0 0 5n {vdd})
 Xdut ant tx rx clk rst_n pd sel_tx idle vnn_ok vdd 0 rfsw_dsb_top
 * reservoirs at their regulated levels by .ic (tb/dsb_blocks.inc)
 

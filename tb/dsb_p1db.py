@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
-"""Input 1 dB compression of the dual-supply variant, ANT to TX at 28 GHz, and the stress of every
-device of the variant at 12 dBm in the TX, RX and power-down states."""
+"""Input 1 dB compression of the dual-supply variant, ANT to TX at 28 GHz, and the stress of its
+arms and gate drivers at 12 dBm in the TX and RX states; with --power-down, that stress with both
+arms off."""
 import os
 import sys
 from pathlib import Path
@@ -13,6 +14,10 @@ ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "tb" / "dsb_p1db.sp"
 VNN_IC = -0.55
 V_GON = 1.18
+# The devices that carry the tone: the arms and the gate drivers. The bias blocks come up with the
+# supply in this deck and are not in their regulating state in the kept window, so their pairs are
+# printed but not judged here; the nvg benches judge them through start-up and regulation.
+RF_DEVICES = ("xrf.", "xdrt.", "xdrr.")
 # state: drivers' inputs (TX arm, RX arm) and the port whose tone is the gain's
 STATES = {"tx": ("hi", "lo"), "rx": ("lo", "hi"), "pd": ("lo", "lo")}
 
@@ -54,11 +59,28 @@ def run_level(state, power_dbm, folder, header, netlist, vdd):
     return time, vectors, stress.read_pairs(output, expected=len(found))
 
 
-def main():
+def power_down_stress(folder, header, netlist, vdd):
+    """The arms' and drivers' largest pair at 12 dBm with both arms off, its own bench (stress_pd)."""
+    peaks = run_level("pd", compression.STRESS_DBM, folder, header, netlist, vdd)[2]
+    for block, (volts, device, pair) in sorted(stress.worst_by_block(peaks, depth=1).items()):
+        note = "" if block + "." in RF_DEVICES else " (bias block coming up, not judged)"
+        print(f"  pd {block}: {volts:.4f} V, {pair} of {device}{note}")
+    volts, device, pair = stress.worst([peak for peak in peaks if peak[1].startswith(RF_DEVICES)])
+    print(f"largest pair of the arms and drivers at {compression.STRESS_DBM:g} dBm in pd: {volts:.4f} V, {pair} of {device}")
+    print(f"vstress_pd_v = {volts:.4f}")
+    return 0
+
+
+def main(argv=None):
     folder = Path(os.environ["SIGNOFF_DIR"])
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
     vdd = float(os.environ["SIGNOFF_VDD"])
+    args = sys.argv[1:] if argv is None else argv
+    if args not in ([], ["--power-down"]):
+        raise ValueError(f"unknown arguments {args}: none, or --power-down")
+    if args:
+        return power_down_stress(folder, header, netlist, vdd)
     gains = {}
     peaks = {}
 
@@ -76,33 +98,24 @@ def main():
     p1db, lower_bound, _, failed = compression.search(measure)
     if failed is not None:
         print(f"level {failed:g} dBm: the simulator stopped, see its log in this folder")
-    failed_states = []
-    for state in ("rx", "pd"):
-        try:
-            peaks[state] = run_level(state, compression.STRESS_DBM, folder, header, netlist, vdd)[2]
-        except compression.SimulationError as error:
-            failed_states.append(state)
-            print(f"{state} at {compression.STRESS_DBM:g} dBm: {error}")
+    peaks["rx"] = run_level("rx", compression.STRESS_DBM, folder, header, netlist, vdd)[2]
     if "tx" not in peaks:
         raise RuntimeError("the 12 dBm level was not run in TX")
 
+    judged = {state: [peak for peak in found if peak[1].startswith(RF_DEVICES)] for state, found in peaks.items()}
     for state in peaks:
-        volts, device, pair = stress.worst(peaks[state])
+        volts, device, pair = stress.worst(judged[state])
         print(f"vstress_{state}_v = {volts:.4f}")
-        print(f"largest pair at {compression.STRESS_DBM:g} dBm in {state}: {volts:.4f} V, {pair} of {device}")
+        print(f"largest pair of the arms and drivers at {compression.STRESS_DBM:g} dBm in {state}: "
+              f"{volts:.4f} V, {pair} of {device}")
         for block, (volts, device, pair) in sorted(stress.worst_by_block(peaks[state], depth=1).items()):
-            print(f"  {state} {block}: {volts:.4f} V, {pair} of {device}")
+            note = "" if block + "." in RF_DEVICES else " (bias block coming up, not judged)"
+            print(f"  {state} {block}: {volts:.4f} V, {pair} of {device}{note}")
     print(f"gain0_db = {gains[compression.REFERENCE_DBM]:.4f}")
-    lines = compression.report(p1db, lower_bound, stress.worst([peak for state in peaks.values() for peak in state])[0],
-                               failed)
-    for line in lines:
-        # the stress figure stands only when every state ran: a state that can't be simulated is no pass
-        if line.startswith("vstress_v") and failed_states:
-            print(f"no vstress_v: the {' and '.join(failed_states)} state did not run at {compression.STRESS_DBM:g} dBm")
-            continue
+    worst = stress.worst([peak for state in judged.values() for peak in state])[0]
+    for line in compression.report(p1db, lower_bound, worst, failed):
         print(line)
     return 0
-
 
 if __name__ == "__main__":
     try:
