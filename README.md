@@ -96,6 +96,10 @@ Yosys maps rtl/rfsw_seq.sv onto sg13g2_stdcell (rtl/synth.tcl), and scripts/spic
 writes the gate netlist as build/rfsw_seq.spice, which every whole-circuit bench simulates with
 the kit's transistor netlists of the cells. The arm flops (sg13g2_dfrbp_1, so that g and c of an
 arm are one flop's Q and Q_N) and the four sg13g2_buf_4 drivers are kit cells named in the RTL.
+An input arm_ok reaches the logic through two flops cleared by rst_n, and an arm turns on only
+while the synchronised arm_ok is high. The dual-supply variant drives it from its negative
+voltage generator; the cross-biased macro ties it high, and its first turn-on after a reset then
+comes one edge later than without the input.
 
 `make logic` (tb/logic.py) runs tb/logic_bench.sv, a self-checking Icarus bench of the
 sequencer inside the model, at N_DEAD = 1 and 2: a directed sequence and 4,000 seeded random
@@ -237,6 +241,96 @@ minutes. signoff runs
 the benches in the order of the locked rows, so the model, logic and flow benches run last
 whatever their place in the configuration.
 
+## Dual-supply variant (first cut)
+
+The cross-biased macro puts VDD of DC across its off arm's drain-body, gate-drain and
+gate-source pairs, so its devices leave the kit's 1.6 V above 3.25 dBm at ANT in TX and above
+-1.75 dBm in power-down (`make ratings`, ff_1p32V_m40C), far below the 12 dBm of the P1dB row.
+The dual-supply variant, rfsw_dsb, keeps the macro's RF path (rfsw_rf with the drawn and
+extracted core, the coils and the lead loads) and its sequencer, and biases it after the second
+switch of Park et al. (section 2): every channel sits at 0 V, an off gate sits at -VNN from an
+on-chip negative voltage generator, and the on gate at VGON = min(VDD, about 1.17 V) from a
+clamp. No state puts a channel at VDD, so an off device carries only VNN of DC. This first cut
+works at the typical corner; corners, mismatch, crossings, the drawing of the new blocks and the
+model's mode for the variant come next.
+
+```
+ clk rst_n pd sel_tx --> rfsw_seq (arm_ok, 2-flop sync) --+-- g_tx --> rfsw_gdrv --> gt: vgon | vnn
+        idle <--        ^ rst_n AND ready (latched)       +-- g_rx --> rfsw_gdrv --> gr: vgon | vnn
+                        |                                    (c_tx, c_rx unused; ct, cr on VSS)
+ vdd --> rfsw_ref (2 x 50 nA) --+--> rfsw_nvg: det (pump_en, vnn_ok, arm_ok), osc, pump, C_RES 47 pF --> vnn
+                                +--> rfsw_vgon: V_GON stack, source, trickle, sink, C_VGON 20 pF --> vgon, vgon_ok
+ ready: set by vnn_ok AND vgon_ok (synchronised to clk), held while vnn_ok stays high
+ ant tx rx <-- rfsw_rf (unchanged) <-- gt, VSS, gr, VSS
+```
+
+| Block | File | What it holds |
+|---|---|---|
+| rfsw_ref | spice/rfsw_ref.spice | beta-multiplier nA reference (K = 8, 1.6 Mohm rhigh) with a start-up device held by leakage; two 50 nA PMOS outputs |
+| rfsw_nvg_det | spice/rfsw_nvg_det.spice | current comparison of a sense branch to vnn (two isolated NMOS and 4 Mohm) against copies of ib: pump_en, vnn_ok and arm_ok with hysteresis |
+| rfsw_nvg_osc | spice/rfsw_nvg_osc.spice | five-stage current-starved ring gated by pump_en, a slower rate once vnn_ok is high, non-overlapping phases |
+| rfsw_nvg_pump | spice/rfsw_nvg_pump.spice | two 0.49 pF flying cap_cmim, cross-coupled PMOS and isolated NMOS switches with a body selector, C_RES an inversion NMOS of 4,000 um2 (47 pF at -0.55 V) |
+| rfsw_nvg | spice/rfsw_nvg.spice | the three above |
+| rfsw_vgon | spice/rfsw_vgon.spice | three-diode V_GON stack on vgon, current comparators, a current-limited fast path (soft start), a 1 uA trickle, a 1 uA sink above V_GON + 55 mV, C_VGON 20 pF, vgon_ok |
+| rfsw_gdrv | spice/rfsw_gdrv.spice | cascoded pull-up (PMOS, n-wells at their sources) and pull-down (isolated NMOS), cascode bias at 0.75 of the way from vnn to VDD from a diode stack with a capacitive divider, a level shifter into the vnn domain, a pull-up that waits for the shifter |
+| rfsw_dsb_top | spice/rfsw_dsb_top.spice | rfsw_rf, the blocks above, the sequencer's gate netlist and the ready latch in kit cells |
+
+States (an arm is on when its gate is above its channel; every channel at 0 V):
+
+| State | gt | gr |
+|---|---|---|
+| TX | vgon | vnn |
+| RX | vnn | vgon |
+| power-down, reset | vnn | vnn |
+| before the generator has started | vnn (near 0 V, see below) | vnn |
+
+The sequencer turns an arm on only while arm_ok (vnn below about -0.39 V) has been high for two
+clock edges, and rfsw_dsb_top holds it in reset until vnn_ok and vgon_ok are both high. The cross-biased macro ties arm_ok high.
+
+### Results at the typical corner
+
+This is a first cut. Unless a row says otherwise, every figure comes from `signoff sim
+signoff/rfsw_dsb.toml BENCH --corner tt_1p20V_27C --samples 0` on commit 59eee25 or the commit
+before it with the same circuits (runs in build/, listed in the note of this change), with the
+extracted core and every other block as transistors. The whole configuration, at four corners
+with its mismatch samples and fault, has not been run (see "CI" below). The cross-biased column
+is the macro's README figure above.
+
+| Figure | Variant | Cross-biased macro | Limit or aim |
+|---|---|---|---|
+| vnn, regulating (nvg, mean over 3 cycles) | -0.567 V | | -0.55 +- 0.10 V (aim +- 0.05 V): met |
+| vnn ripple, peak to peak (nvg) | 78.2 mV | | <= 30 mV: missed |
+| vnn droop at an arm change (nvg) | 18.4 mV | | <= 35 mV aim: met |
+| vgon, regulating (sparam's rails run) | 1.163 V | | 1.15 to 1.20 V |
+| largest vgon from a 1 us ramp and a turn-on (nvg) | 1.173 V | | <= 1.23 V: met |
+| Start-up, 1 us ramp to vnn_ok / to ready (nvg) | 1.86 / 4.05 us | | <= 20 us (aim 5 us): met |
+| Both-on margin through start-up (nvg) | -108.6 mV | | >= 0: missed (vnn rises above 0 V during the ramp) |
+| Largest device pair, start-up and regulation, every device (nvg) | 1.527 V, source-body of an oscillator NMOS | | <= 1.6 V (aim 1.45 V) |
+| Largest pair at 12 dBm, arms and drivers, TX / RX (p1db) | 1.434 / 1.434 V, gate-body of the on arm's ANT-side device | 1.98 V (TX, extracted) | <= 1.6 V (aim 1.45 V): met |
+| Largest pair at 12 dBm, power-down (stress_pd) | no figure: ngspice stops at 6.7 ns | | pending |
+| Insertion loss, 27.5-30 GHz, TX / RX (sparam) | 2.50 / 2.50 dB | 2.37 dB | <= 3.0 dB (aim: within 0.05 dB of the macro): met, aim missed by 0.08 dB |
+| Isolation, band / 28 GHz (sparam) | 29.9 / 30.7 dB | 27.1 / 27.6 dB | >= 18 / >= 25 dB |
+| Return loss (sparam) | 11.6 dB | 12.2 dB | >= 10 dB |
+| Input P1dB, ANT-TX, 28 GHz (p1db) | >= 15 dBm (lower bound: ngspice stops at 18 dBm) | >= 15 dBm | >= 12 dBm |
+| Gain at 0 dBm (p1db) against S21 at 28 GHz (sparam) | -2.547 / -2.370 dB | | within 0.05 dB: missed, see below |
+| Wake into TX / RX (wake_tx, wake_rx) | 26.85 / 26.85 ns | 28.8 ns | <= 50 ns (aim 25 ns): met, aim missed |
+| Frame mode errors / both-on margin (frame) | 1 / 372 mV | 0 / 819 mV | 0 / >= 0: function missed |
+| Gate driver output resistance up / down, fall, vnn = -0.45 V (gdrv) | 331 / 151 ohm, 0.078 ns | | < 1 kohm |
+| Gate driver's largest pair (gdrv) | 1.312 V | | <= 1.6 V |
+| Reference start-up, 10 us / 50 ns ramp; current (ref) | 5.67 / 0.72 us; 49.3 nA | | <= 20 us |
+
+The insertion loss is 0.13 dB above the macro's, because the off arm's junctions sit at 0 V of
+bias in place of the macro's VDD (more capacitance on the antenna junction, and the return loss
+drops by 0.6 dB with it) and the on gate is at 1.163 V in place of 1.20 V. The gain at 0 dBm in
+p1db is 0.18 dB below sparam's S21, because p1db brings its supply up in 5 ns under the
+reservoirs' initial levels and its rails sit at -0.473 and 1.068 V in the kept window rather than
+at their regulated levels; the same bench judges only the arms' and drivers' stress for that
+reason. The nvg bench reads the bias blocks' stress through start-up and regulation. The frame's
+error is in its last state, after 1.5 us of arm changes every 20 ns: each turn-on takes about
+1.3 pC from C_VGON, the clamp refills it at about 0.9 uA, vgon fell to 0.91 V, vgon_ok fell and
+reset the sequencer. ready is now latched while vnn_ok holds (rfsw_dsb_top); the CI run below
+shows what the frame gives with it.
+
 ## Commands
 
 `make` builds the sequencer's gate netlist from its RTL, draws and extracts the core, and runs
@@ -244,7 +338,9 @@ the main benches (model, flow, logic, sparam, p1db, wake_tx, wake_rx, frame, idd
 corner side by side (no mismatch samples). It prints every
 figure and the rows missed, and fails only where a bench printed no figures. `make check` is the
 test command: it builds from source, runs the measurement tests with pytest and then
-`signoff run` on every configuration in signoff/, each whole. Both install the Python packages
+`signoff run` on signoff/rfsw_core.toml and signoff/tinyrfswitch.toml, each whole, beside `make
+dsb-typical`, which runs every bench of the dual-supply variant once at the typical corner. The
+variant's whole run is `make signoff-dsb` (about 600 CPU minutes, outside CI). Both install the Python packages
 they use (requirements.txt) and the extractor's environment first.
 
 Outside CI: `make crossings` runs sparam, idd and wake_tx at the crossings of the
