@@ -514,7 +514,34 @@ arm_ok as an unconstrained input
    delay in rtl/rfsw_seq.sdc.
 
 ready can reset the sequencer in normal use
-   A fall of ready resets the sequencer at once. vnn_ok has little hysteresis (it falls near
-   -0.465 V) and vgon_ok falls when vgon dips more than 40 mV, so a large droop or a turn-on dip
-   can turn both arms off before arm_ok acts. Latching vnn_ok and vgon_ok once set is the fix
-   to make; it is not made yet.
+   A fall of ready reset the sequencer at once, and ready needed vgon_ok. In the frame's 1.5 us
+   of arm changes every 20 ns each turn-on took about 1.3 pC from the 20 pF C_VGON while the
+   clamp refilled it at about 0.9 uA, so vgon fell from 1.18 to 0.91 V, vgon_ok fell, and the
+   settled RX state after it found both arms off (one mode error at tt). ready is now set by
+   vnn_ok and vgon_ok and then held while vnn_ok stays high (a kit a21o cell around the two
+   synchroniser flops, which vnn_ok clears). A weak clamp still lets vgon sag under fast
+   toggling; a stronger refill is the clamp's next step.
+
+No operating point with the ready latch
+   With the latch the frame's operating point failed at the detector's sense isolbox, although
+   nothing else changed. Setting the latch's three nodes high by .ic (as the regulating
+   reservoirs imply) brought it back. idd failed the same way for other, unrelated reasons of
+   convergence, and now brings its supply up over 5 ns under the .ic'd reservoirs.
+
+Power-down stress run stops
+   At 12 dBm with both arms off, p1db's power-down level stops at 6.7 ns with "timestep too
+   small" at the TX driver's node between its pull-up and its cascode, which floats while the
+   pull-up is off. Because signoff discards a command's figures when it prints a failure, the
+   power-down stress became a bench of its own (stress_pd), pending, so that p1db's figures stand.
+
+Bias blocks coming up in p1db
+   p1db brings its supply up over 5 ns under the reservoirs' initial levels, so the reference
+   and the detector are still starting in the kept window: one detector node read 4.3 V, a
+   figure of the starting circuit, and the rails sat at -0.473 and 1.068 V. p1db now judges the
+   arms' and drivers' devices only, and its gain at 0 dBm reads 0.18 dB below sparam's S21 at
+   28 GHz (-2.547 against -2.370 dB at tt). An operating point at full supply, as the frame and
+   wake benches have, is the fix still to make.
+
+Slow-ramp start-up stops
+   nvg_slow (10 us ramp) stops with "timestep too small" at 6.6 us, at a p-well junction of the
+   core, while vnn sits above 0 V. It is a listed miss of make dsb-typical and pending.
