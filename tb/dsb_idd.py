@@ -48,18 +48,11 @@ class MeasureError(Exception):
 
 
 def read_idd(path):
+    """Named columns of the bench's wrdata file, with time strictly increasing."""
     try:
-        names, rows = wrdata.read(path, "time")
+        return wrdata.transient_columns(path, COLUMNS)
     except (OSError, ValueError) as error:
         raise MeasureError(str(error)) from None
-    columns = {name.lower(): rows[:, k] for k, name in enumerate(names)}
-    missing = [name for name in COLUMNS if name not in columns]
-    if missing:
-        raise MeasureError(f"{path}: no column {', '.join(missing)}")
-    if np.any(np.diff(columns["time"]) < 0):
-        raise MeasureError(f"{path}: time runs backwards")
-    keep = np.concatenate(([True], np.diff(columns["time"]) > 0))
-    return {name: values[keep] for name, values in columns.items()}
 
 
 def window(columns, start, stop):

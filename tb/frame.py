@@ -67,17 +67,9 @@ def columns_needed():
 def read_frame(path):
     """Named columns of the frame bench's wrdata file, with time strictly increasing."""
     try:
-        names, rows = wrdata.read(path, "time")
+        return wrdata.transient_columns(path, columns_needed())
     except (OSError, ValueError) as error:
         raise MeasureError(str(error)) from None
-    columns = {name.lower(): rows[:, k] for k, name in enumerate(names)}
-    missing = [name for name in columns_needed() if name not in columns]
-    if missing:
-        raise MeasureError(f"{path}: no column {', '.join(missing)}")
-    keep = np.concatenate(([True], np.diff(columns["time"]) > 0))
-    if np.any(np.diff(columns["time"]) < 0):
-        raise MeasureError(f"{path}: time runs backwards")
-    return {name: values[keep] for name, values in columns.items()}
 
 
 def offness(columns, arm):

@@ -44,18 +44,11 @@ class MeasureError(Exception):
 
 
 def read_run(path, names=COLUMNS):
+    """Named columns of one ramp's wrdata file, with time strictly increasing."""
     try:
-        header, rows = wrdata.read(path, "time")
+        return wrdata.transient_columns(path, names)
     except (OSError, ValueError) as error:
         raise MeasureError(str(error)) from None
-    columns = {name.lower(): rows[:, k] for k, name in enumerate(header)}
-    missing = [name for name in names if name not in columns]
-    if missing:
-        raise MeasureError(f"{path}: no column {', '.join(missing)}")
-    if np.any(np.diff(columns["time"]) < 0):
-        raise MeasureError(f"{path}: time runs backwards")
-    keep = np.concatenate(([True], np.diff(columns["time"]) > 0))
-    return {name: values[keep] for name, values in columns.items()}
 
 
 def crossings(time, signal, level, rising=True):

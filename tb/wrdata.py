@@ -34,3 +34,19 @@ def run_file(given, name, parser):
     if "SIGNOFF_DIR" not in os.environ:
         parser.error("no data file and no SIGNOFF_DIR")
     return os.path.join(os.environ["SIGNOFF_DIR"], name)
+
+
+def transient_columns(path, names):
+    """The named columns (lower case) of a transient's wrdata file, repeated time points dropped.
+
+    Raises OSError for a missing file and ValueError for a garbled one, a missing column or time
+    running backwards."""
+    header, data = read(path, "time")
+    columns = {name.lower(): data[:, k] for k, name in enumerate(header)}
+    missing = [name for name in names if name not in columns]
+    if missing:
+        raise ValueError(f"{path}: no column {', '.join(missing)}")
+    if np.any(np.diff(columns["time"]) < 0):
+        raise ValueError(f"{path}: time runs backwards")
+    keep = np.concatenate(([True], np.diff(columns["time"]) > 0))
+    return {name: values[keep] for name, values in columns.items()}
