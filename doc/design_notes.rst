@@ -525,8 +525,11 @@ ready can reset the sequencer in normal use
 No operating point with the ready latch
    With the latch the frame's operating point failed at the detector's sense isolbox, although
    nothing else changed. Setting the latch's three nodes high by .ic (as the regulating
-   reservoirs imply) brought it back. idd failed the same way for other, unrelated reasons of
-   convergence, and now brings its supply up over 5 ns under the .ic'd reservoirs.
+   reservoirs imply) brought it back. idd failed the same way with a plain 50 ohm on ANT and
+   passes with ANT fed through 50 ohm from a silent source, as the frame's is: the circuit is
+   the same, so this is the solver's luck and the next corner may need more. Bringing idd's
+   supply up over 5 ns instead left the sequencer in reset, because ready rose only after the
+   bench had stopped its clock (controls off the table in the TX window, CI run of 59eee25).
 
 Power-down stress run stops
    At 12 dBm with both arms off, p1db's power-down level stops at 6.7 ns with "timestep too

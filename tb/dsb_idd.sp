@@ -4,14 +4,17 @@
 .param tper=10n tedge=50p
 
 * Vdd feeds the IP alone; the clock gate has its own supply, so i(Vdd) is the IP's current
-* the supply comes up in 5 ns under the .ic'd reservoirs: from a full supply at t = 0 ngspice
-* finds no operating point here; the reference starts within 0.7 us, long before the windows
-Vdd vdd 0 PWL(0 0 5n {vdd})
+Vdd vdd 0 {vdd}
 Xdut ant tx rx clk rst_n pd sel_tx idle vnn_ok vdd 0 rfsw_dsb_top
 * reservoirs at their regulated levels by .ic (tb/dsb_blocks.inc)
 
 * RF ports, no tone
-Rant ant 0 50
+* ANT through 50 ohm from a silent source, as in the frame bench: with a plain 50 ohm to ground
+* ngspice finds no operating point for the .ic'd reservoirs here (a matter of the solver, the
+* circuit is the same)
+Vsilent gate 0 0
+Btone tone 0 V = v(gate) * sin(2 * 3.14159265 * 28e9 * time)
+Rtone tone ant 50
 Rtx tx 0 50
 Rrx rx 0 50
 
