@@ -335,12 +335,14 @@ shows what the frame gives with it.
 
 `make` builds the sequencer's gate netlist from its RTL, draws and extracts the core, and runs
 the main benches (model, flow, logic, sparam, p1db, wake_tx, wake_rx, frame, idd) at the typical
-corner side by side (no mismatch samples). It prints every
+corner side by side (no mismatch samples), then every bench of the dual-supply variant there. It prints every
 figure and the rows missed, and fails only where a bench printed no figures. `make check` is the
 test command: it builds from source, runs the measurement tests with pytest and then
 `signoff run` on signoff/rfsw_core.toml and signoff/tinyrfswitch.toml, each whole, beside `make
-dsb-typical`, which runs every bench of the dual-supply variant once at the typical corner. The
-variant's whole run is `make signoff-dsb` (about 600 CPU minutes, outside CI). Both install the Python packages
+dsb-typical`, which runs the dual-supply variant's shorter benches (sparam, p1db, stress_pd, gdrv,
+ref, wake_tx, wake_rx, idd) once at the typical corner. `make dsb-long` runs its frame and nvg
+benches there (each over 30 minutes of wall time beside CI's other runs), and `make` runs both.
+The variant's whole run is `make signoff-dsb` (about 600 CPU minutes, outside CI). Both install the Python packages
 they use (requirements.txt) and the extractor's environment first.
 
 Outside CI: `make crossings` runs sparam, idd and wake_tx at the crossings of the
