@@ -124,7 +124,7 @@ dsb-typical dsb-long: deps netlist extract
 	mkdir -p build
 	-signoff sim $(DSB_CONFIG) $(DSB_RUN) --corner $(CORNER) --samples 0 -j 6 --out build/$@ > build/$@.log 2>&1
 	@grep -v "^row .*, met" build/$@.log
-	@for b in $(DSB_RUN); do grep -Eq "^$$b $(CORNER): [a-z0-9_]+=" build/$@.log || \
+	@for b in $(DSB_RUN); do grep -Eq "^$$b $(CORNER)[^:]*: [a-z0-9_]+=" build/$@.log || \
 	  case " $(DSB_MISSES) " in \
 	    *" $$b "*) echo "dual-supply bench $$b printed no figures: a listed miss (signoff/pending)";; \
 	    *) echo "dual-supply bench $$b printed no figures (see build/$@.log)"; exit 1;; \
