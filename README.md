@@ -289,12 +289,12 @@ clock edges, and rfsw_dsb_top holds it in reset until vnn_ok and vgon_ok are bot
 
 ### Results at the typical corner
 
-This is a first cut. Unless a row says otherwise, every figure comes from `signoff sim
-signoff/rfsw_dsb.toml BENCH --corner tt_1p20V_27C --samples 0` on commit 59eee25 or the commit
-before it with the same circuits (runs in build/, listed in the note of this change), with the
-extracted core and every other block as transistors. The whole configuration, at four corners
-with its mismatch samples and fault, has not been run (see "CI" below). The cross-biased column
-is the macro's README figure above.
+This is a first cut. Every figure comes from `signoff sim signoff/rfsw_dsb.toml BENCH --corner
+tt_1p20V_27C --samples 0`, with the extracted core and every other block as transistors. sparam,
+p1db, gdrv, ref and wake_rx are from `make dsb-typical` in the clean-clone CI run of 59eee25; the
+frame, wake_tx and nvg figures from a run at commit 578a083, before the ready latch; idd from
+ca05b21. The whole configuration, at four corners with its mismatch samples and fault, has not
+been run (see "CI and CPU"). The cross-biased column is the macro's README figure above.
 
 | Figure | Variant | Cross-biased macro | Limit or aim |
 |---|---|---|---|
@@ -318,6 +318,8 @@ is the macro's README figure above.
 | Gate driver output resistance up / down, fall, vnn = -0.45 V (gdrv) | 331 / 151 ohm, 0.078 ns | | < 1 kohm |
 | Gate driver's largest pair (gdrv) | 1.312 V | | <= 1.6 V |
 | Reference start-up, 10 us / 50 ns ramp; current (ref) | 5.67 / 0.72 us; 49.3 nA | | <= 20 us |
+| Static current, active, tt (idd) | no figure: vgon still recovers 5 us after the turn-ons | 0.015 uA | <= 2 uA (aim 1 uA): pending |
+| Static current at 125 C, active / power-down (idd) | 3.33 / 3.50 uA | 0.13 uA (pd) | pd <= 5 uA (aim 3 uA): met, aim missed |
 
 The insertion loss is 0.13 dB above the macro's, because the off arm's junctions sit at 0 V of
 bias in place of the macro's VDD (more capacitance on the antenna junction, and the return loss
@@ -328,8 +330,32 @@ at their regulated levels; the same bench judges only the arms' and drivers' str
 reason. The nvg bench reads the bias blocks' stress through start-up and regulation. The frame's
 error is in its last state, after 1.5 us of arm changes every 20 ns: each turn-on takes about
 1.3 pC from C_VGON, the clamp refills it at about 0.9 uA, vgon fell to 0.91 V, vgon_ok fell and
-reset the sequencer. ready is now latched while vnn_ok holds (rfsw_dsb_top); the CI run below
-shows what the frame gives with it.
+reset the sequencer. ready is now latched while vnn_ok holds (rfsw_dsb_top); the frame has not
+been run with the latch yet (`make dsb-long`). The start-up's negative margin comes from vnn
+rising to between +0.2 and +0.6 V during the supply ramp, before the pump starts, because the
+reservoir's isolbox couples the ramp into vnn; the 10 us ramp bench (nvg_slow) stops in ngspice
+at 6.6 us in that state. The ripple is set by the detector's slow nA nodes, so each burst
+overshoots. The idd and stress_pd gaps and the clamp's temperature drift (V_GON 1.23 V at
+-40 C, 1.04 V at 125 C) are in signoff/pending and "Dual-supply variant" in the design notes.
+
+### CI and CPU
+
+CI runs the variant's shorter benches once at the typical corner (`make dsb-typical`: sparam,
+p1db, stress_pd, gdrv, ref, wake_tx, wake_rx, idd) beside the whole runs of the two cross-biased
+configurations. wake_tx and stress_pd are listed misses there, because ngspice stops in them
+(pending). frame, nvg and nvg_slow each took over 30 minutes of wall time beside CI's other runs
+and timed out in the first clean-clone run (commit 59eee25), so they run in `make dsb-long`.
+The variant's whole configuration, with four corners, ten mismatch samples of the frame and the
+planted fault nvg_pump_enable_inverted, is `make signoff-dsb` and has not been run: it takes about
+600 CPU minutes with this first cut, against the 60-minute aim. The planted fault was run once,
+at tt, on a patched copy: sparam's rails run ends with vnn at +0.515 V and vnn_ok low, so
+sparam prints no figures and its rows fail.
+
+CPU seconds of single runs at tt, one ngspice thread each (`/usr/bin/time`, development runs on
+the shared machine with the blocks of the commits before 59eee25; `make cpu` has not been run
+for the variant), against the 480 s aim of a transient bench: frame 1,304, nvg (1 us ramp)
+1,331, wake_tx 756, idd 544: all over the aim. p1db took about 840 s of wall time and sparam
+60 s (its rails transient most of it), gdrv 9 s and ref 7 s.
 
 ## Commands
 
