@@ -31,12 +31,10 @@ def state_deck(state, power_dbm, header, netlist, vdd, folder):
               "GR_IC": f"{vgon if in_r == 'hi' else VNN_IC:.4f}",
               "STRESS_SAVES": "STRESS_SAVES"}
     text = command_deck.deck_text(DECK, header, netlist, tokens)
+    if ".param pin_dbm = 12" not in text:
+        raise ValueError(f"{DECK}: no .param pin_dbm line")
     text = text.replace(".param pin_dbm = 12", f".param pin_dbm = {power_dbm:.6g}")
-    probe = folder / f"dsb_p1db_{state}_probe.sp"
-    probe.write_text(text.replace("STRESS_SAVES", ""))
-    found = stress.devices(probe)
-    text = text.replace("STRESS_SAVES", "\n".join(stress.save_lines(found)))
-    text = text.replace(".endc", "\n".join(stress.control_lines(found)) + "\n.endc")
+    text, found = stress.probed(text, folder / f"dsb_p1db_{state}_probe.sp")
     return text, found
 
 
