@@ -331,3 +331,152 @@ and the README.
      - An off gate is on the table when it is within 10% of VDD of the vnn node, with vnn
        below -0.35 V.
      - frame's mode_errors.
+
+Review of the dual-supply first cut
+-----------------------------------
+
+The first cut of the variant (commit 5a5d665) was read whole: its netlists, benches,
+configuration, pending list, README and design notes, twice, the second time by a reader who had
+no part in it. A clean clone went through ``.ci/run``, and the frame ran at tt with two maximum
+steps side by side. The detector's part of W9, and W10 to W12, are cases worked by hand, and
+their numbers are estimates. W1 to W8, W12 and W13 are mended in this round. W9 (levels flat over
+process, supply and temperature), W10 (power-down current at ff and 125 C) and W11 (a supply dip)
+are open and belong to the round that closes the corners; signoff/pending lists them with
+today's figures where the whole run gives them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 40 30 26
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - W1
+     - serious
+     - ``.ci/run`` on a clean clone exited 2 after 2,562 s and 311 CPU minutes. It ran both
+       whole configurations beside the variant's benches at tt (load 12 on 8 cores), so p1db,
+       wake_rx and idd passed signoff's 30-minute time-out and wake_tx found no operating
+       point. The variant's configuration was never run whole, although the specification's
+       check asks it of every configuration in signoff/.
+     - The bench costs of W2, and ``make check`` running ``signoff run`` whole on each of the
+       three configurations, one after another, each with every core to itself.
+     - A clean-clone ``.ci/run``; ``make cpu``.
+   * - W2
+     - serious
+     - The frame ran 2.3 us at a 20 ps maximum step though its tone is on for 18 ns; p1db
+       held 1 ps steps over 40 ns at every level; the wake benches ran 165 ns of tone at 20 ps;
+       nvg ran 64 us with the sequencer's clock running. Each ns of 28 GHz tone costs about
+       25 CPU-s and the running clock about 160 time points a cycle. The whole configuration
+       would take about 600 CPU minutes against the plan's 60.
+     - Steps and lengths follow what each window measures: a few ps only while a tone is
+       measured, 0.2 to 1 ns elsewhere, the tone on only where measured, regulation windows of
+       whole cycles, the clock stopped where nothing changes.
+     - ``make cpu`` at every bench and corner; the README's table.
+   * - W3
+     - serious
+     - p1db brought its supply up in 5 ns under the reservoirs' initial levels and measured
+       with the rails at -0.473 and 1.068 V instead of the regulated -0.567 and 1.163 V. Its
+       1.434 V on the on arm's gate-body was therefore low: with regulated rails from bench
+       sources the same pair reads 1.532 V at tt, and gain0 was 0.18 dB off S21.
+     - An operating point at full supply with the rails at their regulated levels; p1db
+       prints the rails of its kept window.
+     - p1db's vnn_v and vgon_v against sparam's; gain0_db within 0.05 dB of S21.
+   * - W4
+     - serious
+     - The whole-circuit benches found their operating point by luck. wake_tx failed in both
+       clean-clone runs and wake_rx went through failed gmin and source stepping into the
+       time-out. The causes were nodes with no DC path (the driver's node between P1 and P2
+       while off, wells through 38 to 45 kohm, nA branches) and a latch whose state needed
+       ``.ic``.
+     - Every node with a DC path. A power-on reset clears the ready latch, and the benches
+       start from a short supply ramp with only the reservoirs set by ``.ic``.
+     - Every bench of the variant at four corners in CI.
+   * - W5
+     - serious
+     - Each turn-on takes about 1.3 pC from C_VGON and each off-going gate puts as much into
+       vnn. vnn_ok cleared (-0.465 V) long before arm_ok (-0.354 V), so arm_ok never held a
+       turn-on. ready reset the sequencer instead, and setting it again needed vgon_ok, which
+       the same burst had pulled down to 0.91 V. The frame's RX state 316 ns after the last
+       request still had both arms off. Even at the rated one change per microsecond the
+       clamp's 0.9 uA trickle was under the 1.3 uA that the turn-ons take.
+     - Levels in the planned order: arm_ok clears first and holds turn-ons at the pump's
+       pace, ready clears only when the generator is lost (about -0.25 V). vgon_ok gates only
+       the first ready. The fast pump rate while pump_en stays high or arm_ok is low. A clamp
+       that refills a change a microsecond within its window without more quiescent current.
+     - frame (function_tt, with recovery_ns after the burst); nvg with one change a
+       microsecond for 10 us, its lowest vgon and highest vnn.
+   * - W6
+     - serious
+     - During a 1 us supply ramp vnn rose to +0.2 to +0.6 V, because the reservoir's
+       isolbox n-well (64 x 64 um) was tied to VDD and coupled the ramp into vnn while C_RES
+       holds only about 6 pF at 0 V. Both off gates then sat above their channels
+       (startup_margin -108.6 mV), and nvg_slow stopped in ngspice at 6.6 us.
+     - The vnn-domain n-wells on a node that does not ramp with VDD, or a clamp of vnn to
+       VSS until the reference is up.
+     - nvg and nvg_slow: startup_margin and startup_margin_slow.
+   * - W7
+     - serious
+     - In power-down at 12 dBm the TX driver's node between its pull-up and its cascode
+       floated while the pull-up was off, and ngspice stopped at 6.7 ns. Power-down, the
+       state with the largest stress in the cross-biased macro, had no figure.
+     - A defined level for that node while the pull-up is off.
+     - stress_pd at every corner.
+   * - W8
+     - moderate
+     - Ripple was 78 mV against 30 mV. The detector's nA nodes take 0.3 to 0.6 us to swing
+       while the pump moves vnn about 7 mV a cycle (C_fly / C_RES = 1/48, over the plan's
+       1/80).
+     - Less charge a cycle in regulation, a comparator that is fast while the pump runs, or
+       both.
+     - nvg's ripple_mv (vnn_ripple).
+   * - W9
+     - serious
+     - V_GON is three NMOS diodes: 0.98 V at ff, 1.25 V at tt, -40 C and 1.32 V, -1.1 mV/K.
+       The detector's level is two Vgs plus a PTAT term a quarter of their slope. By hand it
+       moves to about -0.40 V at 125 C and -0.67 V at -40 C (tt), and arm_ok comes near
+       -0.1 V at ff and 125 C, where an arm could turn on with vnn near 0 V (estimates).
+     - Levels flat over process, supply and temperature, from a nA bandgap-type reference or
+       one Vgs with a PTAT term sized to cancel it; DC sweeps at four corners and both
+       temperature ends.
+     - Open: the next round. The vnn and vgon rows at four corners show today's spread.
+   * - W10
+     - serious
+     - Power-down current at ff, 1.32 V and 125 C: from 3.50 uA at tt and 125 C, with about 16
+       static branches of ib that scale with the rhigh's conductance (1.33 times at bcs), at
+       least 5.2 uA against the 5 uA limit (estimate).
+     - Fewer and smaller branches, ib flatter with temperature, and a breakdown of the current
+       by block.
+     - Open: the next round. idd_pd at 125 C at every corner shows today's figure.
+   * - W11
+     - serious
+     - A supply dip long enough to stop the beta multiplier leaves ib near 0 for milliseconds,
+       since its start-up device is held by leakage. The detector freezes while the
+       oscillator, biased from its own resistor, keeps pumping: vnn heads to about -1.2 V and
+       the cascodes see about 1.9 V, or between bursts vnn drifts to 0 V with arm_ok still high
+       (estimates).
+     - The oscillator biased from ib, a start-up that restarts the reference, and a limit on
+       vnn's depth.
+     - Open: the next round, with a supply dip bench (1.2 to 0.5 V and back).
+   * - W12
+     - serious
+     - The pull-up P1's gate swings to VDD while its source sits on vgon and its 20 pF. In a
+       supply dip to 0.6 V the off driver's P1 gets about 0.56 V of drive and fights the
+       pull-down, putting about 3 pC into vnn (estimate).
+     - P1's gate logic supplied from vgon; the clamp sinks whenever vgon is above VDD.
+     - gdrv with VDD dipping to 0.6 V and vgon held: P1 stays off, and the charge into vnn
+       is printed. The whole-variant dip bench comes with W11.
+   * - W13
+     - moderate
+     - idd printed no active figure at tt, because 5 us after the bench's turn-ons vgon still
+       moved 5.7 mV/us while the clamp refilled.
+     - A quiet window that starts with the reservoirs settled, or the refill counted as load,
+       and the bench says which.
+     - idd_active at tt.
+   * - W14
+     - moderate
+     - signoff/pending held one blanket row for the variant, which hid which of its rows failed
+       and why.
+     - One row a key, each with its figure and reason.
+     - The pending list that ``.ci/run`` prints.
