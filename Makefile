@@ -1,21 +1,14 @@
 # tinyrfswitch build and test
 
 CONFIG  := signoff/tinyrfswitch.toml
-# The dual-supply variant's whole run (every row at four corners, ten mismatch samples of its frame
-# and its fault) takes about 600 CPU minutes with this first cut, far over CI's time, so CI runs
-# its shorter benches once at typical (dsb-typical) and the whole run is make signoff-dsb.
 DSB_CONFIG  := signoff/rfsw_dsb.toml
 DSB_BENCHES := sparam p1db stress_pd gdrv ref nvg nvg_slow wake_tx wake_rx frame idd
-# CI's share: frame, nvg and nvg_slow each take over 30 minutes of wall time beside CI's other runs
-# (they timed out in the clean-clone run of 59eee25), so only make and make dsb-long run them
-DSB_CI_BENCHES := sparam p1db stress_pd gdrv ref wake_tx wake_rx idd
-DSB_LONG_BENCHES := frame nvg nvg_slow
-# benches that can't run to the end yet, each with its rows in signoff/pending: run and printed,
-# and not fatal to the targets
-DSB_MISSES  := nvg_slow stress_pd wake_tx
-CONFIGS := $(filter-out %.limits.toml $(DSB_CONFIG),$(wildcard signoff/*.toml))
+# every configuration in signoff/, each run whole in CI
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER  := tt_1p20V_27C
 BENCHES := model flow logic sparam p1db wake_tx wake_rx frame idd
+# one whole run at a time with every core to itself, so jobs never outnumber the cores
+CORES   := $(shell nproc)
 PYTHON  ?= python3
 # the layout scripts need the klayout module, which $PYTHON_EXE has
 KLAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
@@ -28,7 +21,7 @@ KPEX_VENV    := build/kpex-venv
 KPEX         := $(KPEX_VENV)/bin/kpex
 KPEX_STAMP   := $(KPEX_VENV)/klayout-pex-$(KPEX_VERSION)
 
-.PHONY: signoff-dsb dsb-typical dsb-long all deps netlist benches cpu crossings views test signoff check clean layout layout-plot drc lvs kpex extract \
+.PHONY: dsb all deps netlist benches cpu crossings views test signoff check clean layout layout-plot drc lvs kpex extract \
   model logic flow ratings plots touchstone
 
 all: benches
@@ -54,7 +47,7 @@ benches: deps netlist extract
 	-signoff sim $(CONFIG) $(BENCHES) --corner $(CORNER) --samples 0 -j 6 2>&1 | tee build/benches.log
 	@for b in $(BENCHES); do grep -q "^$$b $(CORNER)" build/benches.log || \
 	  { echo "bench $$b printed no figures (see build/benches.log)"; exit 1; }; done
-	$(MAKE) dsb-typical dsb-long
+	$(MAKE) dsb
 	@echo "Rows missed at $(CORNER) (signoff/pending says why):"; grep "^row .*missed" build/benches.log || echo "none"
 
 # the real-number model against the transistors at typical
@@ -65,8 +58,7 @@ model: deps netlist extract
 cpu: deps netlist
 	command -v bc >/dev/null && test -x /usr/bin/time || \
 	  { apt-get update -qq && apt-get install -y -qq bc time; }
-	scripts/bench_cpu.sh
-	CONFIG=$(DSB_CONFIG) BENCHES="$(DSB_BENCHES)" scripts/bench_cpu.sh
+	@status=0; for c in $(CONFIGS); do CONFIG=$$c scripts/bench_cpu.sh || status=1; done; exit $$status
 
 # shortest benches once at the crossings of the specification's ranges (outside CI)
 crossings: deps netlist extract
@@ -112,35 +104,25 @@ flow: netlist
 test: deps
 	$(PYTHON) -m pytest -q tests
 
-# every configuration in signoff/, each whole; a failed one fails the target after the rest ran
+# every configuration in signoff/, each whole and one after another; a failed one fails the target
+# after the rest ran (SIGNOFF OPEN exits 0)
 signoff: deps netlist extract
-	@status=0; for c in $(CONFIGS); do signoff run $$c || status=1; done; exit $$status
+	@status=0; for c in $(CONFIGS); do signoff run -j $(CORES) $$c || status=1; done; exit $$status
 
-# benches of the dual-supply variant once at typical, every figure and missed row printed; each
-# fails only where a bench printed no figures and is not a listed miss
-dsb-typical: DSB_RUN = $(DSB_CI_BENCHES)
-dsb-long: DSB_RUN = $(DSB_LONG_BENCHES)
-dsb-typical dsb-long: deps netlist extract
+# the dual-supply variant's benches once at typical, side by side (outside CI: its whole run is
+# in make signoff); fails where a bench printed no figures
+dsb: deps netlist extract
 	mkdir -p build
-	-signoff sim $(DSB_CONFIG) $(DSB_RUN) --corner $(CORNER) --samples 0 -j 6 --out build/$@ > build/$@.log 2>&1
-	@grep -v "^row .*, met" build/$@.log
-	@for b in $(DSB_RUN); do grep -Eq "^$$b $(CORNER)[^:]*: [a-z0-9_]+=" build/$@.log || \
-	  case " $(DSB_MISSES) " in \
-	    *" $$b "*) echo "dual-supply bench $$b printed no figures: a listed miss (signoff/pending)";; \
-	    *) echo "dual-supply bench $$b printed no figures (see build/$@.log)"; exit 1;; \
-	  esac; done
-	@echo "Rows of the dual-supply variant missed at $(CORNER) (signoff/pending says why):"; \
-	  grep -E "^row .*(missed|not measured)" build/$@.log || echo "none"
+	-signoff sim $(DSB_CONFIG) $(DSB_BENCHES) --corner $(CORNER) --samples 0 -j 3 --out build/dsb > build/dsb.log 2>&1
+	@grep -v "^row .*, met" build/dsb.log
+	@status=0; for b in $(DSB_BENCHES); do grep -Eq "^$$b $(CORNER)[^:]*: [a-z0-9_]+=" build/dsb.log || \
+	  { echo "dual-supply bench $$b printed no figures (see build/dsb.log)"; status=1; }; done; \
+	  echo "Rows of the dual-supply variant missed at $(CORNER) (signoff/pending says why):"; \
+	  grep -E "^row .*(missed|not measured)" build/dsb.log || echo "none"; exit $$status
 
-# the dual-supply variant's whole run, outside CI (about 600 CPU minutes)
-signoff-dsb: deps netlist extract
-	signoff run $(DSB_CONFIG)
-
-# the variant's benches at typical run beside the two configurations' whole runs; not through
-# make -j, whose flags would reach the stock flow's own make in the flow bench
+# CI: the tests, then the three configurations whole
 check: netlist kpex extract test
-	@$(MAKE) dsb-typical > build/check_dsb.out 2>&1 & dsb=$$!; \
-	  $(MAKE) signoff; status=$$?; wait $$dsb || status=1; cat build/check_dsb.out; exit $$status
+	$(MAKE) signoff
 
 # drawn switch core: build/layout/rfsw_core.gds (never committed)
 layout: build/layout/rfsw_core.gds

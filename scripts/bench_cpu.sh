@@ -1,11 +1,28 @@
 #!/usr/bin/env bash
-# CPU seconds of each bench at each corner, one signoff sim each, JOBS at a time.
+# CPU seconds of each bench of a configuration at each corner, one signoff sim each, JOBS at a time.
 # Prints "bench corner cpu_s figures" rows; a run with no figures prints FAILED and the script exits 1.
 set -u
 config=${CONFIG:-signoff/tinyrfswitch.toml}
 jobs=${JOBS:-4}
-benches=${BENCHES:-"sparam p1db wake_tx wake_rx frame idd"}
-corners=${CORNERS:-"tt_1p20V_27C ss_1p08V_125C ff_1p32V_m40C ss_1p08V_m40C"}
+# every bench and corner of the configuration and the files it includes, unless given
+listed() {
+  python3 - "$config" "$1" <<'EOF'
+import sys, tomllib
+names, path = [], sys.argv[1]
+while path:
+    with open(path, "rb") as handle:
+        data = tomllib.load(handle)
+    names += [entry["name"] for entry in data.get(sys.argv[2], [])]
+    path = data.get("include")
+print(" ".join(dict.fromkeys(names)))
+EOF
+}
+benches=${BENCHES:-$(listed bench)}
+corners=${CORNERS:-$(listed corner)}
+if [ -z "$benches" ] || [ -z "$corners" ]; then
+  echo "no benches or corners in $config" >&2
+  exit 1
+fi
 out=build/cpu/$(basename "$config" .toml)
 mkdir -p "$out"
 
