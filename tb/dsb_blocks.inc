@@ -14,9 +14,5 @@
 
 * regulated levels of the reservoirs; every bench that includes this file starts regulating
 .param vnn0=-0.58 vgon0={min(vdd, 1.18)}
-* the pump between bursts (a running oscillator has no operating point); the detector's sense
-* nodes near their levels; vnn0 just past the detector's trip (pump_en low), else no operating point
-.ic v(xdut.vnn)={vnn0} v(xdut.vgon)={vgon0} v(xdut.xnvg.pump_en)=0
-* the ready latch set, as the regulating reservoirs imply; without it there is no operating point
-.ic v(xdut.ready)={vdd} v(xdut.ready_m)={vdd} v(xdut.ready_s)={vdd}
-.ic v(xdut.xnvg.xdet.s2)={vnn0+0.218} v(xdut.xnvg.xdet.s1)={vnn0+0.41}
+* nothing else by .ic: the benches start from a supply ramp, every other node at 0 V
+.ic v(xdut.vnn)={vnn0} v(xdut.vgon)={vgon0}

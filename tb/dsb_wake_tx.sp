@@ -1,5 +1,7 @@
 * dsb_wake_tx: wake from power-down into TX, one cycle out of RX, dual-supply variant
 .param sel_from=0 sel_to={vdd}
+* the bias blocks' start before the clock runs (the slowest corner's ready within it)
+.param tstart=0.6u
 .include tb/dsb_wake.inc
 
 .save v(tx) v(pd) v(xdut.gt) v(xdut.gr) v(xdut.vnn) v(xdut.vgon)
@@ -7,9 +9,10 @@
 set wr_singlescale
 set wr_vecnames
 option numdgt=8
-* as tb/wake_tx.sp: steps of up to 20 ps before the tone, 80 ns after the wake edge
-option trtol=14
-tran 1p 165.2n 0 20p
+* steps of up to 0.5 ns; the error control takes the tone's steps from the wake edge on, 60 ns;
+* reltol 1e-3 as the frame's
+option reltol=1e-3 trtol=14
+tran 1p 745.2n 0 0.5n uic
 wrdata wake.data v(tx) v(pd) v(xdut.gt) v(xdut.gr) v(xdut.vnn) v(xdut.vgon)
 .endc
 .end

@@ -140,10 +140,10 @@ def check_bursts(columns, bursts=BURSTS):
                            + " ns do not match the burst table")
 
 
-def port_levels(columns, start):
+def port_levels(columns, start, tone_window=TONE_WINDOW_S):
     """Level at each port against the incident tone over a burst's window, in dB."""
     time = columns["time"]
-    window = (start + TONE_WINDOW_S[0], start + TONE_WINDOW_S[1])
+    window = (start + tone_window[0], start + tone_window[1])
     # incident wave: half the 50 ohm source's open-circuit tone
     incident = 0.5 * tone_amplitude(time, columns[SOURCE], *window)
     if not incident > 0:
