@@ -14,19 +14,21 @@ VDD = 1.2
 VNN = -0.55
 VGON = 1.18
 PUMP_EN = "v(xdut.xnvg.pump_en)"
+START = dsb_idd.START_S
+END = START + 4131e-9
 
 # each state: steady current, burst (start, stop, extra current) or None, vnn before and after
 # it (or at the state's start), drift
 STATE_SHAPES = {
-    "active": dict(steady=0.5e-6, burst=(100e-9, 1400e-9, 6e-6), vnn=(-0.53, -0.59), drift=1e3),
+    "active": dict(steady=0.5e-6, burst=(START + 100e-9, START + 1400e-9, 6e-6), vnn=(-0.53, -0.59), drift=1e3),
     "pd": dict(steady=0.8e-6, burst=None, vnn=(-0.57, -0.57), drift=2e3),
 }
-BOUNDS = {"active": (0.0, 6025e-9), "pd": (6025e-9, 7500.5e-9)}
+BOUNDS = {"active": (0.0, START + 2525e-9), "pd": (START + 2525e-9, END)}
 TIMES = {name: (stop, end) for name, stop, end in dsb_idd.STATES}
 
 
 def idd_columns(shapes=STATE_SHAPES, sign=-1.0):
-    time = np.arange(0, 7500.5e-9, 0.5e-9)
+    time = np.arange(0, END, 0.5e-9)
     current = np.zeros_like(time)
     vnn = np.zeros_like(time)
     enable = np.zeros_like(time)
@@ -84,7 +86,7 @@ def test_power_down_burst_moves_its_quiet_window():
     # a burst of its own in power-down: its charge per volt is still the active state's, and its
     # quiet window starts after it
     shapes = {name: dict(shape) for name, shape in STATE_SHAPES.items()}
-    shapes["pd"] = dict(steady=0.8e-6, burst=(6030e-9, 6800e-9, 6e-6), vnn=(-0.55, -0.56), drift=2e3)
+    shapes["pd"] = dict(steady=0.8e-6, burst=(START + 2530e-9, START + 3100e-9, 6e-6), vnn=(-0.55, -0.56), drift=2e3)
     results = {name: average for name, average, _ in dsb_idd.measure(idd_columns(shapes))}
     assert results["pd"] == pytest.approx(expected("pd", shapes), rel=5e-3)
 
@@ -120,25 +122,25 @@ def test_last_burst_taken():
     # two bursts after the stop: the window runs to the end of the later one
     columns = idd_columns()
     time = columns["time"]
-    second = (time >= 1500e-9) & (time < 1520e-9)
+    second = (time >= START + 1500e-9) & (time < START + 1520e-9)
     columns[PUMP_EN] = np.where(second, VDD, columns[PUMP_EN])
-    assert dsb_idd.burst_end(columns, 145.2e-9, 6000e-9) == pytest.approx(1520e-9, abs=1e-9)
-    assert dsb_idd.burst_end(idd_columns(), 145.2e-9, 6000e-9) == pytest.approx(1400e-9, abs=1e-9)
+    assert dsb_idd.burst_end(columns, START + 115.2e-9, START + 2500e-9) == pytest.approx(START + 1520e-9, abs=1e-9)
+    assert dsb_idd.burst_end(idd_columns(), START + 115.2e-9, START + 2500e-9) == pytest.approx(START + 1400e-9, abs=1e-9)
 
 
 def test_burst_running_at_the_end_fails():
     columns = idd_columns()
-    late = columns["time"] >= 5900e-9
+    late = columns["time"] >= START + 2400e-9
     columns[PUMP_EN] = np.where(late, VDD, columns[PUMP_EN])
     with pytest.raises(dsb_idd.MeasureError):
-        dsb_idd.burst_end(columns, 145.2e-9, 6000e-9)
+        dsb_idd.burst_end(columns, START + 115.2e-9, START + 2500e-9)
 
 
 @pytest.mark.parametrize("slope", [+5e3, -5e3])
 def test_vgon_still_moving_fails(slope):
     # either way: a vgon recovering (or sagging) in the quiet window is not the steady state
     columns = idd_columns()
-    columns["v(xdut.vgon)"] = VGON + slope * (columns["time"] - 6000e-9)
+    columns["v(xdut.vgon)"] = VGON + slope * (columns["time"] - START - 2500e-9)
     with pytest.raises(dsb_idd.MeasureError):
         dsb_idd.state_current(columns, "active", *TIMES["active"])
 
@@ -151,11 +153,11 @@ def test_no_burst_fails():
 
 
 @pytest.mark.parametrize("node, state, when, volts", [
-    ("v(xdut.gt)", "active", 6000e-9, -0.13),
-    ("v(xdut.gr)", "active", 6000e-9, +0.13),
-    ("v(xdut.gt)", "pd", 7500e-9, +0.13),
-    ("v(idle)", "pd", 7500e-9, -VDD),
-    ("v(xdut.vnn)", "pd", 7500e-9, +0.25),
+    ("v(xdut.gt)", "active", START + 2500e-9, -0.13),
+    ("v(xdut.gr)", "active", START + 2500e-9, +0.13),
+    ("v(xdut.gt)", "pd", START + 4130e-9, +0.13),
+    ("v(idle)", "pd", START + 4130e-9, -VDD),
+    ("v(xdut.vnn)", "pd", START + 4130e-9, +0.25),
 ])
 def test_controls_off_the_table(node, state, when, volts):
     columns = idd_columns()
