@@ -6,20 +6,22 @@ Xrf ant tx rx gt vss gr vss vdd vss rfsw_rf
 
 * bias: nA reference, negative generator, gate-on clamp
 Xref vdd vss ib_nvg ib_vgon rfsw_ref
-Xnvg vdd vss vnn vnn_ok arm_ok ib_nvg rfsw_nvg
+Xnvg vdd vss vnn vnn_ok arm_ok lost ib_nvg rfsw_nvg
 Xvgon vdd vss vgon vgon_ok ib_vgon rfsw_vgon
 
 * gate drivers: vgon when on, vnn when off
 Xdtx g_tx gt vgon vdd vss vnn rfsw_gdrv
 Xdrx g_rx gr vgon vdd vss vnn rfsw_gdrv
 
-* ready: set once vnn_ok and vgon_ok are both high, the rise synchronised by two flops; held
-* after that while vnn_ok stays high, and cleared at once when it falls. vgon_ok leaves it
-* alone once set, because each turn-on dips vgon and a run of arm changes can pull it under
-* vgon_ok's level while the gates still switch correctly
-Xrdy ready vnn_ok vgon_ok ready_s vdd vss sg13g2_a21o_1
-Xrs1 ready_m ready_mb clk ready vnn_ok vdd vss sg13g2_dfrbp_1
-Xrs2 ready_s ready_sb clk ready_m vnn_ok vdd vss sg13g2_dfrbp_1
+* ready: set once arm_ok and vgon_ok are both high, the rise synchronised by two flops, then
+* held by its own OR. Only lost (vnn above about -0.25 V) or the power-on reset clears it:
+* arm_ok alone holds turn-ons while vnn recovers, and vgon_ok gates the first ready only,
+* because each turn-on dips vgon
+Xpor vdd vss por_n rfsw_por
+Xclr ready_rst_n lost por_n vdd vss sg13g2_nor2b_1
+Xrdy ready arm_ok vgon_ok ready_s vdd vss sg13g2_a21o_1
+Xrs1 ready_m ready_mb clk ready ready_rst_n vdd vss sg13g2_dfrbp_1
+Xrs2 ready_s ready_sb clk ready_m ready_rst_n vdd vss sg13g2_dfrbp_1
 Xrst seq_rst_n rst_n ready_s vdd vss sg13g2_and2_1
 
 * sequencer; c_tx and c_rx unused
@@ -46,4 +48,7 @@ CWRDY ready vss 2f
 CWRDM ready_m vss 2f
 CWRDS ready_s vss 2f
 CWRST seq_rst_n vss 2f
+CWLOST lost vss 2f
+CWPOR por_n vss 2f
+CWRRST ready_rst_n vss 2f
 .ends rfsw_dsb_top

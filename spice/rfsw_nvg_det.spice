@@ -1,7 +1,8 @@
 * rfsw_nvg_det: vnn level detector by current comparison, with hysteresis
 * sense: NMOS gate on vss, two Vgs plus I*R above vnn; I(vnn) grows as vnn falls
-* pump_en high while vnn above about -0.56 V; vnn_ok high below about -0.49 V; arm_ok below about -0.39 V (tt)
-.subckt rfsw_nvg_det vdd vss vnn ib pump_en vnn_ok arm_ok
+* pump_en high while vnn above about -0.55 V; arm_ok (and vnn_ok) high below about -0.45 V;
+* lost high above about -0.25 V
+.subckt rfsw_nvg_det vdd vss vnn ib pump_en arm_ok vnn_ok lost
 * ratios from unit devices: NMOS w=1u l=16u, PMOS w=0.5u l=0.5u (small gates: vps settles in tens of ns)
 * bias: ib (50 nA) into four NMOS units and their cascode; each sink unit carries ib/4
 XMNDC ib ib vb1 vss sg13_lv_nmos w=1u l=1u
@@ -24,21 +25,20 @@ XIS2 s2 vdd vss isolbox w=3.5u l=3.5u
 * 14 fF on s1: no bare p-well node
 XCS1 s1 vss cap_cmim w=3u l=3u
 * sinks cascoded by small devices (a long cascode loads n with its channel)
-* levels as I(vnn)/ib: 1.0, 0.67, 0.33; at tt (0.5 mV/us sweep, falling/rising vnn):
-* pump_en -0.564/-0.552 V, vnn_ok -0.488/-0.465 V, arm_ok -0.387/-0.354 V
+* levels as I(vnn)/ib: pump_en 1.0, arm_ok 0.6, lost 0.14
 * pump_en: copy 8 units (2 I) against sink 8 units (2 ib), twice the current for speed
 XMC3 n3 vps vdd vdd sg13_lv_pmos w=4u l=0.5u ng=8
 XMK3 k3 vb1 vss vss sg13_lv_nmos w=8u l=16u ng=8
 XMK3C n3 ib k3 vss sg13_lv_nmos w=1u l=1u
-* vnn_ok: copy 3 units (3/4 I) against sink 2 units (ib/2): I = 0.67 ib
-XMC2 n2 vps vdd vdd sg13_lv_pmos w=1.5u l=0.5u ng=3
-XMK2 k2 vb1 vss vss sg13_lv_nmos w=2u l=16u ng=2
+* arm_ok: copy 5 units (5/4 I) against sink 3 units (3/4 ib): I = 0.6 ib
+XMC2 n2 vps vdd vdd sg13_lv_pmos w=2.5u l=0.5u ng=5
+XMK2 k2 vb1 vss vss sg13_lv_nmos w=3u l=16u ng=3
 XMK2C n2 ib k2 vss sg13_lv_nmos w=1u l=1u
-* arm_ok: copy 3 units (3/4 I) against sink 1 unit (ib/4): I = 0.33 ib
-XMC1 n1 vps vdd vdd sg13_lv_pmos w=1.5u l=0.5u ng=3
+* lost: copy 7 units (7/4 I) against sink 1 unit (ib/4): I = 0.14 ib
+XMC1 n1 vps vdd vdd sg13_lv_pmos w=3.5u l=0.5u ng=7
 XMK1 k1 vb1 vss vss sg13_lv_nmos w=1u l=16u
 XMK1C n1 ib k1 vss sg13_lv_nmos w=1u l=1u
-* hysteresis: a tenth of a unit by W/L (l=160u) more sink while the output says not yet (pump_en: l=80u)
+* hysteresis: a tenth of a unit by W/L (l=160u) more sink while y is high (pump_en: l=80u)
 XMH3 h3 vb1 vss vss sg13_lv_nmos w=1u l=80u
 XMHS3 n3 y3 h3 vss sg13_lv_nmos w=1u l=0.5u
 XMH2 h2 vb1 vss vss sg13_lv_nmos w=1u l=160u
@@ -55,13 +55,18 @@ XMY2s f2 vb1 vss vss sg13_lv_nmos w=4u l=16u ng=4
 XMY1p y1 n1 vdd vdd sg13_lv_pmos w=0.3u l=0.5u
 XMY1n y1 n1 f1 vss sg13_lv_nmos w=0.3u l=0.5u
 XMY1s f1 vb1 vss vss sg13_lv_nmos w=4u l=16u ng=4
-* output buffers to full logic levels
+* output buffers to full logic levels; pump_en and lost follow y, arm_ok and vnn_ok invert it
 XMZ3p z3 y3 vdd vdd sg13_lv_pmos w=0.3u l=0.3u
 XMZ3n z3 y3 vss vss sg13_lv_nmos w=0.3u l=0.3u
 XMO3p pump_en z3 vdd vdd sg13_lv_pmos w=0.6u l=0.2u
 XMO3n pump_en z3 vss vss sg13_lv_nmos w=0.3u l=0.2u
-XMO2p vnn_ok y2 vdd vdd sg13_lv_pmos w=0.6u l=0.2u
-XMO2n vnn_ok y2 vss vss sg13_lv_nmos w=0.3u l=0.2u
-XMO1p arm_ok y1 vdd vdd sg13_lv_pmos w=0.6u l=0.2u
-XMO1n arm_ok y1 vss vss sg13_lv_nmos w=0.3u l=0.2u
+XMO2p arm_ok y2 vdd vdd sg13_lv_pmos w=0.6u l=0.2u
+XMO2n arm_ok y2 vss vss sg13_lv_nmos w=0.3u l=0.2u
+* vnn_ok: arm_ok's level on a buffer of its own, a status pin
+XMS2p vnn_ok y2 vdd vdd sg13_lv_pmos w=0.6u l=0.2u
+XMS2n vnn_ok y2 vss vss sg13_lv_nmos w=0.3u l=0.2u
+XMZ1p z1 y1 vdd vdd sg13_lv_pmos w=0.3u l=0.3u
+XMZ1n z1 y1 vss vss sg13_lv_nmos w=0.3u l=0.3u
+XMO1p lost z1 vdd vdd sg13_lv_pmos w=0.6u l=0.2u
+XMO1n lost z1 vss vss sg13_lv_nmos w=0.3u l=0.2u
 .ends rfsw_nvg_det

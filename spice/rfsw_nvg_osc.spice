@@ -1,8 +1,8 @@
 * rfsw_nvg_osc: gated current-starved ring oscillator with non-overlapping two-phase outputs
-* pump_en high: runs at about 30 MHz while slow is low (start-up), a few MHz while slow is high
-* pump_en low: stops with ck high, ckb low, no bias current
+* pump_en high: runs at about 30 MHz while arm_ok is low or a burst has lasted over about 1 us,
+* a few MHz otherwise; pump_en low: stops with ck high, ckb low, no bias current
 * ck and ckb are never high together (both low for about 1 ns at each change)
-.subckt rfsw_nvg_osc vdd vss pump_en slow ck ckb
+.subckt rfsw_nvg_osc vdd vss pump_en arm_ok ck ckb
 * bias, on only while pump_en: 5.4 Mohm rhigh into a diode NMOS (slow rate)
 XRB1 vdd rb1 vss rhigh w=0.5u l=500u
 XRB2 rb1 rb2 vss rhigh w=0.5u l=500u
@@ -13,6 +13,23 @@ XMPF rf slow vdd vdd sg13_lv_pmos w=1u l=0.13u
 XRF rf vbn vss rhigh w=0.5u l=110u
 XMNB vbn vbn sb vss sg13_lv_nmos w=0.5u l=1u
 XMNE sb pump_en vss vss sg13_lv_nmos w=0.5u l=0.2u
+* rate: slow = arm_ok AND NOT long, long once pump_en has been high for about 1 us
+* (2 Mohm into 0.5 pF, reset at once when pump_en falls)
+XMPEp peb pump_en vdd vdd sg13_lv_pmos w=0.3u l=0.2u
+XMPEn peb pump_en vss vss sg13_lv_nmos w=0.3u l=0.2u
+XRT1 pump_en rt vss rhigh w=0.5u l=368u
+XRT2 rt tm vss rhigh w=0.5u l=368u
+XCT tm vss cap_cmim w=18u l=18u
+XMTR tm peb vss vss sg13_lv_nmos w=0.5u l=0.2u
+* long, slow-edged input: narrow and long, so its crowbar stays a few uA for part of a burst
+XMTp lb tm vdd vdd sg13_lv_pmos w=0.15u l=1u
+XMTn lb tm vss vss sg13_lv_nmos w=0.15u l=1u
+XMSAa sn arm_ok vdd vdd sg13_lv_pmos w=0.3u l=0.2u
+XMSAb sn lb vdd vdd sg13_lv_pmos w=0.3u l=0.2u
+XMSNa sn arm_ok sm vss sg13_lv_nmos w=0.3u l=0.2u
+XMSNb sm lb vss vss sg13_lv_nmos w=0.3u l=0.2u
+XMSp slow sn vdd vdd sg13_lv_pmos w=0.3u l=0.2u
+XMSn slow sn vss vss sg13_lv_nmos w=0.3u l=0.2u
 * pump_en low: starve gates to vdd, ring held static by the NAND
 XMPZ vbn pump_en vdd vdd sg13_lv_pmos w=0.3u l=0.2u
 * stage 1: NAND2 (pump_en, r5), pull-down starved

@@ -27,7 +27,8 @@ XMB2 pb n1 n2 pb sg13_lv_nmos w=0.5u l=0.13u
 XIBS pb vdd vss isolbox w=12u l=10u
 * C_RES: inversion NMOS cap, gate on vss, channel and p-well on vnn; 11.6 fF/um2 at 0.55 V
 XCR vnn vss vnn vnn sg13_lv_nmos w=200u l=20u ng=10
-XIBR vnn nwr vss isolbox w=64u l=64u
-* n-well through 45 kohm: the ramp run converges (it stops without)
-XRNW nwr vdd vss rhigh w=0.5u l=14u
+* n-wells on vss, not vdd: a supply ramp would couple through the 64 um well into vnn while
+* C_RES is small at 0 V and lift vnn above vss; the p-well junction stays reverse biased
+* while vnn is at or below vss
+XIBR vnn vss vss isolbox w=64u l=64u
 .ends rfsw_nvg_pump

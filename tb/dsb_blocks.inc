@@ -10,6 +10,7 @@
 .include spice/rfsw_nvg.spice
 .include spice/rfsw_vgon.spice
 .include spice/rfsw_gdrv.spice
+.include spice/rfsw_por.spice
 .include spice/rfsw_dsb_top.spice
 
 * regulated levels of the reservoirs; every bench that includes this file starts regulating

@@ -11,6 +11,7 @@
 .include spice/rfsw_nvg.spice
 .include spice/rfsw_vgon.spice
 .include spice/rfsw_gdrv.spice
+.include spice/rfsw_por.spice
 .include spice/rfsw_dsb_top.spice
 
 .param tramp=RAMP_S tper=10n tedge=50p

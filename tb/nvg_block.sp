@@ -16,7 +16,7 @@ Vgon vgon 0 PWL(0 0 {tramp} {min(vdd, 1.2)})
 * reference: ib_nvg into the generator, ib_vgon into a diode NMOS as the clamp loads it
 Xr vdd 0 ib ibv rfsw_ref
 Xdv ibv ibv 0 0 sg13_lv_nmos w=1u l=4u
-Xn vdd 0 vnn vnn_ok arm_ok ib rfsw_nvg
+Xn vdd 0 vnn vnn_ok arm_ok lost ib rfsw_nvg
 
 * vnn's load: 40 nA from vss (leakage and the drivers' bias stacks), rising with the supply
 Iload 0 vnn PWL(0 0 {tramp} 40n)
