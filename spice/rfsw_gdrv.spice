@@ -9,8 +9,10 @@ XMNI inb in vss vss sg13_lv_nmos w=1u l=0.13u
 * the x1 inverter switches high (strong PMOS) to see x1 fall early
 XMPS x1b x1 vdd vdd sg13_lv_pmos w=2u l=0.13u
 XMNS x1b x1 vss vss sg13_lv_nmos w=0.3u l=0.13u
-XMPA p1g in  vdd vdd sg13_lv_pmos w=3u l=0.13u
-XMPB p1g x1b vdd vdd sg13_lv_pmos w=3u l=0.13u
+* the NAND's pull-ups on vgon, not VDD: its high level is P1's source, so P1 stays off
+* while VDD dips under vgon (on VDD it got vgon - VDD of drive and fought N1)
+XMPA p1g in  vgon vgon sg13_lv_pmos w=3u l=0.13u
+XMPB p1g x1b vgon vgon sg13_lv_pmos w=3u l=0.13u
 XMNA p1g in  na  vss sg13_lv_nmos w=3u l=0.13u
 XMNB na  x1b vss vss sg13_lv_nmos w=3u l=0.13u
 * 6 fF on the NAND's inner node: in's edge couples it 0.2 V under VSS without
@@ -80,9 +82,15 @@ XMND n1g y vnn vnn sg13_lv_nmos w=2u l=0.13u
 * sized for under 1 kohm each way at ss, -40 C, vnn = -0.45 V
 XMP1 mp p1g vgon vgon sg13_lv_pmos w=12u l=0.13u ng=4
 XMP2 g  vss mp   mp   sg13_lv_pmos w=12u l=0.13u ng=4
+* mp to VSS while P1 is off (P1 and N3 form an inverter on p1g): mp no longer floats,
+* and a falling g first discharges through P2 towards |Vtp| before N1 takes it to vnn,
+* which returns part of the gate's charge to VSS instead of the pump
+XMN3 mp p1g vss vss sg13_lv_nmos w=4u l=0.13u ng=2
 XMN2 g  vcas mn  mn   sg13_lv_nmos w=8u l=0.13u ng=4
 XMN1 mn n1g vnn  vnn  sg13_lv_nmos w=16u l=0.13u ng=8
 XIBN2 mn vdd vss isolbox w=8u l=6u
-* p-well at vnn: N1, the latch and the bottom bias diode
-XIBB1 vnn vdd vss isolbox w=12u l=8u
+* p-well at vnn: N1, the latch and the bottom bias diode; its n-well on VSS, not VDD, so
+* that a supply ramp does not couple into vnn through the well junction (VSS keeps the
+* junction reverse biased for any vnn at or below 0 V)
+XIBB1 vnn vss vss isolbox w=12u l=8u
 .ends rfsw_gdrv

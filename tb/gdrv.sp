@@ -4,8 +4,9 @@
 .include spice/rfsw_gdrv.spice
 
 * a power-up in the blocks' order, run from zero (uic): VDD and vgon in 2 ns, then vnn
-* from 0 V down to the generator's worst level -0.45 V in 5-15 ns
-Vdd vdd 0 PWL(0 0 2n {vdd})
+* from 0 V down to the generator's worst level -0.45 V in 5-15 ns; after the two changes
+* VDD dips to 0.6 V (300-500 ns) with vgon held, the driver off
+Vdd vdd 0 PWL(0 0 2n {vdd} 250n {vdd} 300n 0.6 500n 0.6 550n {vdd})
 Vss vss 0 0
 * the rails the generator and the clamp would give, as bench sources
 Vnn vnn 0 PWL(0 0 5n 0 15n -0.45)
@@ -30,9 +31,9 @@ Itest vss gline PWL(0 0 80n 0 80.1n 20u 100n 20u 100.1n 0 180n 0 180.1n -20u 200
 
 * every net of the driver's devices comes from tb/stress_bench.py, and vnn's current
 STRESS_SAVES
-.save vnn#branch
+.save vnn#branch vgon#branch
 .control
-tran 20p 220n uic
+tran 20p 650n uic
 define larger(a, b) (a + b + abs(a - b)) / 2
 
 * output resistance both ways
@@ -57,16 +58,38 @@ let rise_ns = 1e9 * (trise90 - trise_ref)
 let n1off_ns = 1e9 * (tn1off - trise_ref)
 let p1on_ns = 1e9 * (tp1on - trise_ref)
 
-* charge into vnn over the fall (120-170 ns) and the rise (20-70 ns), with the bias
-* stack still settling from the power-up (a few tens of fC)
-meas tran qnn integ vnn#branch from=120n to=170n
-meas tran qrise integ vnn#branch from=20n to=70n
+* charge of each change from vgon and into vnn, over the rise (20-70 ns) and the fall
+* (120-170 ns), with the bias stack still settling from the power-up (a few tens of fC)
+meas tran qnn_rise integ vnn#branch from=20n to=70n
+meas tran qnn_fall integ vnn#branch from=120n to=170n
+meas tran qgon_rise integ vgon#branch from=20n to=70n
+meas tran qgon_fall integ vgon#branch from=120n to=170n
+let q_vgon_rise_pc = -1e12 * qgon_rise
+let q_vgon_fall_pc = -1e12 * qgon_fall
+let q_vnn_rise_pc = 1e12 * qnn_rise
+let q_vnn_fall_pc = 1e12 * qnn_fall
+
+* VDD dip with the driver off: P1's largest source-gate voltage, and the charge into vnn
+* from the dip's start to 50 ns after VDD is back, net of the same time's leakage before it
+let p1_vsg = v(vgon) - v(xd.p1g)
+meas tran p1_vsg_dip max p1_vsg from=250n to=600n
+meas tran qnn_dip integ vnn#branch from=250n to=600n
+meas tran qnn_quiet integ vnn#branch from=200n to=250n
+let p1_vsg_dip_v = p1_vsg_dip
+let q_vnn_dip_pc = 1e12 * (qnn_dip - 7 * qnn_quiet)
+meas tran g_dip max v(gline) from=250n to=600n
 
 echo "rout_up_ohm = $&rout_up_ohm"
 echo "rout_down_ohm = $&rout_down_ohm"
 echo "fall_ns = $&fall_ns"
 echo "gdrv: rise to 90% $&rise_ns ns after in (N1 off at $&n1off_ns ns, P1 on at $&p1on_ns ns)"
 echo "gdrv: g high $&vhi0 V, g low $&vlo0 V"
-echo "gdrv: charge into vnn over the fall $&qnn C, over the rise $&qrise C"
+echo "q_vgon_rise_pc = $&q_vgon_rise_pc"
+echo "q_vgon_fall_pc = $&q_vgon_fall_pc"
+echo "q_vnn_rise_pc = $&q_vnn_rise_pc"
+echo "q_vnn_fall_pc = $&q_vnn_fall_pc"
+echo "p1_vsg_dip_v = $&p1_vsg_dip_v"
+echo "q_vnn_dip_pc = $&q_vnn_dip_pc"
+echo "gdrv: g at most $&g_dip V during the dip"
 .endc
 .end
