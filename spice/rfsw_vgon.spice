@@ -26,10 +26,11 @@ XMZN z t1 vss vss sg13_lv_nmos w=0.15u l=14u
 * pg low (trickle on) while z is high
 XMGN pg z vss vss sg13_lv_nmos w=0.5u l=0.13u
 XMGP pg pb vdd vdd sg13_lv_pmos w=1u l=2u
-* trickle path, 20 ib (1 uA): 47 mV/us net of the stack's 50 nA, so the
-* comparator's delay leaves a ripple of about 10 mV; switch in an n-well at its source
-XMCT pt pb vdd vdd sg13_lv_pmos w=5u l=0.5u
-XMPT vgon pg pt pt sg13_lv_pmos w=1u l=0.13u
+* trickle path, 50 ib (2.5 uA): it refills a turn-on in about 0.3 us, and it is on only
+* below V_GON, so the quiescent current is the stack's alone; switch in an n-well at its
+* source
+XMCT pt pb vdd vdd sg13_lv_pmos w=12.5u l=0.5u
+XMPT vgon pg pt pt sg13_lv_pmos w=2u l=0.13u
 
 * comparator F: zf high while the stack draws less than 0.7 ib (vgon 100 mV
 * under V_GON): the fast path charges only up to there, and a turn-on's
@@ -40,10 +41,10 @@ XMFN zf t1 vss vss sg13_lv_nmos w=0.15u l=14u
 * fast path is on (charging, or VDD under V_GON)
 XMGFN pf zf vss vss sg13_lv_nmos w=1u l=0.13u
 XMGFP pf pb vdd vdd sg13_lv_pmos w=1u l=1u
-* fast path: limit about 160 ib by the mirror ratio (soft start: vgon climbs at
+* fast path: limit about 320 ib by the mirror ratio (soft start: vgon climbs at
 * most 0.33 V/us at tt into C_VGON); short, so its gate loads pb little; switch in
 * an n-well at its source
-XMCS pm pb vdd vdd sg13_lv_pmos w=40u l=0.5u ng=4
+XMCS pm pb vdd vdd sg13_lv_pmos w=40u l=0.25u ng=4
 XMP vgon pf pm pm sg13_lv_pmos w=8u l=0.13u ng=2
 
 * comparator B: u low while the stack draws more than 1.2 ib (vgon over V_GON + 55 mV)
@@ -53,8 +54,16 @@ XMUN u t1 vss vss sg13_lv_nmos w=0.15u l=14u
 XMH h u vgon vgon sg13_lv_pmos w=1u l=0.13u
 XMHL h ib vss vss sg13_lv_nmos w=6u l=8u ng=2
 
-* reservoir C_VGON, 20 pF: a turn-on (about 0.7 pC) dips vgon by 35 mV
-XCV vgon vss cap_cmim w=115u l=116u
+* reservoir C_VGON, 50 pF: a turn-on takes 0.5 to 0.8 pC within the gate line's few ns,
+* far faster than any nA-biased source can follow, so the dip is that charge over C_VGON
+* (10 to 16 mV) whatever the source; a class-AB source would need a fast loop and its
+* bias, so the reservoir is larger instead (20 pF dipped 30 to 40 mV, under 1.15 V)
+XCV1 vgon vss cap_cmim w=129u l=129u
+XCV2 vgon vss cap_cmim w=129u l=129u
+
+* sink to VSS once VDD falls more than |Vtp| under vgon (a supply dip), so that vgon
+* follows VDD down and the on arm's gate-body pair is not left at the full V_GON
+XMBK vss vdd vgon vgon sg13_lv_pmos w=1u l=0.5u
 
 * vgon_ok = NOT busy AND vgon up AND (vgon near V_GON OR VDD under V_GON)
 * busy (k high): the fast path is current-limited, pm a |Vtp| under VDD

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
-"""Input 1 dB compression of the dual-supply variant, ANT to TX at 28 GHz, and the stress of its
-arms and gate drivers at 12 dBm in the TX and RX states; with --power-down, that stress with both
+"""Input 1 dB compression of the dual-supply variant, ANT to TX at 28 GHz, and the stress of every
+device of the variant at 12 dBm in the TX and RX states; with --power-down, that stress with both
 arms off."""
 import os
 import sys
@@ -12,108 +12,196 @@ import stress
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "tb" / "dsb_p1db.sp"
+CLAMP_DECK = ROOT / "tb" / "dsb_vgon_op.sp"
+# vnn at the generator's target, held by .ic through the operating point; the detector's sense
+# nodes start at their levels for it (its two diodes' and I R's share at the trip)
 VNN_IC = -0.55
-V_GON = 1.18
-# The devices that carry the tone: the arms and the gate drivers. The bias blocks come up with the
-# supply in this deck and are not in their regulating state in the kept window, so their pairs are
-# printed but not judged here; the nvg benches judge them through start-up and regulation.
-RF_DEVICES = ("xrf.", "xdrt.", "xdrr.")
-# state: drivers' inputs (TX arm, RX arm) and the port whose tone is the gain's
+SENSE_OFFSETS = (0.41, 0.218)
+# the first level's ramp from no tone, the ramp from one level to the next, and the kept window
+# of each level; the gain settles within 0.002 dB of its end once the tone's ramp is over,
+# because the operating point already holds the floated nodes at their levels
+RAMP_S = 1e-9
+STEP_S = 0.5e-9
+KEEP_S = 2e-9
+# the 0 dBm level, then 12 dBm for the gain's compression and the TX stress, in one run; the
+# upper levels one run each (a level where ngspice stops ends the search there); RX and
+# power-down at 12 dBm alone, settled over 2 ns
+BASE_LEVELS = ((compression.REFERENCE_DBM, 0.0), (compression.STRESS_DBM, 1.5e-9))
+UPPER_SETTLE_S = 0.0
+STRESS_SETTLE_S = 2e-9
+# a bisection beyond the 3 dB steps: each upper level costs about 30 CPU-s
+MAX_BISECTIONS = 1
+# state: drivers' inputs (TX arm, RX arm)
 STATES = {"tx": ("hi", "lo"), "rx": ("lo", "hi"), "pd": ("lo", "lo")}
 
 
-def state_deck(state, power_dbm, header, netlist, vdd, folder):
-    """The level's deck with its state, rails' start and the stress probes of every device."""
-    in_t, in_r = STATES[state]
-    vgon = min(vdd, V_GON)
-    tokens = {"IN_T": in_t, "IN_R": in_r, "VNN_IC": VNN_IC, "VGON_IC": f"{vgon:.4f}",
-              "GT_IC": f"{vgon if in_t == 'hi' else VNN_IC:.4f}",
-              "GR_IC": f"{vgon if in_r == 'hi' else VNN_IC:.4f}",
-              "STRESS_SAVES": "STRESS_SAVES"}
-    text = command_deck.deck_text(DECK, header, netlist, tokens)
-    if ".param pin_dbm = 12" not in text:
-        raise ValueError(f"{DECK}: no .param pin_dbm line")
-    text = text.replace(".param pin_dbm = 12", f".param pin_dbm = {power_dbm:.6g}")
-    text, found = stress.probed(text, folder / f"dsb_p1db_{state}_probe.sp")
-    return text, found
+def tone_schedule(levels, ramp_s=RAMP_S, step_s=STEP_S, keep_s=KEEP_S):
+    """PWL points (time, peak volts) of the tone's envelope, and each level's kept window.
+
+    levels: (power in dBm, settling time after its ramp) in the order they run."""
+    if not levels:
+        raise ValueError("no levels")
+    points, windows, now = [(0.0, 0.0)], [], 0.0
+    for index, (power_dbm, settle_s) in enumerate(levels):
+        if settle_s < 0:
+            raise ValueError(f"negative settling time at {power_dbm:g} dBm")
+        now += ramp_s if index == 0 else step_s
+        peak = compression.source_peak(power_dbm)
+        points.append((now, peak))
+        start = now + settle_s
+        now = start + keep_s
+        points.append((now, peak))
+        windows.append((start, now))
+    return points, windows
 
 
-def run_level(state, power_dbm, folder, header, netlist, vdd):
-    """Kept time and vectors of one level, and the stress peaks of every device over the kept 5 ns."""
-    tag = f"dsb_p1db_{state}_" + f"{power_dbm:.3f}".replace(".", "p").replace("-", "m")
-    text, found = state_deck(state, power_dbm, header, netlist, vdd, folder)
-    data = folder / "p1db_level.txt"
-    if data.exists():
-        data.unlink()
+def pwl_text(points):
+    """The points as pwl() arguments, held at the last value for a second after it."""
+    held = list(points) + [(points[-1][0] + 1.0, points[-1][1])]
+    return ", ".join(f"{time:.6g}, {volts:.6g}" for time, volts in held)
+
+
+def read_clamp(output):
+    """vgon of the clamp's operating point, from its echoed line."""
+    lines = [line.split() for line in output.splitlines() if line.startswith("clamp ")]
+    if len(lines) != 1 or len(lines[0]) != 3:
+        raise ValueError("no single clamp line in the clamp's run")
     try:
-        output = command_deck.run(folder, tag, text)
-    except command_deck.DeckError as error:
-        raise compression.SimulationError(str(error)) from None
-    if not data.exists():
-        raise compression.SimulationError(f"{tag}: no data written")
-    kept = folder / f"{tag}.txt"
-    data.replace(kept)
-    time, vectors = compression.read_level(kept)
-    return time, vectors, stress.read_pairs(output, expected=len(found))
+        return float(lines[0][1])
+    except ValueError:
+        raise ValueError(f"unparsed clamp line: {' '.join(lines[0])}") from None
 
 
-def power_down_stress(folder, header, netlist, vdd):
-    """The arms' and drivers' largest pair at 12 dBm with both arms off, its own bench (stress_pd)."""
-    peaks = run_level("pd", compression.STRESS_DBM, folder, header, netlist, vdd)[2]
-    for block, (volts, device, pair) in sorted(stress.worst_by_block(peaks, depth=1).items()):
-        note = "" if block + "." in RF_DEVICES else " (bias block coming up, not judged)"
-        print(f"  pd {block}: {volts:.4f} V, {pair} of {device}{note}")
-    volts, device, pair = stress.worst([peak for peak in peaks if peak[1].startswith(RF_DEVICES)])
-    print(f"largest pair of the arms and drivers at {compression.STRESS_DBM:g} dBm in pd: {volts:.4f} V, {pair} of {device}")
+def read_rails(output):
+    """vnn and vgon averaged over a run's last kept window, from its echoed line."""
+    lines = [line.split() for line in output.splitlines() if line.startswith("rails ")]
+    if len(lines) != 1 or len(lines[0]) != 3:
+        raise ValueError("no single rails line in the run's output")
+    try:
+        return float(lines[0][1]), float(lines[0][2])
+    except ValueError:
+        raise ValueError(f"unparsed rails line: {' '.join(lines[0])}") from None
+
+
+def window_data(time, vectors, window):
+    """The samples of one kept window."""
+    start, stop = window
+    if time[0] > start + 1e-15 or time[-1] < stop - 1e-15:
+        raise ValueError(f"kept window {start * 1e9:g}-{stop * 1e9:g} ns not covered by the data")
+    first = max(int((time <= start + 1e-15).nonzero()[0][-1]), 0)
+    last = int((time >= stop - 1e-15).nonzero()[0][0])
+    return time[first:last + 1], {name: values[first:last + 1] for name, values in vectors.items()}
+
+
+class Bench:
+    """The corner's runs, sharing the clamp's operating point."""
+
+    def __init__(self, folder, header, netlist, vdd):
+        self.folder, self.header, self.netlist, self.vdd = folder, header, netlist, vdd
+        text = command_deck.deck_text(CLAMP_DECK, header, netlist)
+        self.vgon = read_clamp(command_deck.run(folder, "dsb_vgon_op", text))
+        if not 0.5 * vdd < self.vgon <= vdd + 0.01:
+            raise RuntimeError(f"the clamp's operating point is off: vgon {self.vgon:.3f} V at VDD {vdd:g} V")
+
+    def deck(self, state, levels):
+        in_t, in_r = STATES[state]
+        points, windows = tone_schedule(levels)
+        tokens = {"IN_T": in_t, "IN_R": in_r, "VNN_IC": f"{VNN_IC:.4f}",
+                  "VNN_S1": f"{VNN_IC + SENSE_OFFSETS[0]:.4f}", "VNN_S2": f"{VNN_IC + SENSE_OFFSETS[1]:.4f}",
+                  "VGON_IC": f"{self.vgon:.4f}",
+                  "GT_IC": f"{self.vgon if in_t == 'hi' else VNN_IC:.4f}",
+                  "GR_IC": f"{self.vgon if in_r == 'hi' else VNN_IC:.4f}",
+                  "TONE_PWL": pwl_text(points), "RUN_STOP": f"{windows[-1][1]:.6g}",
+                  "RUN_FROM": f"{windows[0][0]:.6g}", "RAILS_FROM": f"{windows[-1][0]:.6g}",
+                  "STRESS_SAVES": "STRESS_SAVES"}
+        text = command_deck.deck_text(DECK, self.header, self.netlist, tokens)
+        text, found = stress.probed(text, self.folder / f"dsb_p1db_{state}_probe.sp")
+        return text, found, windows
+
+    def run(self, state, levels):
+        """Gain and its change over each level's kept window, the run's rails and its stress peaks."""
+        tag = f"dsb_p1db_{state}_" + "_".join(f"{power:.3f}".replace(".", "p").replace("-", "m")
+                                              for power, _ in levels)
+        text, found, windows = self.deck(state, levels)
+        data = self.folder / "p1db_level.txt"
+        if data.exists():
+            data.unlink()
+        try:
+            output = command_deck.run(self.folder, tag, text)
+        except command_deck.DeckError as error:
+            raise compression.SimulationError(str(error)) from None
+        if not data.exists():
+            raise compression.SimulationError(f"{tag}: no data written")
+        kept = self.folder / f"{tag}.txt"
+        data.replace(kept)
+        time, vectors = compression.read_level(kept)
+        gains = []
+        for window in windows:
+            part_time, part = window_data(time, vectors, window)
+            gains.append(compression.level_gain(part_time, part["v(pant)"], part["v(tx)"]))
+        rails = read_rails(output)
+        print(f"{state} run at {', '.join(f'{power:g}' for power, _ in levels)} dBm: vnn {rails[0]:.4f} V, "
+              f"vgon {rails[1]:.4f} V over the last kept window")
+        return gains, rails, stress.read_pairs(output, expected=len(found))
+
+
+def print_stress(state, peaks):
+    """The worst pair of the state, and of each block."""
+    volts, device, pair = stress.worst(peaks)
+    print(f"largest pair at {compression.STRESS_DBM:g} dBm in {state}: {volts:.4f} V, {pair} of {device}")
+    for block, (volts_b, device_b, pair_b) in sorted(stress.worst_by_block(peaks, depth=1).items()):
+        print(f"  {state} {block}: {volts_b:.4f} V, {pair_b} of {device_b}")
+    return volts
+
+
+def power_down_stress(bench):
+    """Every device's largest pair at 12 dBm with both arms off, its own bench (stress_pd)."""
+    _, rails, peaks = bench.run("pd", [(compression.STRESS_DBM, STRESS_SETTLE_S)])
+    volts = print_stress("pd", peaks)
+    print(f"vnn_v = {rails[0]:.4f}")
+    print(f"vgon_v = {rails[1]:.4f}")
     print(f"vstress_pd_v = {volts:.4f}")
     return 0
 
 
 def main(argv=None):
     folder = Path(os.environ["SIGNOFF_DIR"])
-    header = os.environ["SIGNOFF_HEADER"]
-    netlist = os.environ["SIGNOFF_NETLIST"]
-    vdd = float(os.environ["SIGNOFF_VDD"])
     args = sys.argv[1:] if argv is None else argv
     if args not in ([], ["--power-down"]):
         raise ValueError(f"unknown arguments {args}: none, or --power-down")
+    bench = Bench(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                  float(os.environ["SIGNOFF_VDD"]))
+    print(f"vgon at the clamp's operating point {bench.vgon:.4f} V, vnn held at {VNN_IC:g} V")
     if args:
-        return power_down_stress(folder, header, netlist, vdd)
+        return power_down_stress(bench)
+
+    base_gains, base_rails, tx_peaks = bench.run("tx", list(BASE_LEVELS))
     gains = {}
-    peaks = {}
+    for (power_dbm, _), (gain, change) in zip(BASE_LEVELS, base_gains):
+        gains[power_dbm] = (gain, change)
 
     def measure(power_dbm):
-        time, vectors, pairs = run_level("tx", power_dbm, folder, header, netlist, vdd)
-        gain, change = compression.level_gain(time, vectors["v(pant)"], vectors["v(tx)"])
-        print(f"level {power_dbm:.3f} dBm: gain {gain:.4f} dB, change over the kept 5 ns {change:+.4f} dB")
+        if power_dbm not in gains:
+            gains[power_dbm] = bench.run("tx", [(power_dbm, UPPER_SETTLE_S)])[0][0]
+        gain, change = gains[power_dbm]
+        print(f"level {power_dbm:.3f} dBm: gain {gain:.4f} dB, change over the kept 2 ns {change:+.4f} dB")
         if not compression.settled(change):
             raise RuntimeError(f"level {power_dbm:g} dBm did not settle: {change:+.4f} dB")
-        gains[power_dbm] = gain
-        if abs(power_dbm - compression.STRESS_DBM) < 1e-9:
-            peaks["tx"] = pairs
         return gain
 
-    p1db, lower_bound, _, failed = compression.search(measure)
+    p1db, lower_bound, _, failed = compression.search(measure, max_steps=MAX_BISECTIONS)
     if failed is not None:
         print(f"level {failed:g} dBm: the simulator stopped, see its log in this folder")
-    peaks["rx"] = run_level("rx", compression.STRESS_DBM, folder, header, netlist, vdd)[2]
-    if "tx" not in peaks:
-        raise RuntimeError("the 12 dBm level was not run in TX")
+    rx_peaks = bench.run("rx", [(compression.STRESS_DBM, STRESS_SETTLE_S)])[2]
 
-    judged = {state: [peak for peak in found if peak[1].startswith(RF_DEVICES)] for state, found in peaks.items()}
-    for state in peaks:
-        volts, device, pair = stress.worst(judged[state])
-        print(f"vstress_{state}_v = {volts:.4f}")
-        print(f"largest pair of the arms and drivers at {compression.STRESS_DBM:g} dBm in {state}: "
-              f"{volts:.4f} V, {pair} of {device}")
-        for block, (volts, device, pair) in sorted(stress.worst_by_block(peaks[state], depth=1).items()):
-            note = "" if block + "." in RF_DEVICES else " (bias block coming up, not judged)"
-            print(f"  {state} {block}: {volts:.4f} V, {pair} of {device}{note}")
-    print(f"gain0_db = {gains[compression.REFERENCE_DBM]:.4f}")
-    worst = stress.worst([peak for state in judged.values() for peak in state])[0]
+    worst = max(print_stress("tx", tx_peaks), print_stress("rx", rx_peaks))
+    print(f"vnn_v = {base_rails[0]:.4f}")
+    print(f"vgon_v = {base_rails[1]:.4f}")
+    print(f"gain0_db = {gains[compression.REFERENCE_DBM][0]:.4f}")
     for line in compression.report(p1db, lower_bound, worst, failed):
         print(line)
     return 0
+
 
 if __name__ == "__main__":
     try:

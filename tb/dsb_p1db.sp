@@ -9,15 +9,11 @@
 .include spice/rfsw_vgon.spice
 .include spice/rfsw_gdrv.spice
 
-* available power of the 50 ohm source, set per level
-.param pin_dbm = 12
-.param vsource = {sqrt(8*50*1e-3*10**(pin_dbm/10))}
-
-* supply up in 5 ns from 0 V, the reservoirs and gate lines started at their levels by .ic: with
-* the rails held by .ic ngspice finds no operating point for the generator's detector. The
-* reference then starts in about 0.7 us, after the kept window, so the bias blocks' own stress
-* here is not their regulating state's; the nvg bench judges that over start-up and regulation
-Vdd vdd 0 PWL(0 0 5n {vdd})
+* the tone's peak open-circuit voltage against time, one step a level (TONE_PWL)
+* full supply from t = 0 through 1 ohm of bond wire and grid, so that the operating point
+* holds the reservoirs at their regulated levels in the kept windows
+Vsupply vsupply 0 {vdd}
+Rsupply vsupply vdd 1
 
 * drivers' inputs from tie cells through the sequencer's buffers: IN_T and IN_R name the state
 XHI hi vdd 0 sg13g2_tiehi
@@ -26,13 +22,17 @@ XBT in_t IN_T vdd 0 sg13g2_buf_4
 XBR in_r IN_R vdd 0 sg13g2_buf_4
 .include tb/dsb_bias.inc
 
-* the reservoirs start at their regulated levels; the gate lines at the rails they are driven to
-.ic v(vnn)=VNN_IC v(vgon)=VGON_IC v(gate_tx)=GT_IC v(gate_rx)=GR_IC
+* vnn at the generator's regulated level, the pump between bursts (a running oscillator has
+* no operating point) and the detector's sense nodes near their levels
+.ic v(vnn)=VNN_IC v(xnvg.pump_en)=0 v(xnvg.xdet.s2)=VNN_S2 v(xnvg.xdet.s1)=VNN_S1
+* vgon at the clamp's own operating point, and the gate lines at their rails: without these
+* three ngspice finds no operating point for the generator
+.ic v(vgon)=VGON_IC v(gate_tx)=GT_IC v(gate_rx)=GR_IC
 
 XRF ant tx rx gate_tx 0 gate_rx 0 vdd 0 rfsw_rf
 
-* the tone ramps up over 2 ns once the supply is up: a full-power step stalls the solver
-BANT pant 0 v = {vsource} * min(max((time - 5n) / 2n, 0), 1) * sin(2 * 3.14159265358979 * 28e9 * time)
+* a full-power step stalls the solver, so each level ramps up from the one before
+BANT pant 0 v = pwl(time, TONE_PWL) * sin(2 * 3.14159265358979 * 28e9 * time)
 RANT pant ant 50
 RTX tx 0 50
 RRX rx 0 50
@@ -43,12 +43,11 @@ STRESS_SAVES
 .control
 set wr_singlescale
 set wr_vecnames
-* 40 ns a level, the last 5 ns kept, as the cross-biased bench: the floated channel nodes
-* settle with about 7 ns
-tran 1p 40n 35n 1p
+* stored from the first kept window on; the stress peaks are taken over the stored run
+tran 1p RUN_STOP RUN_FROM 1p
 wrdata p1db_level.txt v(pant) v(ant) v(tx) v(rx)
-meas tran vnn_level avg v(vnn)
-meas tran vgon_level avg v(vgon)
+meas tran vnn_level avg v(vnn) from=RAILS_FROM to=RUN_STOP
+meas tran vgon_level avg v(vgon) from=RAILS_FROM to=RUN_STOP
 echo "rails $&vnn_level $&vgon_level"
 .endc
 .end
