@@ -18,19 +18,19 @@ import wrdata
 from frame import MeasureError
 
 # the deck's tstart: the clock starts once the bias blocks have
-START_S = 600e-9
+START_S = 2000e-9
 # burst starts and the state each must find; the last one follows the run of arm changes
 BURSTS = (
     (START_S + 40e-9, "pd"),
     (START_S + 110e-9, "rx"),
     (START_S + 236e-9, "tx"),
-    (START_S + 896e-9, "rx"),
+    (START_S + 1056e-9, "rx"),
 )
 # 0.7 ns for the matching network to settle, then 20 periods measured
 TONE_WINDOW_S = (0.7e-9, 0.7e-9 + 20 / frame.TONE_HZ)
 # the run of arm changes: requests from CHANGES_S on, the last at LAST_REQUEST_S
 CHANGES_S = START_S + 240e-9
-LAST_REQUEST_S = START_S + 480.2e-9
+LAST_REQUEST_S = START_S + 640.2e-9
 REQUEST = "v(sel_tx)"
 VNN = "v(xdut.vnn)"
 VGON = "v(xdut.vgon)"

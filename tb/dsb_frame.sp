@@ -5,7 +5,7 @@
 .param ftone=28e9 atone=63.2m
 .param tper=10n tedge=50p
 * the bias blocks' start before the clock runs
-.param tstart=0.6u
+.param tstart=2u
 
 * supply up from 0 V in 10 ns; the reservoirs start at their levels by .ic (tb/dsb_blocks.inc),
 * every other node from 0 V, so the run starts from the initial conditions (uic)
@@ -17,7 +17,7 @@ Vburst gate 0 PWL(0 0
 + {tstart+40n} 0 {tstart+40n+tedge} 1 {tstart+41.45n} 1 {tstart+41.45n+tedge} 0
 + {tstart+110n} 0 {tstart+110n+tedge} 1 {tstart+111.45n} 1 {tstart+111.45n+tedge} 0
 + {tstart+236n} 0 {tstart+236n+tedge} 1 {tstart+237.45n} 1 {tstart+237.45n+tedge} 0
-+ {tstart+896n} 0 {tstart+896n+tedge} 1 {tstart+897.45n} 1 {tstart+897.45n+tedge} 0)
++ {tstart+1056n} 0 {tstart+1056n+tedge} 1 {tstart+1057.45n} 1 {tstart+1057.45n+tedge} 0)
 Btone tone 0 V = v(gate) * {atone} * sin(2 * 3.14159265 * {ftone} * time)
 Rtone tone ant 50
 Rtx tx 0 50
@@ -42,8 +42,8 @@ Rrst rsts rst_n 50
 * power-down from the ramp to 60 ns, the wake into RX
 Vpd pds 0 PWL(0 0 10n {vdd} {tstart+60.2n} {vdd} {tstart+60.2n+tedge} 0)
 Rpd pds pd 50
-* RX from the wake, TX at 120 ns; from 240 ns thirteen requests every 20 ns, the last one for RX
-* at 480 ns, which the last burst at 896 ns must find settled
+* RX from the wake, TX at 120 ns; from 240 ns 21 requests every 20 ns, the last one for RX
+* at 640.2 ns, which the last burst at 1056 ns must find settled
 Vsel sels 0 PWL(0 0 {tstart+120.2n} 0 {tstart+120.2n+tedge} {vdd}
 + {tstart+240.2n} {vdd} {tstart+240.2n+tedge} 0 {tstart+260.2n} 0 {tstart+260.2n+tedge} {vdd}
 + {tstart+280.2n} {vdd} {tstart+280.2n+tedge} 0 {tstart+300.2n} 0 {tstart+300.2n+tedge} {vdd}
@@ -51,7 +51,11 @@ Vsel sels 0 PWL(0 0 {tstart+120.2n} 0 {tstart+120.2n+tedge} {vdd}
 + {tstart+360.2n} {vdd} {tstart+360.2n+tedge} 0 {tstart+380.2n} 0 {tstart+380.2n+tedge} {vdd}
 + {tstart+400.2n} {vdd} {tstart+400.2n+tedge} 0 {tstart+420.2n} 0 {tstart+420.2n+tedge} {vdd}
 + {tstart+440.2n} {vdd} {tstart+440.2n+tedge} 0 {tstart+460.2n} 0 {tstart+460.2n+tedge} {vdd}
-+ {tstart+480.2n} {vdd} {tstart+480.2n+tedge} 0)
++ {tstart+480.2n} {vdd} {tstart+480.2n+tedge} 0 {tstart+500.2n} 0 {tstart+500.2n+tedge} {vdd}
++ {tstart+520.2n} {vdd} {tstart+520.2n+tedge} 0 {tstart+540.2n} 0 {tstart+540.2n+tedge} {vdd}
++ {tstart+560.2n} {vdd} {tstart+560.2n+tedge} 0 {tstart+580.2n} 0 {tstart+580.2n+tedge} {vdd}
++ {tstart+600.2n} {vdd} {tstart+600.2n+tedge} 0 {tstart+620.2n} 0 {tstart+620.2n+tedge} {vdd}
++ {tstart+640.2n} {vdd} {tstart+640.2n+tedge} 0)
 Rsel sels sel_tx 50
 
 .save v(vdd) v(tx) v(rx) v(gate) v(tone) v(sel_tx) v(xdut.vnn) v(xdut.vgon)
@@ -67,10 +71,8 @@ Rsel sels sel_tx 50
 set wr_singlescale
 set wr_vecnames
 option numdgt=8
-* steps of up to 0.5 ns; the error control takes the tone's steps in the bursts. reltol 1e-3:
-* the same gate and rail levels within 3 mV as 1e-4 at half the CPU (a 0.8 us run at tt)
-option reltol=1e-3
-tran 1p 1498n 0 0.5n uic
+* steps of up to 0.5 ns; the error control takes the tone's steps in the bursts
+tran 1p 3058n 0 0.5n uic
 wrdata frame.data v(vdd) v(tx) v(rx) v(gate) v(tone) v(sel_tx) v(xdut.vnn) v(xdut.vgon)
 + v(xdut.gt) v(xdut.gr) v(xdut.xseq.arm_ok_sync) v(xdut.seq_rst_n)
 + v(xdut.xrf.dt) v(xdut.xrf.st) v(xdut.xrf.dr) v(xdut.xrf.sr)

@@ -18,7 +18,7 @@ INCIDENT = 31.6e-3
 EDGE = 50e-12
 BURST = 1.45e-9
 END = dsb_frame.BURSTS[-1][0] + 2e-9
-RECOVERED = dsb_frame.START_S + 600e-9
+RECOVERED = dsb_frame.LAST_REQUEST_S + 119.8e-9
 
 
 def time_grid():
@@ -85,7 +85,7 @@ def test_clean_frame():
     # from the request's mid level (25 ps into its edge) to the first sample back on the table
     assert recovered == pytest.approx(RECOVERED - dsb_frame.LAST_REQUEST_S - 25e-12, abs=0.25e-9)
     assert len(lines) == len(dsb_frame.BURSTS) + 1
-    assert "state at 1496 ns, rx: tx -30.00 dB, rx -1.00 dB" in lines[-2]
+    assert f"state at {dsb_frame.BURSTS[-1][0] * 1e9:g} ns, rx: tx -30.00 dB, rx -1.00 dB" in lines[-2]
 
 
 @pytest.mark.parametrize("back", [RECOVERED, RECOVERED + 100e-9])
@@ -195,14 +195,15 @@ def test_margin_during_the_changes():
     columns = frame_columns()
     for name in ("tx", "rx"):
         for node in frame.ARMS[name]["gates"]:
-            inside = (columns["time"] >= 1000e-9) & (columns["time"] <= 1001e-9)
+            inside = (columns["time"] >= dsb_frame.CHANGES_S + 100e-9) & (columns["time"] <= dsb_frame.CHANGES_S + 101e-9)
             columns[node] = np.where(inside, -0.1, columns[node])
     assert dsb_frame.measure(columns)[1] == pytest.approx(100.0)
 
 
 def test_missing_last_burst_fails():
     columns = frame_columns()
-    columns[frame.BURST_GATE] = np.where(columns["time"] > 1400e-9, 0.0, columns[frame.BURST_GATE])
+    columns[frame.BURST_GATE] = np.where(columns["time"] > dsb_frame.BURSTS[-1][0] - 10e-9, 0.0,
+                                         columns[frame.BURST_GATE])
     with pytest.raises(frame.MeasureError):
         dsb_frame.measure(columns)
 
