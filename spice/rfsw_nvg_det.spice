@@ -16,9 +16,9 @@ XRS1 s2 rs1 vss rhigh w=0.5u l=309u
 XRS2 rs1 rs2 vss rhigh w=0.5u l=309u
 XRS3 rs2 rs3 vss rhigh w=0.5u l=309u
 XRS4 rs3 vnn vss rhigh w=0.5u l=309u
-* 0.8 pF speed-up: s2 follows vnn without the 4 Mohm RC; while the pump pulls vnn down,
+* 2.4 pF speed-up: s2 follows vnn without the 4 Mohm RC; while the pump pulls vnn down,
 * C*dV/dt adds to I and stops the burst early (smaller ripple)
-XCF s2 vnn cap_cmim w=23u l=23u
+XCF s2 vnn cap_cmim w=40u l=40u
 * each sense NMOS in its own isolbox, p-well on its source
 XIS1 s1 vdd vss isolbox w=3.5u l=3.5u
 XIS2 s2 vdd vss isolbox w=3.5u l=3.5u
@@ -38,9 +38,9 @@ XMK2C n2 ib k2 vss sg13_lv_nmos w=1u l=1u
 XMC1 n1 vps vdd vdd sg13_lv_pmos w=3.5u l=0.5u ng=7
 XMK1 k1 vb1 vss vss sg13_lv_nmos w=1u l=16u
 XMK1C n1 ib k1 vss sg13_lv_nmos w=1u l=1u
-* hysteresis: a tenth of a unit by W/L (l=160u) more sink while y is high (pump_en: l=80u)
-XMH3 h3 vb1 vss vss sg13_lv_nmos w=1u l=80u
-XMHS3 n3 y3 h3 vss sg13_lv_nmos w=1u l=0.5u
+* hysteresis: a tenth of a unit by W/L (l=160u) more sink while y is high
+XMH3 h3 vb1 vss vss sg13_lv_nmos w=1u l=160u
+XMHS3 n3 y3 h3 vss sg13_lv_nmos w=0.3u l=0.5u
 XMH2 h2 vb1 vss vss sg13_lv_nmos w=1u l=160u
 XMHS2 n2 y2 h2 vss sg13_lv_nmos w=1u l=0.5u
 XMH1 h1 vb1 vss vss sg13_lv_nmos w=1u l=160u

@@ -3,23 +3,24 @@
 * a few MHz otherwise; pump_en low: stops with ck high, ckb low, no bias current
 * ck and ckb are never high together (both low for about 1 ns at each change)
 .subckt rfsw_nvg_osc vdd vss pump_en arm_ok ck ckb
-* bias, on only while pump_en: 5.4 Mohm rhigh into a diode NMOS (slow rate)
-XRB1 vdd rb1 vss rhigh w=0.5u l=500u
-XRB2 rb1 rb2 vss rhigh w=0.5u l=500u
-XRB3 rb2 rb3 vss rhigh w=0.5u l=500u
-XRB4 rb3 vbn vss rhigh w=0.5u l=500u
-* fast rate while slow is low: 360 kohm in parallel
-XMPF rf slow vdd vdd sg13_lv_pmos w=1u l=0.13u
-XRF rf vbn vss rhigh w=0.5u l=110u
+* bias, on only while pump_en: 3.6 Mohm rhigh into a diode NMOS (slow rate)
+XMPT vt peb vdd vdd sg13_lv_pmos w=1u l=0.13u
+XRB1 vt rb1 vss rhigh w=0.5u l=333u
+XRB2 rb1 rb2 vss rhigh w=0.5u l=333u
+XRB3 rb2 rb3 vss rhigh w=0.5u l=333u
+XRB4 rb3 vbn vss rhigh w=0.5u l=333u
+* fast rate while slow is low: 180 kohm in parallel
+XMPF rf slow vt vdd sg13_lv_pmos w=1u l=0.13u
+XRF rf vbn vss rhigh w=0.5u l=55u
 XMNB vbn vbn sb vss sg13_lv_nmos w=0.5u l=1u
 XMNE sb pump_en vss vss sg13_lv_nmos w=0.5u l=0.2u
-* rate: slow = arm_ok AND NOT long, long once pump_en has been high for about 1 us
-* (2 Mohm into 0.5 pF, reset at once when pump_en falls)
+* rate: slow = arm_ok AND NOT long, long once pump_en has been high for about 2 us
+* (2 Mohm into 1.5 pF, reset at once when pump_en falls)
 XMPEp peb pump_en vdd vdd sg13_lv_pmos w=0.3u l=0.2u
 XMPEn peb pump_en vss vss sg13_lv_nmos w=0.3u l=0.2u
 XRT1 pump_en rt vss rhigh w=0.5u l=368u
 XRT2 rt tm vss rhigh w=0.5u l=368u
-XCT tm vss cap_cmim w=18u l=18u
+XCT tm vss cap_cmim w=32u l=32u
 XMTR tm peb vss vss sg13_lv_nmos w=0.5u l=0.2u
 * long, slow-edged input: narrow and long, so its crowbar stays a few uA for part of a burst
 XMTp lb tm vdd vdd sg13_lv_pmos w=0.15u l=1u
@@ -30,27 +31,29 @@ XMSNa sn arm_ok sm vss sg13_lv_nmos w=0.3u l=0.2u
 XMSNb sm lb vss vss sg13_lv_nmos w=0.3u l=0.2u
 XMSp slow sn vdd vdd sg13_lv_pmos w=0.3u l=0.2u
 XMSn slow sn vss vss sg13_lv_nmos w=0.3u l=0.2u
-* pump_en low: starve gates to vdd, ring held static by the NAND
-XMPZ vbn pump_en vdd vdd sg13_lv_pmos w=0.3u l=0.2u
+* pump_en low: starve gates to vss and the bias cut at the top, ring held static by the NAND.
+* Held at vdd, vbn took tens of ns to fall at each burst's start, and the ring's first cycles
+* ran at hundreds of MHz and pumped 40 mV before the bias took hold
+XMNZ vbn peb vss vss sg13_lv_nmos w=0.3u l=0.2u
 * stage 1: NAND2 (pump_en, r5), pull-down starved
 XMP1a r1 pump_en vdd vdd sg13_lv_pmos w=0.3u l=0.2u
 XMP1b r1 r5 vdd vdd sg13_lv_pmos w=0.3u l=0.2u
 XMN1a r1 r5 m1 vss sg13_lv_nmos w=0.3u l=0.2u
 XMN1b m1 pump_en sn1 vss sg13_lv_nmos w=0.3u l=0.2u
-XMN1s sn1 vbn vss vss sg13_lv_nmos w=0.5u l=4u
-* stages 2-5: inverters with starved pull-down (1:1 of the bias)
+XMN1s sn1 vbn vss vss sg13_lv_nmos w=0.5u l=16u
+* stages 2-5: inverters with starved pull-down (1:4 of the bias: slow bursts of about 2 MHz)
 XMP2 r2 r1 vdd vdd sg13_lv_pmos w=0.3u l=0.2u
 XMN2 r2 r1 sn2 vss sg13_lv_nmos w=0.3u l=0.2u
-XMN2s sn2 vbn vss vss sg13_lv_nmos w=0.5u l=4u
+XMN2s sn2 vbn vss vss sg13_lv_nmos w=0.5u l=16u
 XMP3 r3 r2 vdd vdd sg13_lv_pmos w=0.3u l=0.2u
 XMN3 r3 r2 sn3 vss sg13_lv_nmos w=0.3u l=0.2u
-XMN3s sn3 vbn vss vss sg13_lv_nmos w=0.5u l=4u
+XMN3s sn3 vbn vss vss sg13_lv_nmos w=0.5u l=16u
 XMP4 r4 r3 vdd vdd sg13_lv_pmos w=0.3u l=0.2u
 XMN4 r4 r3 sn4 vss sg13_lv_nmos w=0.3u l=0.2u
-XMN4s sn4 vbn vss vss sg13_lv_nmos w=0.5u l=4u
+XMN4s sn4 vbn vss vss sg13_lv_nmos w=0.5u l=16u
 XMP5 r5 r4 vdd vdd sg13_lv_pmos w=0.3u l=0.2u
 XMN5 r5 r4 sn5 vss sg13_lv_nmos w=0.3u l=0.2u
-XMN5s sn5 vbn vss vss sg13_lv_nmos w=0.5u l=4u
+XMN5s sn5 vbn vss vss sg13_lv_nmos w=0.5u l=16u
 * stage loads, about 10 fF each
 XC1 vss r1 vss vss sg13_lv_nmos w=1u l=0.55u
 XC2 vss r2 vss vss sg13_lv_nmos w=1u l=0.55u
