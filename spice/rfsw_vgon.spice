@@ -44,7 +44,7 @@ XMGFP pf pb vdd vdd sg13_lv_pmos w=1u l=1u
 * fast path: limit about 320 ib by the mirror ratio (soft start: vgon climbs at
 * most 0.33 V/us at tt into C_VGON); short, so its gate loads pb little; switch in
 * an n-well at its source
-XMCS pm pb vdd vdd sg13_lv_pmos w=40u l=0.25u ng=4
+XMCS pm pb vdd vdd sg13_lv_pmos w=80u l=0.5u ng=8
 XMP vgon pf pm pm sg13_lv_pmos w=8u l=0.13u ng=2
 
 * comparator B: u low while the stack draws more than 1.2 ib (vgon over V_GON + 55 mV)

@@ -29,6 +29,8 @@ KEEP_S = 2e-9
 BASE_LEVELS = ((compression.REFERENCE_DBM, 0.0), (compression.STRESS_DBM, 1.5e-9))
 UPPER_SETTLE_S = 0.0
 STRESS_SETTLE_S = 2e-9
+# the run is stored from a little before the first kept window, so that the window is covered
+STORE_AHEAD_S = 20e-12
 # a bisection beyond the 3 dB steps: each upper level costs about 30 CPU-s
 MAX_BISECTIONS = 1
 # state: drivers' inputs (TX arm, RX arm)
@@ -112,7 +114,7 @@ class Bench:
                   "GT_IC": f"{self.vgon if in_t == 'hi' else VNN_IC:.4f}",
                   "GR_IC": f"{self.vgon if in_r == 'hi' else VNN_IC:.4f}",
                   "TONE_PWL": pwl_text(points), "RUN_STOP": f"{windows[-1][1]:.6g}",
-                  "RUN_FROM": f"{windows[0][0]:.6g}", "RAILS_FROM": f"{windows[-1][0]:.6g}",
+                  "RUN_FROM": f"{windows[0][0] - STORE_AHEAD_S:.6g}", "RAILS_FROM": f"{windows[-1][0]:.6g}",
                   "STRESS_SAVES": "STRESS_SAVES"}
         text = command_deck.deck_text(DECK, self.header, self.netlist, tokens)
         text, found = stress.probed(text, self.folder / f"dsb_p1db_{state}_probe.sp")
