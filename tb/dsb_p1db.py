@@ -6,6 +6,8 @@ import os
 import sys
 from pathlib import Path
 
+import numpy as np
+
 import command_deck
 import compression
 import stress
@@ -13,10 +15,8 @@ import stress
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "tb" / "dsb_p1db.sp"
 CLAMP_DECK = ROOT / "tb" / "dsb_vgon_op.sp"
-# vnn at the generator's target, held by .ic through the operating point; the detector's sense
-# nodes start at their levels for it (its two diodes' and I R's share at the trip)
+# vnn at the generator's target, held through the settling run
 VNN_IC = -0.55
-SENSE_OFFSETS = (0.41, 0.218)
 # the first level's ramp from no tone, the ramp from one level to the next, and the kept window
 # of each level; the gain settles within 0.002 dB of its end once the tone's ramp is over,
 # because the operating point already holds the floated nodes at their levels
@@ -35,6 +35,13 @@ STORE_AHEAD_S = 20e-12
 MAX_BISECTIONS = 1
 # state: drivers' inputs (TX arm, RX arm)
 STATES = {"tx": ("hi", "lo"), "rx": ("lo", "hi"), "pd": ("lo", "lo")}
+# Every run of a state starts from every node as one settling run left it in that state
+# (tb/dsb_settle.sp: power-up, TX, RX, power-down, no tone), because ngspice finds no operating
+# point for the whole variant in some states; the times at which each state is read
+SETTLE_DECK = ROOT / "tb" / "dsb_settle.sp"
+SETTLE_TIMES = {"tx": 2.999e-6, "rx": 3.099e-6, "pd": 3.199e-6}
+# nodes driven by bench sources, which take no .ic
+SOURCE_NODES = {"vsupply", "st_s", "sr_s", "pant", "vnn_hold", "vgon_hold"}
 
 
 def tone_schedule(levels, ramp_s=RAMP_S, step_s=STEP_S, keep_s=KEEP_S):
@@ -85,6 +92,47 @@ def read_rails(output):
         raise ValueError(f"unparsed rails line: {' '.join(lines[0])}") from None
 
 
+def read_raw(path):
+    """Time and node voltages of an ASCII raw file, without device-internal nodes."""
+    lines = Path(path).read_text().splitlines()
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
+        start = lines.index("Variables:") + 1
+        names = [lines[start + k].split() for k in range(count)]
+        values_at = lines.index("Values:") + 1
+        words = [line.split()[-1] for line in lines[values_at:] if line.strip()]
+        table = np.array(words[:points * count], dtype=float).reshape(points, count)
+    except (StopIteration, ValueError, IndexError):
+        raise ValueError(f"{path}: not a whole ASCII raw file") from None
+    if points < 2 or names[0][1].lower() != "time":
+        raise ValueError(f"{path}: no time sweep")
+    nodes = {}
+    for index, fields in enumerate(names[1:], start=1):
+        name, kind = fields[1].lower(), fields[2]
+        if name.startswith("v(") and name.endswith(")"):
+            name = name[2:-1]
+        if kind == "voltage" and "#" not in name and name not in SOURCE_NODES:
+            nodes[name] = table[:, index]
+    if not nodes:
+        raise ValueError(f"{path}: no node voltages")
+    return table[:, 0], nodes
+
+
+def state_at(time, nodes, moment):
+    """Every node's voltage at the last point not after the moment."""
+    if moment < time[0] or moment > time[-1]:
+        raise ValueError(f"{moment * 1e6:g} us is outside the stored run")
+    index = int(np.searchsorted(time, moment, side="right")) - 1
+    return {name: float(values[index]) for name, values in nodes.items()}
+
+
+def ic_lines(values, width=6):
+    """.ic lines holding each node at its value."""
+    items = [f"v({name})={volts:.6g}" for name, volts in sorted(values.items())]
+    return [".ic " + " ".join(items[k:k + width]) for k in range(0, len(items), width)]
+
+
 def window_data(time, vectors, window):
     """The samples of one kept window."""
     start, stop = window
@@ -100,19 +148,37 @@ class Bench:
 
     def __init__(self, folder, header, netlist, vdd):
         self.folder, self.header, self.netlist, self.vdd = folder, header, netlist, vdd
+        self.states = None
         text = command_deck.deck_text(CLAMP_DECK, header, netlist)
         self.vgon = read_clamp(command_deck.run(folder, "dsb_vgon_op", text))
         if not 0.5 * vdd < self.vgon <= vdd + 0.01:
             raise RuntimeError(f"the clamp's operating point is off: vgon {self.vgon:.3f} V at VDD {vdd:g} V")
 
+    def settle(self):
+        """Every node in each state, from one settling run."""
+        if self.states is None:
+            tokens = {"VNN_SET": f"{VNN_IC:.4f}", "VGON_SET": f"{self.vgon:.4f}"}
+            text = command_deck.deck_text(SETTLE_DECK, self.header, self.netlist, tokens)
+            command_deck.run(self.folder, "dsb_settle", text)
+            time, nodes = read_raw(self.folder / "dsb_settle.raw")
+            self.states = {}
+            for state, moment in SETTLE_TIMES.items():
+                values = state_at(time, nodes, moment)
+                in_t, in_r = STATES[state]
+                for name, arm in (("gate_tx", in_t), ("gate_rx", in_r)):
+                    rail = values["vgon"] if arm == "hi" else values["vnn"]
+                    if abs(values[name] - rail) > 0.1 * self.vdd:
+                        raise RuntimeError(f"settling run: {name} at {values[name]:.3f} V in {state}, "
+                                           f"its rail {rail:.3f} V")
+                print(f"settled {state} at {moment * 1e6:g} us: vnn {values['vnn']:.4f} V, "
+                      f"vgon {values['vgon']:.4f} V")
+                self.states[state] = values
+        return self.states
+
     def deck(self, state, levels):
-        in_t, in_r = STATES[state]
         points, windows = tone_schedule(levels)
-        tokens = {"IN_T": in_t, "IN_R": in_r, "VNN_IC": f"{VNN_IC:.4f}",
-                  "VNN_S1": f"{VNN_IC + SENSE_OFFSETS[0]:.4f}", "VNN_S2": f"{VNN_IC + SENSE_OFFSETS[1]:.4f}",
-                  "VGON_IC": f"{self.vgon:.4f}",
-                  "GT_IC": f"{self.vgon if in_t == 'hi' else VNN_IC:.4f}",
-                  "GR_IC": f"{self.vgon if in_r == 'hi' else VNN_IC:.4f}",
+        in_t, in_r = STATES[state]
+        tokens = {"IN_T": in_t, "IN_R": in_r, "OPERATING_POINT": "\n".join(ic_lines(self.settle()[state])),
                   "TONE_PWL": pwl_text(points), "RUN_STOP": f"{windows[-1][1]:.6g}",
                   "RUN_FROM": f"{windows[0][0] - STORE_AHEAD_S:.6g}", "RAILS_FROM": f"{windows[-1][0]:.6g}",
                   "STRESS_SAVES": "STRESS_SAVES"}

@@ -9,29 +9,26 @@
 .include spice/rfsw_vgon.spice
 .include spice/rfsw_gdrv.spice
 
-* the tone's peak open-circuit voltage against time, one step a level (TONE_PWL)
 * full supply from t = 0 through 1 ohm of bond wire and grid, so that the operating point
 * holds the reservoirs at their regulated levels in the kept windows
 Vsupply vsupply 0 {vdd}
 Rsupply vsupply vdd 1
 
-* drivers' inputs from tie cells through the sequencer's buffers: IN_T and IN_R name the state
+* drivers' inputs from tie cells through the sequencer's buffers
 XHI hi vdd 0 sg13g2_tiehi
 XLO lo vdd 0 sg13g2_tielo
 XBT in_t IN_T vdd 0 sg13g2_buf_4
 XBR in_r IN_R vdd 0 sg13g2_buf_4
 .include tb/dsb_bias.inc
 
-* vnn at the generator's regulated level, the pump between bursts (a running oscillator has
-* no operating point) and the detector's sense nodes near their levels
-.ic v(vnn)=VNN_IC v(xnvg.pump_en)=0 v(xnvg.xdet.s2)=VNN_S2 v(xnvg.xdet.s1)=VNN_S1
-* vgon at the clamp's own operating point, and the gate lines at their rails: without these
-* three ngspice finds no operating point for the generator
-.ic v(vgon)=VGON_IC v(gate_tx)=GT_IC v(gate_rx)=GR_IC
+* every node as the settling run left it in this state (tb/dsb_settle.sp): ngspice finds no
+* operating point for the whole variant in some states without them
+OPERATING_POINT
 
 XRF ant tx rx gate_tx 0 gate_rx 0 vdd 0 rfsw_rf
 
-* a full-power step stalls the solver, so each level ramps up from the one before
+* the tone's peak open-circuit voltage against time, one step a level; a full-power step
+* stalls the solver, so each level ramps up from the one before
 BANT pant 0 v = pwl(time, TONE_PWL) * sin(2 * 3.14159265358979 * 28e9 * time)
 RANT pant ant 50
 RTX tx 0 50
