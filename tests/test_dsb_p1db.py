@@ -53,3 +53,35 @@ def test_window_data_brackets_the_window():
     assert len(part["v(tx)"]) == len(part_time)
     with pytest.raises(ValueError, match="not covered"):
         dsb_p1db.window_data(time, vectors, (3e-9, 5e-9))
+
+
+CASES = ROOT / "tests" / "cases"
+
+
+def test_read_raw_and_state_at_known():
+    time, nodes = dsb_p1db.read_raw(CASES / "settle_small_raw.txt")
+    # currents, device-internal nodes and bench-source nodes are left out
+    assert sorted(nodes) == ["gate_tx", "vnn"]
+    assert time == pytest.approx([1e-6, 2e-6, 3e-6])
+    # the last point not after the moment, not the next one
+    assert dsb_p1db.state_at(time, nodes, 2.5e-6) == pytest.approx({"vnn": -0.55, "gate_tx": 1.15})
+    assert dsb_p1db.state_at(time, nodes, 3e-6) == pytest.approx({"vnn": -0.60, "gate_tx": -0.60})
+    with pytest.raises(ValueError, match="outside"):
+        dsb_p1db.state_at(time, nodes, 4e-6)
+
+
+def test_read_raw_garbled_and_cut(tmp_path):
+    text = (CASES / "settle_small_raw.txt").read_text()
+    cut = tmp_path / "cut.raw"
+    cut.write_text(text[:text.rindex(" 2\t")])
+    with pytest.raises(ValueError, match="not a whole"):
+        dsb_p1db.read_raw(cut)
+    garbled = tmp_path / "garbled.raw"
+    garbled.write_text(text.replace("-0.55", "x"))
+    with pytest.raises(ValueError, match="not a whole"):
+        dsb_p1db.read_raw(garbled)
+
+
+def test_ic_lines_hold_every_node():
+    lines = dsb_p1db.ic_lines({"b": 1.0, "a": -0.55, "c": 0.1}, width=2)
+    assert lines == [".ic v(a)=-0.55 v(b)=1", ".ic v(c)=0.1"]
