@@ -2,9 +2,9 @@
 """Mode errors, both-arms-on margin and recovery time of the dual-supply frame bench.
 
 The variant's control table: an on arm's gates within 10% of VDD of the vgon node, an off arm's
-gates within 10% of VDD of the vnn node, every channel node at 0 V, and the sequencer seeing
-ready (its reset released) and arm_ok, so that vnn is below arm_ok's level; vnn must also be
-below -0.35 V. Port levels and the margin are tb/frame.py's. After the run of arm changes the
+gates within 10% of VDD of the vnn node, every channel node at 0 V, and in TX and RX the
+sequencer seeing ready (its reset released) and arm_ok, so that vnn is below arm_ok's level; vnn
+must also be below -0.35 V. Port levels and the margin are tb/frame.py's. After the run of arm changes the
 requested state must come back: recovery_ns runs from the last request until the gate lines are
 on the table for good.
 """
@@ -92,7 +92,9 @@ def state_check(columns, start, state):
         faults.append(f"bias {bias:.3f} of VDD off the table")
     if not vnn_high < VNN_MAX:
         faults.append(f"vnn at {vnn_high:.3f} V, not below {VNN_MAX} V")
-    faults += [f"{name} low as the sequencer sees it" for name in controls_low(columns, before)]
+    # an arm may be on only while the sequencer sees both; with both arms off they are free
+    if frame.ON[state]:
+        faults += [f"{name} low as the sequencer sees it" for name in controls_low(columns, before)]
     return level, bias, vnn_high, faults
 
 

@@ -121,6 +121,15 @@ def test_control_low_at_a_state(node):
     assert "low as the sequencer sees it" in lines[2]
 
 
+@pytest.mark.parametrize("node", [dsb_frame.ARM_OK, dsb_frame.READY])
+def test_control_low_in_power_down(node):
+    # both arms off: power-down holds whatever the sequencer sees
+    start = dsb_frame.BURSTS[0][0]
+    columns = frame_columns()
+    shift(columns, node, start - 0.6e-9, start - 0.4e-9, -VDD)
+    assert dsb_frame.measure(columns)[0] == 0
+
+
 def test_wrong_last_request_fails():
     columns = frame_columns()
     columns[dsb_frame.REQUEST] = np.where(columns["time"] > dsb_frame.LAST_REQUEST_S - 20e-9,
