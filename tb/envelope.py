@@ -102,6 +102,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("data", nargs="?", help="wrdata file (default: $SIGNOFF_DIR/wake.data)")
     parser.add_argument("--frequency", type=float, default=TONE_HZ)
+    parser.add_argument("--min-final-mv", type=float, default=0.0,
+                        help="least final amplitude: a state that never passes the tone settles too")
     args = parser.parse_args(argv)
     path = wrdata.run_file(args.data, "wake.data", parser)
     try:
@@ -111,6 +113,9 @@ def main(argv=None):
         after = time >= edge
         centres, amplitude = envelope(time[after], port[after], args.frequency)
         wake, final = settling_time(centres, amplitude, edge)
+        if final * 1e3 < args.min_final_mv:
+            raise MeasureError(f"final amplitude {final * 1e3:.3f} mV, under {args.min_final_mv:g} mV: "
+                               "the woken arm does not pass the tone")
     except MeasureError as error:
         print(f"envelope: {error}", file=sys.stderr)
         return 1

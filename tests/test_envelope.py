@@ -37,8 +37,8 @@ def settling(final, start, tau):
     return amplitude
 
 
-def run(path):
-    return subprocess.run([sys.executable, str(ROOT / "tb" / "envelope.py"), str(path)],
+def run(path, *options):
+    return subprocess.run([sys.executable, str(ROOT / "tb" / "envelope.py"), str(path), *options],
                           capture_output=True, text=True)
 
 
@@ -94,6 +94,24 @@ def test_coarse_steps_after_the_edge(tmp_path):
     result = run(path)
     assert result.returncode != 0
     assert "wake_ns" not in result.stdout
+
+
+@pytest.mark.parametrize("least_mv, passes", [(24.0, True), (26.0, False)])
+def test_least_final_amplitude(tmp_path, least_mv, passes):
+    # settled at 25 mV: a woken arm must pass at least the given amplitude
+    path = tone_file(tmp_path / "rise.data", settling(0.025, 0.0025, 5e-9))
+    result = run(path, "--min-final-mv", str(least_mv))
+    assert (result.returncode == 0) == passes
+    assert ("wake_ns" in result.stdout) == passes
+
+
+def test_arm_that_never_turns_on(tmp_path):
+    # isolation level throughout: it settles, and is refused for its level
+    path = tone_file(tmp_path / "off.data", lambda time: np.full_like(time, 0.0023))
+    assert wake_ns(run(path)) < 10
+    result = run(path, "--min-final-mv", "22.4")
+    assert result.returncode != 0
+    assert "does not pass the tone" in result.stderr
 
 
 def test_never_settles(tmp_path):
