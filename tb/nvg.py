@@ -1,10 +1,12 @@
 #!/usr/bin/env python3
 """Start-up of the dual-supply variant from a 1 us and a 10 us supply ramp (tb/nvg.sp, one run a
 ramp): time to vnn_ok and to ready, the largest vgon, the both-arms-on margin through start-up and
-a TX-to-RX request 1 us after the ramp, the settled vnn with its ripple over whole regulation
-cycles (with the clock stopped for 60 us after the request), the droop at an arm change after it,
-and the largest terminal-pair voltage of every device over the run. Each figure is printed once a
-ramp, slow ramp last; --ramp-us picks the ramps, so that each can be a bench of its own."""
+a TX-to-RX request 1 us after the ramp; then one arm change a microsecond for 10 us, with the droop
+of vnn at the first, the lowest vgon and the highest vnn over them; and the largest terminal-pair
+voltage of every device over the run. The settled vnn and its ripple over whole regulation cycles
+come from a second run from the same ramp, of the generator, the clamp and the drivers alone
+(tb/nvg_block.sp). Each figure is printed once a ramp, slow ramp last; --ramp-us picks
+the ramps, so that each can be a bench of its own."""
 import argparse
 import os
 import sys
@@ -19,21 +21,25 @@ import wrdata
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "tb" / "nvg.sp"
-# ramp length and the run's end: the droop's arm change is 61.7 us after the ramp
+BLOCK_DECK = ROOT / "tb" / "nvg_block.sp"
+# ramp lengths, and the runs' ends after the ramp: 5 us of start-up and 10 us of arm changes for
+# the whole circuit; start-up and regulation for the generator alone
 RAMPS_S = (1e-6, 10e-6)
-AFTER_RAMP_S = 62.81e-6
+AFTER_RAMP_S = 16e-6
+BLOCK_AFTER_RAMP_S = 40e-6
+CHANGES = 10
 
 VNN = "v(xdut.vnn)"
 VGON = "v(xdut.vgon)"
 # the arms' gates and channel nodes, as the frame's margin reads them
 ARM_NODES = tuple(node for arm in frame.ARMS.values() for node in arm["gates"] + arm["nodes"])
+BLOCK_COLUMNS = ("time", "v(vdd)", "v(vnn)", "v(xnvg.pump_en)")
 COLUMNS = ("time", "v(vdd)", "v(vnn_ok)", "v(sel_tx)", "v(xdut.ready)", VNN, VGON,
            "v(xdut.xnvg.pump_en)", "v(xdut.gt)", "v(xdut.gr)") + ARM_NODES
 LOGIC_VDD = 0.5
 MARGIN_TAIL_S = 300e-9
-# settled window: from 2.5 us after the request to 0.2 us before the arm change
-SETTLED_AFTER_REQUEST_S = 2.5e-6
-SETTLED_BEFORE_CHANGE_S = 0.2e-6
+# the generator alone: settled from 10 us after the ramp to the end
+SETTLED_AFTER_RAMP_S = 10e-6
 DROOP_BEFORE_S = 50e-9
 DROOP_AFTER_S = 500e-9
 RECOVERY_S = 1e-6
@@ -68,11 +74,6 @@ def logic_edges(columns, name, rising=True):
     return edges[np.interp(edges, columns["time"], columns["v(vdd)"]) > LOGIC_VDD]
 
 
-def one_edge(columns, name, rising):
-    edges = logic_edges(columns, name, rising)
-    if len(edges) != 1:
-        raise MeasureError(f"{name}: {len(edges)} {'rising' if rising else 'falling'} edges, one expected")
-    return float(edges[0])
 
 
 def rise_held(columns, name, check):
@@ -98,16 +99,16 @@ def inside(columns, start, stop):
     return mask
 
 
-def ripple(columns, start, stop):
+def ripple(columns, start, stop, enable="v(xdut.xnvg.pump_en)", vnn=VNN):
     """Settled vnn (time average) and its peak-to-peak between the first and last rise of pump_en
     in [start, stop], so over whole regulation cycles."""
-    rises = logic_edges(columns, "v(xdut.xnvg.pump_en)")
+    rises = logic_edges(columns, enable)
     rises = rises[(rises >= start) & (rises <= stop)]
     if len(rises) < 2:
         raise MeasureError(f"{len(rises)} rises of pump_en in {start * 1e6:.3f}-{stop * 1e6:.3f} us: "
                            "no whole regulation cycle")
     mask = inside(columns, rises[0], rises[-1])
-    time, vnn = columns["time"][mask], columns[VNN][mask]
+    time, vnn = columns["time"][mask], columns[vnn][mask]
     level = float(np.sum(0.5 * (vnn[1:] + vnn[:-1]) * np.diff(time)) / (time[-1] - time[0]))
     return level, float(vnn.max() - vnn.min()), len(rises) - 1
 
@@ -122,37 +123,55 @@ def droop(columns, change):
     return peak - before, later - before
 
 
+def request_and_changes(columns):
+    """The TX-to-RX request (sel_tx's first edge, falling) and the arm changes after it."""
+    falls = logic_edges(columns, "v(sel_tx)", rising=False)
+    rises = logic_edges(columns, "v(sel_tx)", rising=True)
+    edges = np.sort(np.concatenate((falls, rises)))
+    if len(edges) != 1 + CHANGES or len(falls) == 0 or edges[0] != falls[0]:
+        raise MeasureError(f"sel_tx: {len(edges)} edges starting {'low' if len(falls) == 0 or edges[0] != falls[0] else 'high'}; "
+                           f"a falling request and {CHANGES} changes expected")
+    return float(edges[0]), edges[1:]
+
+
 def measure(columns):
-    """Figures of one ramp's run, and lines that say where they come from."""
-    request = one_edge(columns, "v(sel_tx)", rising=False)
-    change = one_edge(columns, "v(sel_tx)", rising=True)
-    settled_start = request + SETTLED_AFTER_REQUEST_S
-    settled_stop = change - SETTLED_BEFORE_CHANGE_S
-    if settled_stop <= settled_start:
-        raise MeasureError("no settled window between the request and the change")
-    startup = rise_held(columns, "v(vnn_ok)", settled_start)
-    ready = rise_held(columns, "v(xdut.ready)", settled_stop)
+    """Figures of one ramp's run of the whole circuit, and lines that say where they come from."""
+    request, changes = request_and_changes(columns)
+    startup = rise_held(columns, "v(vnn_ok)", changes[0])
+    ready = rise_held(columns, "v(xdut.ready)", changes[0])
 
     # both-arms-on margin from the ramp's start through the request
     mask = inside(columns, columns["time"][0], request + MARGIN_TAIL_S)
     least, when = frame.margin({name: values[mask] for name, values in columns.items()})
 
-    level, peak_to_peak, cycles = ripple(columns, settled_start, settled_stop)
-    rise, recovery = droop(columns, change)
+    # the arm changes, to 1 us after the last; vgon's sag from its level before the first
+    during = inside(columns, changes[0], changes[-1] + RECOVERY_S)
+    before = float(columns[VGON][inside(columns, changes[0] - DROOP_BEFORE_S, changes[0])].mean())
+    lowest = float(columns[VGON][during].min())
+    rise, recovery = droop(columns, changes[0])
     figures = {
         "startup_us": startup * 1e6,
         "ready_us": ready * 1e6,
         "vgon_max_v": float(columns[VGON].max()),
         "margin_mv": least * 1e3,
-        "vnn_v": level,
-        "ripple_mv": peak_to_peak * 1e3,
         "droop_mv": rise * 1e3,
+        "vgon_min_v": lowest,
+        "vgon_sag_mv": (before - lowest) * 1e3,
+        "vnn_max_v": float(columns[VNN][during].max()),
     }
-    notes = [f"request at {request * 1e6:.4f} us, arm change at {change * 1e6:.4f} us",
+    notes = [f"request at {request * 1e6:.4f} us, arm changes from {changes[0] * 1e6:.4f} us",
              f"least margin at {when * 1e6:.4f} us",
-             f"ripple over {cycles} regulation cycles from {settled_start * 1e6:.3f} us",
-             f"vnn {recovery * 1e3:+.2f} mV off its level 1 us after the change"]
+             f"vnn {recovery * 1e3:+.2f} mV off its level 1 us after the first change"]
     return figures, notes
+
+
+def measure_block(columns, ramp):
+    """vnn settled and its ripple, from the generator's run alone."""
+    start = ramp + SETTLED_AFTER_RAMP_S
+    level, peak_to_peak, cycles = ripple(columns, start, float(columns["time"][-1]),
+                                         enable="v(xnvg.pump_en)", vnn="v(vnn)")
+    return ({"vnn_v": level, "ripple_mv": peak_to_peak * 1e3},
+            [f"generator alone: ripple over {cycles} regulation cycles from {start * 1e6:.3f} us"])
 
 
 def run_ramp(ramp, folder, header, netlist):
@@ -169,7 +188,15 @@ def run_ramp(ramp, folder, header, netlist):
     volts, device, pair = stress.worst(stress.read_pairs(output, expected=len(found)))
     figures["vstress_v"] = volts
     notes.append(f"largest pair {volts:.4f} V, {pair} of {device}")
-    return figures, notes
+
+    block = folder / f"{tag}_block.data"
+    tokens = {"RAMP_S": f"{ramp:g}", "STOP_S": f"{ramp + BLOCK_AFTER_RAMP_S:g}", "DATA_FILE": block.name}
+    if block.exists():
+        block.unlink()
+    command_deck.run(folder, f"{tag}_block", command_deck.deck_text(BLOCK_DECK, header, netlist, tokens))
+    settled, more = measure_block(read_run(block, BLOCK_COLUMNS), ramp)
+    figures.update(settled)
+    return figures, notes + more
 
 
 def main(argv=None):
