@@ -1,26 +1,26 @@
 * rfsw_nvg_osc: gated current-starved ring oscillator with non-overlapping two-phase outputs
-* pump_en high: runs at about 30 MHz while arm_ok is low or a burst has lasted over about 1 us,
-* a few MHz otherwise; pump_en low: stops with ck high, ckb low, no bias current
+* pump_en high: runs at about 35 MHz while arm_ok is low or a burst has lasted over about 2.7 us,
+* about 1 MHz otherwise; pump_en low: stops with ck high, ckb low, no bias current
 * ck and ckb are never high together (both low for about 1 ns at each change)
 .subckt rfsw_nvg_osc vdd vss pump_en arm_ok ck ckb
-* bias, on only while pump_en: 3.6 Mohm rhigh into a diode NMOS (slow rate)
+* bias, on only while pump_en: 7.2 Mohm rhigh into a diode NMOS (slow rate)
 XMPT vt peb vdd vdd sg13_lv_pmos w=1u l=0.13u
-XRB1 vt rb1 vss rhigh w=0.5u l=333u
-XRB2 rb1 rb2 vss rhigh w=0.5u l=333u
-XRB3 rb2 rb3 vss rhigh w=0.5u l=333u
-XRB4 rb3 vbn vss rhigh w=0.5u l=333u
+XRB1 vt rb1 vss rhigh w=0.5u l=666u
+XRB2 rb1 rb2 vss rhigh w=0.5u l=666u
+XRB3 rb2 rb3 vss rhigh w=0.5u l=666u
+XRB4 rb3 vbn vss rhigh w=0.5u l=666u
 * fast rate while slow is low: 180 kohm in parallel
 XMPF rf slow vt vdd sg13_lv_pmos w=1u l=0.13u
 XRF rf vbn vss rhigh w=0.5u l=55u
 XMNB vbn vbn sb vss sg13_lv_nmos w=0.5u l=1u
 XMNE sb pump_en vss vss sg13_lv_nmos w=0.5u l=0.2u
-* rate: slow = arm_ok AND NOT long, long once pump_en has been high for about 2 us
-* (2 Mohm into 1.5 pF, reset at once when pump_en falls)
+* rate: slow = arm_ok AND NOT long, long once pump_en has been high for about 2.7 us
+* (2 Mohm into 2.5 pF, reset at once when pump_en falls)
 XMPEp peb pump_en vdd vdd sg13_lv_pmos w=0.3u l=0.2u
 XMPEn peb pump_en vss vss sg13_lv_nmos w=0.3u l=0.2u
 XRT1 pump_en rt vss rhigh w=0.5u l=368u
 XRT2 rt tm vss rhigh w=0.5u l=368u
-XCT tm vss cap_cmim w=32u l=32u
+XCT tm vss cap_cmim w=41u l=41u
 XMTR tm peb vss vss sg13_lv_nmos w=0.5u l=0.2u
 * long, slow-edged input: narrow and long, so its crowbar stays a few uA for part of a burst
 XMTp lb tm vdd vdd sg13_lv_pmos w=0.15u l=1u
@@ -35,13 +35,19 @@ XMSn slow sn vss vss sg13_lv_nmos w=0.3u l=0.2u
 * Held at vdd, vbn took tens of ns to fall at each burst's start, and the ring's first cycles
 * ran at hundreds of MHz and pumped 40 mV before the bias took hold
 XMNZ vbn peb vss vss sg13_lv_nmos w=0.3u l=0.2u
+* the starved sources held at vss too: left floating, the ring's edges pumped them to 2.1 V
+XMZ1 sn1 peb vss vss sg13_lv_nmos w=0.15u l=0.13u
+XMZ2 sn2 peb vss vss sg13_lv_nmos w=0.15u l=0.13u
+XMZ3 sn3 peb vss vss sg13_lv_nmos w=0.15u l=0.13u
+XMZ4 sn4 peb vss vss sg13_lv_nmos w=0.15u l=0.13u
+XMZ5 sn5 peb vss vss sg13_lv_nmos w=0.15u l=0.13u
 * stage 1: NAND2 (pump_en, r5), pull-down starved
 XMP1a r1 pump_en vdd vdd sg13_lv_pmos w=0.3u l=0.2u
 XMP1b r1 r5 vdd vdd sg13_lv_pmos w=0.3u l=0.2u
 XMN1a r1 r5 m1 vss sg13_lv_nmos w=0.3u l=0.2u
 XMN1b m1 pump_en sn1 vss sg13_lv_nmos w=0.3u l=0.2u
 XMN1s sn1 vbn vss vss sg13_lv_nmos w=0.5u l=16u
-* stages 2-5: inverters with starved pull-down (1:4 of the bias: slow bursts of about 2 MHz)
+* stages 2-5: inverters with starved pull-down (1:4 of the bias: about 1 MHz in regulation)
 XMP2 r2 r1 vdd vdd sg13_lv_pmos w=0.3u l=0.2u
 XMN2 r2 r1 sn2 vss sg13_lv_nmos w=0.3u l=0.2u
 XMN2s sn2 vbn vss vss sg13_lv_nmos w=0.5u l=16u

@@ -68,8 +68,8 @@ def nvg_columns():
 
 def block_columns():
     """The generator alone: vnn at -0.55 V from 3 us, a sawtooth of 20 mV from 11 us to the end at
-    41 us (pump_en rising at each cycle's start)."""
-    time = np.arange(0, 41e-6, 2e-9)
+    71 us (pump_en rising at each cycle's start)."""
+    time = np.arange(0, 71e-6, 2e-9)
     vdd = VDD * np.clip(time / RAMP, 0, 1)
     phase = np.clip(time - 11e-6, 0, None) % PERIOD / PERIOD
     cycling = time >= 11e-6
@@ -96,8 +96,8 @@ def test_block_figures():
     figures, notes = nvg.measure_block(block_columns(), RAMP)
     assert figures["vnn_v"] == pytest.approx(-0.55, abs=1e-3)
     assert figures["ripple_mv"] == pytest.approx(1e3 * HYSTERESIS, rel=0.02)
-    # rises of pump_en at 13, 15, ... 39 us in the window from 11 us (the first just before it)
-    assert "13 regulation cycles" in notes[0]
+    # rises of pump_en at 33, 35, ... 69 us in the window from 31 us (the first just before it)
+    assert "18 regulation cycles" in notes[0]
 
 
 def test_margin_sign_and_window():
@@ -129,7 +129,7 @@ def test_ripple_whole_cycles_takes_the_largest(first, second):
 
 def test_ripple_needs_whole_cycles():
     columns = block_columns()
-    columns["v(xnvg.pump_en)"] = np.where(columns["time"] > 13.5e-6, 0.0, columns["v(xnvg.pump_en)"])
+    columns["v(xnvg.pump_en)"] = np.where(columns["time"] > 33.5e-6, 0.0, columns["v(xnvg.pump_en)"])
     with pytest.raises(nvg.MeasureError):
         nvg.measure_block(columns, RAMP)
 
