@@ -198,3 +198,19 @@ def test_garbled_and_absent_files_fail(tmp_path):
     for path in (CASES / "frame_garbled.data", tmp_path / "absent.data"):
         with pytest.raises(nvg.MeasureError):
             nvg.read_run(path)
+
+
+@pytest.mark.parametrize("deeper", [0, nvg.CHANGES - 1])
+def test_lowest_vgon_and_highest_vnn_either_order(deeper):
+    # one change 15 mV worse than the others, first or last: both extremes found either way
+    columns = nvg_columns()
+    time = columns["time"]
+    at = CHANGES[deeper]
+    bump = 0.015 * np.exp(-np.clip(time - at, 0, None) / 0.2e-6) * (time >= at)
+    columns[nvg.VNN] = columns[nvg.VNN] + bump
+    columns[nvg.VGON] = columns[nvg.VGON] - bump
+    figures = nvg.measure(columns)[0]
+    first_droop = DROOP - 0.01 if deeper == 0 else DROOP
+    assert figures["vnn_max_v"] == pytest.approx(-0.55 + max(first_droop + 0.015, DROOP), abs=1e-3)
+    last_sag = SAG + 0.005
+    assert figures["vgon_min_v"] == pytest.approx(1.18 - max(SAG + 0.015, last_sag + (0.015 if deeper else 0)), abs=1e-3)
