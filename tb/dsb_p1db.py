@@ -40,8 +40,9 @@ STATES = {"tx": ("hi", "lo"), "rx": ("lo", "hi"), "pd": ("lo", "lo")}
 # point for the whole variant in some states; the times at which each state is read
 SETTLE_DECK = ROOT / "tb" / "dsb_settle.sp"
 SETTLE_TIMES = {"tx": 2.999e-6, "rx": 3.099e-6, "pd": 3.199e-6}
-# nodes driven by bench sources, which take no .ic
-SOURCE_NODES = {"vsupply", "st_s", "sr_s", "pant", "vnn_hold", "vgon_hold"}
+# the settling run's bench sources and the nodes of its inputs, which the runs that measure
+# don't have, take no .ic
+SOURCE_NODES = {"vsupply", "st_s", "sr_s", "st", "sr", "pant", "vnn_hold", "vgon_hold"}
 
 
 def tone_schedule(levels, ramp_s=RAMP_S, step_s=STEP_S, keep_s=KEEP_S):
