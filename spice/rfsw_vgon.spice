@@ -20,16 +20,19 @@ XCS3 vgon t2 cap_cmim w=18u l=18u
 XCS2 t2 t1 cap_cmim w=18u l=18u
 XCS1 t1 vss cap_cmim w=18u l=21u
 
-* comparator A: z high while the stack draws less than ib (vgon under V_GON)
-XMZP z pb vdd vdd sg13_lv_pmos w=1u l=2u
+* comparator A: z high while the stack draws less than 1.05 ib (vgon under V_GON, 1.17 V at
+* tt): 14 mV over the stack's own level, so that a turn-on's dip from the bottom of the
+* trickle's ripple stays above 1.15 V
+XMZP z pb vdd vdd sg13_lv_pmos w=1.05u l=2u
 XMZN z t1 vss vss sg13_lv_nmos w=0.15u l=14u
 * pg low (trickle on) while z is high
 XMGN pg z vss vss sg13_lv_nmos w=0.5u l=0.13u
 XMGP pg pb vdd vdd sg13_lv_pmos w=1u l=2u
-* trickle path, 50 ib (2.5 uA): it refills a turn-on in about 0.3 us, and it is on only
-* below V_GON, so the quiescent current is the stack's alone; switch in an n-well at its
-* source
-XMCT pt pb vdd vdd sg13_lv_pmos w=12.5u l=0.5u
+* trickle path, about 50 ib (2.5 uA) at tt: it refills a turn-on in about 0.3 us, and it is
+* on only below V_GON, so the quiescent current is the stack's alone; wide, because at tt it
+* has only VDD - V_GON (about 30 mV) across it, in fingers of 5 um (a single 25 um finger
+* carries a fifth of the current in the kit's model); switch in an n-well at its source
+XMCT pt pb vdd vdd sg13_lv_pmos w=25u l=0.5u ng=5
 XMPT vgon pg pt pt sg13_lv_pmos w=2u l=0.13u
 
 * comparator F: zf high while the stack draws less than 0.7 ib (vgon 100 mV
@@ -41,9 +44,9 @@ XMFN zf t1 vss vss sg13_lv_nmos w=0.15u l=14u
 * fast path is on (charging, or VDD under V_GON)
 XMGFN pf zf vss vss sg13_lv_nmos w=1u l=0.13u
 XMGFP pf pb vdd vdd sg13_lv_pmos w=1u l=1u
-* fast path: limit about 320 ib by the mirror ratio (soft start: vgon climbs at
-* most 0.33 V/us at tt into C_VGON); short, so its gate loads pb little; switch in
-* an n-well at its source
+* fast path: limit about 200 ib (10 uA) by the mirror ratio (soft start: vgon climbs at
+* most 0.2 V/us at tt into C_VGON); short, so its gate loads pb little; switch in an
+* n-well at its source
 XMCS pm pb vdd vdd sg13_lv_pmos w=80u l=0.5u ng=8
 XMP vgon pf pm pm sg13_lv_pmos w=8u l=0.13u ng=2
 
