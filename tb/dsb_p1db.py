@@ -40,6 +40,9 @@ STATES = {"tx": ("hi", "lo"), "rx": ("lo", "hi"), "pd": ("lo", "lo")}
 # point for the whole variant in some states; the times at which each state is read
 SETTLE_DECK = ROOT / "tb" / "dsb_settle.sp"
 SETTLE_TIMES = {"tx": 2.999e-6, "rx": 3.099e-6, "pd": 3.199e-6}
+# maximum steps of the settling run, the second only where the first stops: at ss_1p08V_m40C
+# the generator's detector stops ngspice at 1 ns and at 0.5 ns while the reference starts
+SETTLE_MAX_STEPS = (1e-9, 0.2e-9)
 # the settling run's bench sources and the nodes of its inputs, which the runs that measure
 # don't have, take no .ic
 SOURCE_NODES = {"vsupply", "st_s", "sr_s", "st", "sr", "pant", "vnn_hold", "vgon_hold"}
@@ -158,9 +161,18 @@ class Bench:
     def settle(self):
         """Every node in each state, from one settling run."""
         if self.states is None:
-            tokens = {"VNN_SET": f"{VNN_IC:.4f}", "VGON_SET": f"{self.vgon:.4f}"}
-            text = command_deck.deck_text(SETTLE_DECK, self.header, self.netlist, tokens)
-            command_deck.run(self.folder, "dsb_settle", text)
+            errors = []
+            for max_step in SETTLE_MAX_STEPS:
+                tokens = {"VNN_SET": f"{VNN_IC:.4f}", "VGON_SET": f"{self.vgon:.4f}", "MAX_STEP": f"{max_step:g}"}
+                text = command_deck.deck_text(SETTLE_DECK, self.header, self.netlist, tokens)
+                try:
+                    command_deck.run(self.folder, "dsb_settle", text)
+                    break
+                except command_deck.DeckError as error:
+                    errors.append(str(error))
+                    print(f"settling run at a {max_step * 1e9:g} ns maximum step: {error}")
+            else:
+                raise compression.SimulationError("; ".join(errors))
             time, nodes = read_raw(self.folder / "dsb_settle.raw")
             self.states = {}
             for state, moment in SETTLE_TIMES.items():

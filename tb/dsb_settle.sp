@@ -43,7 +43,7 @@ RRX rx 0 50
 .save all
 .control
 set filetype=ascii
-tran 1n 3.2u 2.95u 1n uic
+tran 1n 3.2u 2.95u MAX_STEP uic
 write dsb_settle.raw
 .endc
 .end
