@@ -17,7 +17,7 @@ import frame
 import wrdata
 from frame import MeasureError
 
-# the deck's tstart: the clock starts once the bias blocks have
+# the deck's tstart: the clock starts once the bias blocks are up
 START_S = 2500e-9
 # burst starts and the state each must find; the last one follows the run of arm changes
 BURSTS = (

@@ -26,7 +26,7 @@ SUPPLY_CURRENT = "vdd#branch"
 COLUMNS = ("time", SUPPLY_CURRENT, "v(vdd)", "v(idle)", "v(xdut.vnn)", "v(xdut.vgon)",
            "v(xdut.gt)", "v(xdut.gr)", "v(xdut.xnvg.pump_en)")
 
-# the deck's states: clock stop, end of the state (its tstart of 0.6 us added); the burst's window
+# the deck's states: clock stop, end of the state, from its tstart; the burst's window
 # starts SETTLE_S after the stop, and the quiet window QUIET_GAP_S after the burst's pump_en
 # falls, at most the last QUIET_S
 START_S = 2500e-9
