@@ -46,6 +46,10 @@ SETTLE_MAX_STEPS = (1e-9, 0.2e-9)
 # the settling run's bench sources and the nodes of its inputs, which the runs that measure
 # don't have, take no .ic
 SOURCE_NODES = {"vsupply", "st_s", "sr_s", "st", "sr", "pant", "vnn_hold", "vgon_hold"}
+# the drivers' input buffers are left to the operating point: the measuring decks feed them from
+# tie cells, not from the settling run's sources, and held they stop ngspice at its first step
+# at ss_1p08V_m40C
+FREE_PREFIXES = ("xbt.", "xbr.", "in_t", "in_r")
 
 
 def tone_schedule(levels, ramp_s=RAMP_S, step_s=STEP_S, keep_s=KEEP_S):
@@ -116,7 +120,8 @@ def read_raw(path):
         name, kind = fields[1].lower(), fields[2]
         if name.startswith("v(") and name.endswith(")"):
             name = name[2:-1]
-        if kind == "voltage" and "#" not in name and name not in SOURCE_NODES:
+        if kind == "voltage" and "#" not in name and name not in SOURCE_NODES \
+                and not name.startswith(FREE_PREFIXES):
             nodes[name] = table[:, index]
     if not nodes:
         raise ValueError(f"{path}: no node voltages")
