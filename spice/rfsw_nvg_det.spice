@@ -38,12 +38,13 @@ XMK2C n2 ib k2 vss sg13_lv_nmos w=1u l=1u
 XMC1 n1 vps vdd vdd sg13_lv_pmos w=3.5u l=0.5u ng=7
 XMK1 k1 vb1 vss vss sg13_lv_nmos w=1u l=16u
 XMK1C n1 ib k1 vss sg13_lv_nmos w=1u l=1u
-* hysteresis: a tenth of a unit by W/L (l=160u) more sink while y is high
-XMH3 h3 vb1 vss vss sg13_lv_nmos w=1u l=160u
+* hysteresis: a tenth of a unit by W/L more sink while y is high; narrow, since the gate of a
+* 160 um long device coupled each switching into vb1 and pulsed lost as pump_en rose
+XMH3 h3 vb1 vss vss sg13_lv_nmos w=0.15u l=24u
 XMHS3 n3 y3 h3 vss sg13_lv_nmos w=0.3u l=0.5u
-XMH2 h2 vb1 vss vss sg13_lv_nmos w=1u l=160u
+XMH2 h2 vb1 vss vss sg13_lv_nmos w=0.15u l=24u
 XMHS2 n2 y2 h2 vss sg13_lv_nmos w=1u l=0.5u
-XMH1 h1 vb1 vss vss sg13_lv_nmos w=1u l=160u
+XMH1 h1 vb1 vss vss sg13_lv_nmos w=0.15u l=24u
 XMHS1 n1 y1 h1 vss sg13_lv_nmos w=1u l=0.5u
 * first inverters, pull-down starved at ib: no crowbar beyond 50 nA on a slow node
 XMY3p y3 n3 vdd vdd sg13_lv_pmos w=0.3u l=0.5u

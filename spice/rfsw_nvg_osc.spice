@@ -46,20 +46,21 @@ XMP1a r1 pump_en vdd vdd sg13_lv_pmos w=0.3u l=0.2u
 XMP1b r1 r5 vdd vdd sg13_lv_pmos w=0.3u l=0.2u
 XMN1a r1 r5 m1 vss sg13_lv_nmos w=0.3u l=0.2u
 XMN1b m1 pump_en sn1 vss sg13_lv_nmos w=0.3u l=0.2u
-XMN1s sn1 vbn vss vss sg13_lv_nmos w=0.5u l=16u
-* stages 2-5: inverters with starved pull-down (1:4 of the bias: about 1 MHz in regulation)
+XMN1s sn1 vbn vss vss sg13_lv_nmos w=0.15u l=4.8u
+* stages 2-5: inverters with starved pull-down, 1:4 of the bias on small gates (a 16 um long
+* starving gate coupled vbn's steps into its floating source and lifted it to 2.4 V)
 XMP2 r2 r1 vdd vdd sg13_lv_pmos w=0.3u l=0.2u
 XMN2 r2 r1 sn2 vss sg13_lv_nmos w=0.3u l=0.2u
-XMN2s sn2 vbn vss vss sg13_lv_nmos w=0.5u l=16u
+XMN2s sn2 vbn vss vss sg13_lv_nmos w=0.15u l=4.8u
 XMP3 r3 r2 vdd vdd sg13_lv_pmos w=0.3u l=0.2u
 XMN3 r3 r2 sn3 vss sg13_lv_nmos w=0.3u l=0.2u
-XMN3s sn3 vbn vss vss sg13_lv_nmos w=0.5u l=16u
+XMN3s sn3 vbn vss vss sg13_lv_nmos w=0.15u l=4.8u
 XMP4 r4 r3 vdd vdd sg13_lv_pmos w=0.3u l=0.2u
 XMN4 r4 r3 sn4 vss sg13_lv_nmos w=0.3u l=0.2u
-XMN4s sn4 vbn vss vss sg13_lv_nmos w=0.5u l=16u
+XMN4s sn4 vbn vss vss sg13_lv_nmos w=0.15u l=4.8u
 XMP5 r5 r4 vdd vdd sg13_lv_pmos w=0.3u l=0.2u
 XMN5 r5 r4 sn5 vss sg13_lv_nmos w=0.3u l=0.2u
-XMN5s sn5 vbn vss vss sg13_lv_nmos w=0.5u l=16u
+XMN5s sn5 vbn vss vss sg13_lv_nmos w=0.15u l=4.8u
 * stage loads, about 10 fF each
 XC1 vss r1 vss vss sg13_lv_nmos w=1u l=0.55u
 XC2 vss r2 vss vss sg13_lv_nmos w=1u l=0.55u
