@@ -548,3 +548,106 @@ Bias blocks coming up in p1db
 Slow-ramp start-up stops
    nvg_slow (10 us ramp) stops with "timestep too small" at 6.6 us, at a p-well junction of the
    core, while vnn sits above 0 V. It is a listed miss of make dsb-typical and pending.
+
+Dual-supply variant: second round at typical
+--------------------------------------------
+
+This round mended the first cut's review (W1 to W8, W12, W13 in the design review). Figures
+come from ``signoff sim signoff/rfsw_dsb.toml BENCH --corner tt_1p20V_27C --samples 0`` on the
+extracted core, or from development decks of a block alone where that is said, with the blocks
+of the branch named in each note before they were merged (commits 110d386 for the generator,
+43be31c for the clamp and drivers, 7a9d49b for the benches).
+
+Reservoir well tied to VDD (W6)
+   The reservoir's 64 x 64 um isolbox had its n-well on VDD, so a 1 us supply ramp coupled into
+   vnn while C_RES held only about 6 pF at 0 V and lifted vnn by 0.2 to 0.6 V. The n-well is now
+   on VSS, which keeps the p-well junction reverse biased while vnn is at or below 0 V, and so is
+   the n-well of each driver's vnn p-well. vnn still rises to +55 mV while VDD passes 0.6 to
+   0.9 V (nvg at tt), and the drivers pass the reservoir's vgon to both gates while their logic
+   has no supply, so startup_margin reads -99.7 mV. That part is open. Moving the pump switches'
+   own well to VSS as well stopped the block run at 16.7 us, so it stays on VDD.
+
+Detector levels in the wrong order (W5)
+   arm_ok cleared at -0.354 V, after vnn_ok (-0.465 V), so ready reset the sequencer before
+   arm_ok could hold a turn-on. The detector now compares at three current ratios: pump_en at
+   -0.554 V, arm_ok at -0.456/-0.447 V (falling/rising) and lost at -0.288/-0.262 V, and vnn_ok
+   is arm_ok on its own buffer. The ready latch is set by arm_ok and vgon_ok through two flops
+   and cleared only by lost or by the new power-on reset (rfsw_por), so no bench sets it by
+   ``.ic``.
+
+lost pulsed at every pump restart
+   The 160 um long hysteresis sinks coupled each pump_en edge into the sinks' gate line, and lost
+   pulsed at every restart, which would have reset ready. The sinks are now 0.15/24 um.
+
+Oscillator's fast first cycles (W8)
+   With its bias held at VDD while stopped, the ring ran at hundreds of MHz for the first tens of
+   ns of each burst and pumped 40 mV at once. The bias now rests at VSS, the starved sources are
+   held at VSS while stopped (floating, they were coupled to 2.1 to 2.45 V), and regulation runs
+   in bursts at about 1 MHz. With a 2.4 pF speed-up capacitor and a 2.7 us fast-rate timer the
+   ripple is 23.5 mV at tt (generator, clamp and drivers alone), from 78 mV.
+
+Speed-up capacitor reads a step as a level
+   The detector's 2.4 pF from its sense node to vnn stops each burst early, but it also passes
+   every off-going gate's step of vnn to the sense branch at once. In the frame's 21 arm changes
+   arm_ok cleared with vnn at -0.63 V, far below its level, the fast pump then took vnn to
+   -0.75 V, and the requested RX state did not return (function_tt). This is open; a sense
+   branch that follows vnn without derivative action, or a speed-up only while the pump runs,
+   is the next step.
+
+Generator's cold start in the whole-circuit benches
+   Started from a supply ramp with only the reservoirs set, the detector's nA nodes take about
+   2 us at tt to read vnn, and the pump runs at its fast rate meanwhile, taking vnn from -0.58 to
+   about -0.9 V. The wake, frame and idd benches therefore wait 2.5 us before their clock runs,
+   which is about half of each run's time points, and idd finds no regulation cycle. At
+   ss_1p08V_m40C vnn_ok had not risen after 3 us. A faster detector start, or the fast rate held
+   off until the detector has settled, belongs to the generator.
+
+Benches from a supply ramp (W4)
+   With the reservoirs forced by ``.ic`` at zero supply, ngspice's operating point failed at
+   ss_1p08V_m40C (gmin and source stepping ended in NaN in the core). The whole-circuit benches
+   start from their initial conditions (``uic``), which at zero supply are the circuit's own
+   state, and ramp VDD in 10 ns. vgon drains into the unpowered supply in the first nanoseconds
+   and the clamp restores it within about 0.5 us at tt.
+
+Solver stops at the core's isolbox diodes
+   Since the oscillator change the wake benches stop with "timestep too small" at the core's RX
+   arm isolbox diodes at quiet moments, 1.1 to 2.1 us into the run at reltol 1e-4 (and always at
+   reltol 1e-3, which halves a clocked run's CPU). ``itl4=30``, ``maxord=2`` and ``abstol=1e-11``
+   did not cure it; the cause is not found.
+
+A wake that never woke
+   A wake whose arm never turned on read 0 ns, because the isolation settles at once. The
+   variant's wake benches now require a final amplitude of at least 22.4 mV, the 3 dB loss
+   limit on the -20 dBm tone.
+
+Clamp that could not refill a change a microsecond (W5)
+   A turn-on takes 0.5 to 0.8 pC in a few ns, faster than any nA-biased source can follow, so the
+   dip is the charge over C_VGON whatever the source. On 20 pF with a 1 uA trickle vgon sank from
+   1.16 to 1.04 V over six changes. C_VGON is now 50 pF with a 2.5 uA trickle that runs only
+   below V_GON (quiescent current unchanged) and comparator A at 1.05 ib: 1.160 to 1.181 V over
+   six changes at tt (development deck tb/vgon_refill.sp). The larger reservoir slows the
+   clamp's start at ss_1p08V_m40C.
+
+Wide single fingers in the kit's model
+   A single 25 um PMOS finger carried about a fifth of the current of five 5 um fingers, so the
+   first wider trickles gave less current, not more. Fingers stay at 10 um or less. The
+   reservoir C_RES uses 20 um fingers as a capacitor only.
+
+Driver's node between P1 and P2 floated (W7, W12)
+   The node had no path while P1 was off and stopped ngspice in power-down at 12 dBm. P1's gate
+   also swung only to VDD while its source sat on vgon, so in a dip to 0.6 V P1 had 0.48 V of
+   drive and put 0.41 pC into vnn (ss_1p08V_m40C). A new N3 from the node to VSS on P1's own gate
+   holds it at 0 V, and the NAND is supplied from vgon: P1's drive in the dip is now 3 uV and the
+   fall puts 0.52 pC into vnn in place of 0.69 pC, since it now falls in two steps through VSS.
+
+p1db under drifting rails, then no operating point (W3)
+   Full-supply operating points with the reservoirs held by ``.ic`` converged only in TX at tt.
+   p1db and stress_pd now start each measuring run from every node of one settling run, which
+   ramps the supply with the reservoirs held at their levels through 1 kohm and passes through
+   TX, RX and power-down with no tone. The rails are -0.550/1.172 V at tt and gain0 agrees with
+   sparam's S21 within 0.046 dB. At ss_1p08V_m40C the detector regulates below the hold, the pump
+   is running when the state is taken, and the measuring run stops in its first 12 ps (open).
+
+Power-down at 12 dBm at ss_1p08V_125C
+   With both arms off the antenna junction swings to about 3 V and the TX arm's deep n-well
+   dips below the substrate; ngspice stops 0.1 ns into the full level. This is open.
