@@ -241,7 +241,7 @@ minutes. signoff runs
 the benches in the order of the locked rows, so the model, logic and flow benches run last
 whatever their place in the configuration.
 
-## Dual-supply variant (first cut)
+## Dual-supply variant (second round, typical corner)
 
 The cross-biased macro puts VDD of DC across its off arm's drain-body, gate-drain and
 gate-source pairs, so its devices leave the kit's 1.6 V above 3.25 dBm at ANT in TX and above
@@ -250,29 +250,31 @@ The dual-supply variant, rfsw_dsb, keeps the macro's RF path (rfsw_rf with the d
 extracted core, the coils and the lead loads) and its sequencer, and biases it after the second
 switch of Park et al. (section 2): every channel sits at 0 V, an off gate sits at -VNN from an
 on-chip negative voltage generator, and the on gate at VGON = min(VDD, about 1.17 V) from a
-clamp. No state puts a channel at VDD, so an off device carries only VNN of DC. This first cut
-works at the typical corner; corners, mismatch, crossings, the drawing of the new blocks and the
-model's mode for the variant come next.
+clamp. No state puts a channel at VDD, so an off device carries only VNN of DC. The variant is
+not finished: it does not yet meet its function row at typical (see below), and its corners,
+the drawing of the new blocks and the model's mode for it come later.
 
 ```
  clk rst_n pd sel_tx --> rfsw_seq (arm_ok, 2-flop sync) --+-- g_tx --> rfsw_gdrv --> gt: vgon | vnn
-        idle <--        ^ rst_n AND ready (latched)       +-- g_rx --> rfsw_gdrv --> gr: vgon | vnn
+        idle <--        ^ rst_n AND ready                 +-- g_rx --> rfsw_gdrv --> gr: vgon | vnn
                         |                                    (c_tx, c_rx unused; ct, cr on VSS)
- vdd --> rfsw_ref (2 x 50 nA) --+--> rfsw_nvg: det (pump_en, vnn_ok, arm_ok), osc, pump, C_RES 47 pF --> vnn
-                                +--> rfsw_vgon: V_GON stack, source, trickle, sink, C_VGON 20 pF --> vgon, vgon_ok
- ready: set by vnn_ok AND vgon_ok (synchronised to clk), held while vnn_ok stays high
+ vdd --> rfsw_ref (2 x 50 nA) --+--> rfsw_nvg: det (pump_en, arm_ok = vnn_ok, lost), osc, pump, C_RES 47 pF --> vnn
+                                +--> rfsw_vgon: V_GON stack, fast path, trickle, sinks, C_VGON 50 pF --> vgon, vgon_ok
+ vdd --> rfsw_por --> por_n
+ ready: set by arm_ok AND vgon_ok (two flops on clk), held; cleared only by lost or por_n
  ant tx rx <-- rfsw_rf (unchanged) <-- gt, VSS, gr, VSS
 ```
 
 | Block | File | What it holds |
 |---|---|---|
 | rfsw_ref | spice/rfsw_ref.spice | beta-multiplier nA reference (K = 8, 1.6 Mohm rhigh) with a start-up device held by leakage; two 50 nA PMOS outputs |
-| rfsw_nvg_det | spice/rfsw_nvg_det.spice | current comparison of a sense branch to vnn (two isolated NMOS and 4 Mohm) against copies of ib: pump_en, vnn_ok and arm_ok with hysteresis |
-| rfsw_nvg_osc | spice/rfsw_nvg_osc.spice | five-stage current-starved ring gated by pump_en, a slower rate once vnn_ok is high, non-overlapping phases |
-| rfsw_nvg_pump | spice/rfsw_nvg_pump.spice | two 0.49 pF flying cap_cmim, cross-coupled PMOS and isolated NMOS switches with a body selector, C_RES an inversion NMOS of 4,000 um2 (47 pF at -0.55 V) |
+| rfsw_nvg_det | spice/rfsw_nvg_det.spice | current comparison of a sense branch to vnn (two isolated NMOS, 4 Mohm and a 2.4 pF speed-up capacitor) against copies of ib: pump_en (-0.55 V), arm_ok and vnn_ok (-0.45 V) and lost (-0.27 V), with hysteresis |
+| rfsw_nvg_osc | spice/rfsw_nvg_osc.spice | five-stage current-starved ring gated by pump_en, bursts at about 1 MHz in regulation, the fast rate while arm_ok is low or a burst has lasted 2.7 us, non-overlapping phases |
+| rfsw_nvg_pump | spice/rfsw_nvg_pump.spice | two 0.49 pF flying cap_cmim, cross-coupled PMOS and isolated NMOS switches with a body selector, C_RES an inversion NMOS of 4,000 um2 (47 pF at -0.55 V) in an isolbox whose n-well sits on VSS |
 | rfsw_nvg | spice/rfsw_nvg.spice | the three above |
-| rfsw_vgon | spice/rfsw_vgon.spice | three-diode V_GON stack on vgon, current comparators, a current-limited fast path (soft start), a 1 uA trickle, a 1 uA sink above V_GON + 55 mV, C_VGON 20 pF, vgon_ok |
-| rfsw_gdrv | spice/rfsw_gdrv.spice | cascoded pull-up (PMOS, n-wells at their sources) and pull-down (isolated NMOS), cascode bias at 0.75 of the way from vnn to VDD from a diode stack with a capacitive divider, a level shifter into the vnn domain, a pull-up that waits for the shifter |
+| rfsw_vgon | spice/rfsw_vgon.spice | three-diode V_GON stack on vgon, current comparators, a current-limited fast path (soft start), a 2.5 uA trickle below V_GON, a 1 uA sink above V_GON + 55 mV and one once VDD falls under vgon, C_VGON 50 pF, vgon_ok |
+| rfsw_gdrv | spice/rfsw_gdrv.spice | cascoded pull-up (PMOS, n-wells at their sources, gate logic on vgon) and pull-down (isolated NMOS), a pull-down of the node between P1 and P2 (the fall goes through VSS first), cascode bias at 0.75 of the way from vnn to VDD, a level shifter into the vnn domain |
+| rfsw_por | spice/rfsw_por.spice | power-on reset, low from the start of a supply ramp until VDD is past about a PMOS plus an NMOS threshold; no static current once released |
 | rfsw_dsb_top | spice/rfsw_dsb_top.spice | rfsw_rf, the blocks above, the sequencer's gate netlist and the ready latch in kit cells |
 
 States (an arm is on when its gate is above its channel; every channel at 0 V):
@@ -282,98 +284,79 @@ States (an arm is on when its gate is above its channel; every channel at 0 V):
 | TX | vgon | vnn |
 | RX | vnn | vgon |
 | power-down, reset | vnn | vnn |
-| before the generator has started | vnn (near 0 V, see below) | vnn |
+| before the generator has started | vnn (near 0 V) | vnn |
 
-The sequencer turns an arm on only while arm_ok (vnn below about -0.39 V) has been high for two
-clock edges, and rfsw_dsb_top holds it in reset until vnn_ok and vgon_ok are both high. The cross-biased macro ties arm_ok high.
+The sequencer turns an arm on only while arm_ok (vnn below about -0.45 V) has been high for two
+clock edges, so arm_ok, the first level to clear as vnn rises, holds turn-ons at the pump's pace.
+rfsw_dsb_top holds the sequencer in reset until ready, which arm_ok and vgon_ok set once after
+power-up and only lost (vnn above about -0.27 V) or the power-on reset clear. The cross-biased
+macro ties arm_ok high.
 
 ### Results at the typical corner
 
-This is a first cut. Every figure comes from `signoff sim signoff/rfsw_dsb.toml BENCH --corner
-tt_1p20V_27C --samples 0`, with the extracted core and every other block as transistors. sparam,
-p1db, gdrv, ref and wake_rx are from `make dsb-typical` in the clean-clone CI run of 59eee25; the
-frame, wake_tx and nvg figures from a run at commit 578a083, before the ready latch; idd from
-ca05b21. The whole configuration, at four corners with its mismatch samples and fault, has not
-been run (see "CI and CPU"). The cross-biased column is the macro's README figure above.
+Figures from `signoff sim signoff/rfsw_dsb.toml BENCH --corner tt_1p20V_27C --samples 0`, with
+the extracted core and every other block as transistors, in development runs on the blocks of
+commits 110d386 (generator and top), 43be31c (clamp and drivers) and 7a9d49b (benches), before
+they were merged. vnn_v and ripple_mv come from the generator, clamp and drivers alone inside the
+nvg bench. The cross-biased column is the macro's README figure above. The whole run's figures
+at every corner are under "Whole run".
 
 | Figure | Variant | Cross-biased macro | Limit or aim |
 |---|---|---|---|
-| vnn, regulating (nvg, mean over 3 cycles) | -0.567 V | | -0.55 +- 0.10 V (aim +- 0.05 V): met |
-| vnn ripple, peak to peak (nvg) | 78.2 mV | | <= 30 mV: missed |
-| vnn droop at an arm change (nvg) | 18.4 mV | | <= 35 mV aim: met |
-| vgon, regulating (sparam's rails run) | 1.163 V | | 1.15 to 1.20 V |
-| largest vgon from a 1 us ramp and a turn-on (nvg) | 1.173 V | | <= 1.23 V: met |
-| Start-up, 1 us ramp to vnn_ok / to ready (nvg) | 1.86 / 4.05 us | | <= 20 us (aim 5 us): met |
-| Both-on margin through start-up (nvg) | -108.6 mV | | >= 0: missed (vnn rises above 0 V during the ramp) |
-| Largest device pair, start-up and regulation, every device (nvg) | 1.527 V, source-body of an oscillator NMOS | | <= 1.6 V (aim 1.45 V) |
-| Largest pair at 12 dBm, arms and drivers, TX / RX (p1db) | 1.434 / 1.434 V, gate-body of the on arm's ANT-side device | 1.98 V (TX, extracted) | <= 1.6 V (aim 1.45 V): met |
-| Largest pair at 12 dBm, power-down (stress_pd) | no figure: ngspice stops at 6.7 ns | | pending |
-| Insertion loss, 27.5-30 GHz, TX / RX (sparam) | 2.50 / 2.50 dB | 2.37 dB | <= 3.0 dB (aim: within 0.05 dB of the macro): met, aim missed by 0.08 dB |
-| Isolation, band / 28 GHz (sparam) | 29.9 / 30.7 dB | 27.1 / 27.6 dB | >= 18 / >= 25 dB |
-| Return loss (sparam) | 11.6 dB | 12.2 dB | >= 10 dB |
+| vnn, regulating / ripple peak to peak (nvg, blocks alone) | -0.568 V / 23.5 mV | | -0.55 +- 0.10 V / <= 30 mV: met |
+| vnn droop at an arm change (nvg) | 18.6 mV | | <= 35 mV aim: met |
+| Start-up from a 1 us ramp, to vnn_ok / to ready (nvg) | 2.27 / 4.05 us | | <= 20 us (aim 5 us): met |
+| Start-up from a 10 us ramp, to vnn_ok (nvg_slow) | 7.83 us | | <= 20 us: met |
+| Both-on margin through start-up, 1 / 10 us ramp (nvg, nvg_slow) | -99.7 / -59.5 mV | | >= 0: missed (vnn reaches +55 mV and the drivers pass vgon while VDD is low) |
+| Highest vnn / vgon sag during one arm change a microsecond (nvg) | -0.417 V / 117.5 mV (before the 50 pF clamp) | | <= -0.45 V / <= 50 mV: missed |
+| vgon during six changes at one a microsecond (clamp and drivers alone, tb/vgon_refill.sp) | 1.160 to 1.181 V | | 1.15 to 1.20 V: met |
+| Largest vgon, 1 / 10 us ramp (nvg, nvg_slow) | 1.173 / 1.166 V | | <= 1.23 V: met |
+| Largest device pair, start-up and changes, every device (nvg) | 1.335 V, gate-source of a driver's pull-down cascode | | <= 1.6 V |
+| Largest pair at 12 dBm, every device, TX / RX (p1db) | 1.548 / 1.544 V, gate-body of the on arm's ANT-side device | 1.98 V (TX) | <= 1.6 V: met; aim 1.45 V: missed |
+| Largest pair at 12 dBm, power-down (stress_pd) | 1.569 V, source-body of the TX arm's ANT-side device | 2.80 V (first circuit) | <= 1.6 V: met; aim 1.45 V: missed |
+| Rails in p1db's kept window, vnn / vgon | -0.550 / 1.172 V | | regulated levels |
+| Gain at 0 dBm (p1db) against S21 at 28 GHz (sparam) | -2.393 / -2.347 dB | | within 0.05 dB: met (0.046 dB) |
+| Insertion loss, 27.5-30 GHz (sparam) | 2.48 dB | 2.37 dB | <= 3.0 dB: met; aim within 0.05 dB of the macro: missed by 0.06 dB |
+| Isolation, band / 28 GHz; return loss (sparam) | 29.9 / 30.7 dB; 11.6 dB | 27.1 / 27.6 dB; 12.2 dB | >= 18 / 25 dB; >= 10 dB |
 | Input P1dB, ANT-TX, 28 GHz (p1db) | >= 15 dBm (lower bound: ngspice stops at 18 dBm) | >= 15 dBm | >= 12 dBm |
-| Gain at 0 dBm (p1db) against S21 at 28 GHz (sparam) | -2.547 / -2.370 dB | | within 0.05 dB: missed, see below |
-| Wake into TX / RX (wake_tx, wake_rx) | 26.85 / 26.85 ns | 28.8 ns | <= 50 ns (aim 25 ns): met, aim missed |
-| Frame mode errors / both-on margin (frame) | 1 / 372 mV | 0 / 819 mV | 0 / >= 0: function missed |
-| Gate driver output resistance up / down, fall, vnn = -0.45 V (gdrv) | 331 / 151 ohm, 0.078 ns | | < 1 kohm |
-| Gate driver's largest pair (gdrv) | 1.312 V | | <= 1.6 V |
-| Reference start-up, 10 us / 50 ns ramp; current (ref) | 5.67 / 0.72 us; 49.3 nA | | <= 20 us |
-| Static current, active, tt (idd) | no figure: vgon still recovers 5 us after the turn-ons | 0.015 uA | <= 2 uA (aim 1 uA): pending |
-| Static current at 125 C, active / power-down (idd) | 3.33 / 3.50 uA | 0.13 uA (pd) | pd <= 5 uA (aim 3 uA): met, aim missed |
+| Wake into TX (wake_tx) | 26.7 ns on the blocks of 6014c2e; no figure on the merged blocks (ngspice stops) | 28.8 ns | <= 50 ns (aim 25 ns) |
+| Frame mode errors / both-on margin (frame) | 1 / -50.7 mV | 0 / 819 mV | 0 / >= 0: missed |
+| Gate driver, ss_1p08V_m40C, vnn -0.45 V: rout up / down; largest pair (gdrv) | 415 / 315 ohm; 1.221 V | | < 1 kohm; <= 1.6 V: met |
+| Gate driver in a VDD dip to 0.6 V, vgon held: P1's source-gate, charge into vnn (gdrv) | 2.7 uV, -0.10 pC | | P1 off |
+| Quiet supply current by block, TX / power-down (idd deck with an ammeter a block) | 0.83 / 0.79 uA in all: clamp 0.32, generator 0.26, reference 0.20, each driver 0.03, sequencer 0.004 | 0.015 uA | <= 2 uA (aim 1 uA): idd_active prints no figure (see below) |
+| The same at 125 C | 2.13 / 2.07 uA: clamp 0.96, generator 0.46, reference 0.38, sequencer 0.17 | 0.13 uA (pd) | pd <= 5 uA |
 
-The insertion loss is 0.13 dB above the macro's, because the off arm's junctions sit at 0 V of
-bias in place of the macro's VDD (more capacitance on the antenna junction, and the return loss
-drops by 0.6 dB with it) and the on gate is at 1.163 V in place of 1.20 V. The gain at 0 dBm in
-p1db is 0.18 dB below sparam's S21, because p1db brings its supply up in 5 ns under the
-reservoirs' initial levels and its rails sit at -0.473 and 1.068 V in the kept window rather than
-at their regulated levels; the same bench judges only the arms' and drivers' stress for that
-reason. The nvg bench reads the bias blocks' stress through start-up and regulation. The frame's
-error is in its last state, after 1.5 us of arm changes every 20 ns: each turn-on takes about
-1.3 pC from C_VGON, the clamp refills it at about 0.9 uA, vgon fell to 0.91 V, vgon_ok fell and
-reset the sequencer. ready is now latched while vnn_ok holds (rfsw_dsb_top); the frame has not
-been run with the latch yet (`make dsb-long`). The start-up's negative margin comes from vnn
-rising to between +0.2 and +0.6 V during the supply ramp, before the pump starts, because the
-reservoir's isolbox couples the ramp into vnn; the 10 us ramp bench (nvg_slow) stops in ngspice
-at 6.6 us in that state. The ripple is set by the detector's slow nA nodes, so each burst
-overshoots. The idd and stress_pd gaps and the clamp's temperature drift (V_GON 1.23 V at
--40 C, 1.04 V at 125 C) are in signoff/pending and "Dual-supply variant" in the design notes.
+The frame's error comes after its 21 arm changes every 20 ns: each off-going gate steps vnn up,
+the detector's speed-up capacitor passes the step to the sense branch at once, and arm_ok clears
+with vnn at -0.63 V, far below its level. The fast pump then takes vnn to -0.75 V with arm_ok
+still low, so the requested RX has not returned 416 ns after the last request. The negative
+margin is in the 10 ns supply ramp, where both gates rise about 50 mV above their channels.
+idd prints no active figure because the generator's cold start leaves vnn near -0.87 V and the
+bench's two off-going gates don't bring it back to the pump's trip, so the measure finds no
+whole regulation cycle; the breakdown above leaves the pump's share out. The start-up benches
+show the same cold start: the detector's nA nodes take about 2 us to read vnn while the pump
+runs fast. These and the other open rows are in signoff/pending and "Dual-supply variant: second
+round at typical" in the design notes.
 
-### CI and CPU
+### Whole run
 
-CI runs the variant's shorter benches once at the typical corner (`make dsb-typical`: sparam,
-p1db, stress_pd, gdrv, ref, wake_tx, wake_rx, idd) beside the whole runs of the two cross-biased
-configurations. wake_tx and stress_pd are listed misses there, because ngspice stops in them
-(pending). frame, nvg and nvg_slow each took over 30 minutes of wall time beside CI's other runs
-and timed out in the first clean-clone run (commit 59eee25), so they run in `make dsb-long`.
-The variant's whole configuration, with four corners, ten mismatch samples of the frame and the
-planted fault nvg_pump_enable_inverted, is `make signoff-dsb` and has not been run: it takes about
-600 CPU minutes with this first cut, against the 60-minute aim. The planted fault was run once,
-at tt, on a patched copy: sparam's rails run ends with vnn at +0.515 V and vnn_ok low, so
-sparam prints no figures and its rows fail.
-
-CPU seconds of single runs at tt, one ngspice thread each (`/usr/bin/time`, development runs on
-the shared machine with the blocks of the commits before 59eee25; `make cpu` has not been run
-for the variant), against the 480 s aim of a transient bench: frame 1,304, nvg (1 us ramp)
-1,331, wake_tx 756, idd 544: all over the aim. p1db took about 840 s of wall time and sparam
-60 s (its rails transient most of it), gdrv 9 s and ref 7 s.
+WHOLE_RUN_PLACEHOLDER
 
 ## Commands
 
 `make` builds the sequencer's gate netlist from its RTL, draws and extracts the core, and runs
 the main benches (model, flow, logic, sparam, p1db, wake_tx, wake_rx, frame, idd) at the typical
-corner side by side (no mismatch samples), then every bench of the dual-supply variant there. It prints every
-figure and the rows missed, and fails only where a bench printed no figures. `make check` is the
-test command: it builds from source, runs the measurement tests with pytest and then
-`signoff run` on signoff/rfsw_core.toml and signoff/tinyrfswitch.toml, each whole, beside `make
-dsb-typical`, which runs the dual-supply variant's shorter benches (sparam, p1db, stress_pd, gdrv,
-ref, wake_tx, wake_rx, idd) once at the typical corner. `make dsb-long` runs its frame and nvg
-benches there (each over 30 minutes of wall time beside CI's other runs), and `make` runs both.
-The variant's whole run is `make signoff-dsb` (about 600 CPU minutes, outside CI). Both install the Python packages
-they use (requirements.txt) and the extractor's environment first.
+corner side by side (no mismatch samples), then every bench of the dual-supply variant there
+(`make dsb`). It prints every figure and the rows missed, and fails only where a bench printed no
+figures. `make check` is the test command: it builds from source, runs the measurement tests
+with pytest and then `signoff run` whole on each configuration in signoff/ (rfsw_core,
+rfsw_dsb, tinyrfswitch), one after another, each with every core of the machine, so that its
+jobs never outnumber the cores. Both install the Python packages they use (requirements.txt)
+and the extractor's environment first.
 
 Outside CI: `make crossings` runs sparam, idd and wake_tx at the crossings of the
 specification's ranges; `make views` prints sparam on the extracted core beside the schematic
-at every corner and crossing; `make cpu` measures the CPU seconds of every bench at every corner
+at every corner and crossing; `make cpu` measures the CPU seconds of every bench of the three configurations at every corner
 (it installs GNU time and bc if they are missing); `make drc`, `make lvs` and `make layout-plot`
 check and draw the core. `make model`, `make logic` and `make flow` run those benches alone.
 For the datasheet: `make ratings` sweeps the input power in the TX state and in power-down at
