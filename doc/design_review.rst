@@ -249,11 +249,9 @@ plan was changed, and a second reading of the change found D3 to D7. Before the 
 plan's central claim was checked on the extracted core at ff_1p32V_m40C and 12 dBm with the bias
 lines held at the variant's levels by ideal rails: 1.01 V worst pair on the off arm, 1.57 V on
 the on arm at a 1.20 V gate, 1.50 V in power-down. The last column names a bench of signoff/rfsw_dsb.toml, or of
-signoff/tinyrfswitch.toml for the sequencer. CI runs the variant's shorter benches once at the typical corner (``make dsb-typical``), and its
-frame and nvg benches run outside CI (``make dsb-long``); the whole configuration, with its corners, mismatch
-samples and fault, is ``make signoff-dsb``, which has not been run yet because it takes about
-600 CPU minutes with this first cut. Whether a bench's row is met at typical is in signoff/pending
-and the README.
+signoff/tinyrfswitch.toml for the sequencer. CI runs the variant's configuration whole, at its four
+corners with its mismatch samples and fault (``make check``); whether a row is met is in
+signoff/pending and the README.
 
 .. list-table::
    :header-rows: 1
