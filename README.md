@@ -340,7 +340,48 @@ round at typical" in the design notes.
 
 ### Whole run
 
-WHOLE_RUN_PLACEHOLDER
+`.ci/run` in a clean clone of f96568f (the circuits and benches of this README), with an empty
+HOME, ran `signoff run -j 8` whole on signoff/rfsw_dsb.toml in 5,005 s of wall time for its
+rows; rfsw_core ended SIGNOFF OPEN before it. The variant ended SIGNOFF FAIL only on its planted
+fault, which can't be caught while its row fails on the clean design; the fault is now in
+signoff/pending, so the variant's run ends OPEN. Every figure is on the extracted core with
+every other block as transistors. "-" is a run that printed no figure; signoff/pending says why
+for each row.
+
+| Row (bench) | tt_1p20V_27C | ss_1p08V_125C | ff_1p32V_m40C | ss_1p08V_m40C | Limit |
+|---|---|---|---|---|---|
+| IL / isolation / RL (sparam) | - | 2.93 / 31.4 / 11.2 dB | - | - | <= 3.0 / >= 18 / >= 10 dB |
+| P1dB, lower bounds (p1db) | >= 15 dBm | >= 15 dBm | >= 18 dBm | - | >= 12 dBm |
+| gain0 (p1db) | -2.393 dB | -2.837 dB | -2.654 dB | - | |
+| Stress at 12 dBm, TX and RX (p1db) | 1.548 V | 1.426 V | 1.385 V | - | <= 1.6 V |
+| Stress at 12 dBm, power-down (stress_pd) | 1.569 V | - | 1.488 V | - | <= 1.6 V |
+| Wake into TX / RX | - / - | - / - | 23.2 ns / - | - / - | <= 50 ns |
+| Mode errors / margin (frame) | 2 / -50.7 mV | 2 / -30.5 mV | 1 / -48.4 mV | 3 / -80.0 mV | 0 / >= 0 |
+| Margin, 10 mismatch samples (frame) | -9.9 to -55.6 mV | | | | >= 0 |
+| Recovery after the arm changes (frame) | 106 ns | 47 ns | | | |
+| Idd active / power-down at 125 C (idd) | - / - | - | - | - | <= 2 / <= 5 uA |
+| Start-up to vnn_ok, 1 / 10 us ramp (nvg, nvg_slow) | 2.26 / 7.81 us | 2.22 / 7.96 us | - / 7.03 us | - / - | <= 20 us |
+| Both-on margin through start-up, 1 / 10 us ramp | -90.9 / -52.1 mV | -79.1 / -37.2 mV | - / -51.7 mV | - / - | >= 0 |
+| vnn / ripple (nvg, blocks alone) | -0.568 V / 23.3 mV | -0.555 V / 27.3 mV | - | - | -0.55 +- 0.10 V / <= 30 mV |
+| Highest vnn / vgon sag in the arm changes (nvg) | -0.420 V / 17.6 mV | -0.342 V / 10.5 mV | - | - | <= -0.45 V / <= 50 mV |
+| Largest vgon, 1 / 10 us ramp | 1.182 / 1.184 V | 1.080 / 1.080 V | - / 0.975 V | - / - | <= 1.23 V |
+| Largest device pair, start-up (nvg, nvg_slow) | 1.341 / 1.367 V | 1.204 / 1.223 V | - / 1.466 V | - / - | <= 1.6 V |
+| Driver rout up / down; largest pair (gdrv) | 331 / 151 ohm; 1.30 V | 479 / 222 ohm | 245 / 116 ohm; 1.41 V | 415 / 315 ohm | < 1 kohm; <= 1.6 V: met |
+| Reference start-up, 10 us / 50 ns ramp (ref) | | 5.89 us (worst) | | 0.83 us (worst) | <= 20 us: met |
+
+Most of the missing figures are ngspice stopping with "timestep too small" at an isolbox's
+p-well diode, in the detector's sense isolbox or in a core isolbox, at quiet moments. Every
+run of wake_tx, wake_rx, frame and idd starts with vnn set by `.ic` and the detector's sense
+node at 0 V. The detector's 2.4 pF speed-up capacitor then holds about 0.36 V more than in
+regulation and relaxes through its 4 Mohm in about 10 us, so arm_ok and ready are still low when
+the frame asks for its first states. This is our reading of the frame's waveforms at tt; no fix
+has been run. The wake benches' envelopes do not settle for the same reason.
+
+CPU: the variant's configuration took 5,005 s of wall time on 8 cores for its rows (about 660
+CPU minutes if every core was busy; `make cpu` was not run), against its 180 CPU-minute budget.
+The frame took about 770 CPU-s a run, against its 180 s budget, and nvg about 1,000 and nvg_slow
+about 1,300 against 240 s. `.ci/run` as a whole took about 105 minutes of wall time, over the
+30-minute aim.
 
 ## Commands
 
