@@ -326,10 +326,10 @@ at every corner are under "Whole run".
 | Quiet supply current by block, TX / power-down (idd deck with an ammeter a block) | 0.83 / 0.79 uA in all: clamp 0.32, generator 0.26, reference 0.20, each driver 0.03, sequencer 0.004 | 0.015 uA | <= 2 uA (aim 1 uA): idd_active prints no figure (see below) |
 | The same at 125 C | 2.13 / 2.07 uA: clamp 0.96, generator 0.46, reference 0.38, sequencer 0.17 | 0.13 uA (pd) | pd <= 5 uA |
 
-The frame's error comes after its 21 arm changes every 20 ns: each off-going gate steps vnn up,
+In that development run (the blocks of 0fd2d6c) the frame's error came after its 21 arm changes every 20 ns: each off-going gate steps vnn up,
 the detector's speed-up capacitor passes the step to the sense branch at once, and arm_ok clears
 with vnn at -0.63 V, far below its level. The fast pump then takes vnn to -0.75 V with arm_ok
-still low, so the requested RX has not returned 416 ns after the last request. The negative
+still low, so the requested RX had not returned 416 ns after the last request. On the merged blocks the whole run below finds that state back in 106 ns, and its errors in the first states instead. The negative
 margin is in the 10 ns supply ramp, where both gates rise about 50 mV above their channels.
 idd prints no active figure because the generator's cold start leaves vnn near -0.87 V and the
 bench's two off-going gates don't bring it back to the pump's trip, so the measure finds no
@@ -377,8 +377,8 @@ regulation and relaxes through its 4 Mohm in about 10 us, so arm_ok and ready ar
 the frame asks for its first states. This is our reading of the frame's waveforms at tt; no fix
 has been run. The wake benches' envelopes do not settle for the same reason.
 
-CPU: the variant's configuration took 5,005 s of wall time on 8 cores for its rows (about 660
-CPU minutes if every core was busy; `make cpu` was not run), against its 180 CPU-minute budget.
+CPU: the variant's configuration took 5,005 s of wall time on 8 cores for its rows (at most about
+670 CPU minutes, eight cores over that time; `make cpu` was not run), against its 180 CPU-minute budget.
 The frame took about 770 CPU-s a run, against its 180 s budget, and nvg about 1,000 and nvg_slow
 about 1,300 against 240 s. `.ci/run` as a whole took about 105 minutes of wall time, over the
 30-minute aim.
