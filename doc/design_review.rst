@@ -359,7 +359,8 @@ today's figures where the whole run gives them.
        point. The variant's configuration was never run whole, although the specification's
        check asks it of every configuration in signoff/.
      - The bench costs of W2, and ``make check`` running ``signoff run`` whole on each of the
-       three configurations, one after another, each with every core to itself.
+       three configurations, the variant on all cores but one and the other two in turn on the
+       last, so that the jobs add up to the cores.
      - A clean-clone ``.ci/run``; ``make cpu``.
    * - W2
      - serious

@@ -390,9 +390,9 @@ the main benches (model, flow, logic, sparam, p1db, wake_tx, wake_rx, frame, idd
 corner side by side (no mismatch samples), then every bench of the dual-supply variant there
 (`make dsb`). It prints every figure and the rows missed, and fails only where a bench printed no
 figures. `make check` is the test command: it builds from source, runs the measurement tests
-with pytest and then `signoff run` whole on each configuration in signoff/ (rfsw_core,
-rfsw_dsb, tinyrfswitch), one after another, each with every core of the machine, so that its
-jobs never outnumber the cores. Both install the Python packages they use (requirements.txt)
+with pytest and then `signoff run` whole on each configuration in signoff/: rfsw_dsb with all
+cores but one, and beside it rfsw_core and tinyrfswitch in turn on the last core, so that the
+jobs add up to the cores. Both install the Python packages they use (requirements.txt)
 and the extractor's environment first.
 
 Outside CI: `make crossings` runs sparam, idd and wake_tx at the crossings of the
