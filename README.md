@@ -380,8 +380,9 @@ has been run. The wake benches' envelopes do not settle for the same reason.
 CPU: the variant's configuration took 5,005 s of wall time on 8 cores for its rows (at most about
 670 CPU minutes, eight cores over that time; `make cpu` was not run), against its 180 CPU-minute budget.
 The frame took about 770 CPU-s a run, against its 180 s budget, and nvg about 1,000 and nvg_slow
-about 1,300 against 240 s. `.ci/run` as a whole took about 105 minutes of wall time, over the
-30-minute aim.
+about 1,300 against 240 s. `.ci/run` as a whole took 6,534 s of wall time and 727 CPU minutes, over the 30-minute aim
+and the 270 CPU-minute budget, with the three configurations one after another; `make check`
+has since run the variant beside the other two (not yet run that way).
 
 ## Commands
 
