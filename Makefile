@@ -7,12 +7,8 @@ DSB_BENCHES := sparam p1db stress_pd gdrv ref nvg nvg_slow wake_tx wake_rx frame
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER  := tt_1p20V_27C
 BENCHES := model flow logic sparam p1db wake_tx wake_rx frame idd
-# the variant's whole run beside the two cross-biased ones: all cores but one to the variant and
-# one to the other two in turn (about 85 CPU minutes, a little less than the variant's share), so
-# that the jobs add up to the cores
+# one whole run at a time with every core to itself, so jobs never outnumber the cores
 CORES   := $(shell nproc)
-DSB_JOBS   := $(shell n=$$(( $(CORES) - 1 )); echo $$(( n > 0 ? n : 1 )))
-OTHER_JOBS := 1
 PYTHON  ?= python3
 # the layout scripts need the klayout module, which $PYTHON_EXE has
 KLAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
@@ -108,12 +104,10 @@ flow: netlist
 test: deps
 	$(PYTHON) -m pytest -q tests
 
-# every configuration in signoff/, each whole, the variant beside the other two; a failed one fails the target
-# after the rest ran (SIGNOFF OPEN exits 0)
+# every configuration in signoff/, each whole and one after another, the variant last; a failed one
+# fails the target after the rest ran (SIGNOFF OPEN exits 0)
 signoff: deps netlist extract
-	@signoff run -j $(DSB_JOBS) $(DSB_CONFIG) > build/signoff_dsb.log 2>&1 & dsb=$$!; \
-	  status=0; for c in $(filter-out $(DSB_CONFIG),$(CONFIGS)); do signoff run -j $(OTHER_JOBS) $$c || status=1; done; \
-	  wait $$dsb || status=1; cat build/signoff_dsb.log; exit $$status
+	@status=0; for c in $(filter-out $(DSB_CONFIG),$(CONFIGS)) $(DSB_CONFIG); do signoff run -j $(CORES) $$c || status=1; done; exit $$status
 
 # the dual-supply variant's benches once at typical, side by side (outside CI: its whole run is
 # in make signoff); fails where a bench printed no figures

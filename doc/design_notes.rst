@@ -651,3 +651,53 @@ p1db under drifting rails, then no operating point (W3)
 Power-down at 12 dBm at ss_1p08V_125C
    With both arms off the antenna junction swings to about 3 V and the TX arm's deep n-well
    dips below the substrate; ngspice stops 0.1 ns into the full level. This is open.
+
+Dual-supply variant: third round, the clean-clone CI run
+--------------------------------------------------------
+
+The last clean-clone CI run did not finish within CI's 7200 s, and the variant did not work at
+typical. Figures below come from ``signoff sim signoff/rfsw_dsb.toml BENCH --corner NAME
+--samples 0`` on the extracted core, run one bench at a time, unless a line says otherwise.
+
+Speed-up capacitor held a wrong level for over 10 us
+   The detector's 2.4 pF from its sense node s2 to vnn holds I*R (about 0.2 V) in regulation
+   and recharges only through the 4 Mohm chain. From a real start (vnn from 0 V, sparam's rails
+   run at tt) it held too little, the detector read vnn as lower than it was, and vnn stayed
+   at -0.43 V from 3 to 8 us and reached -0.51 V only at 12 us (rails average -0.452 V over 6 to
+   8 us). The whole-circuit benches, which start vnn at -0.58 V by ``.ic`` and s2 at 0 V, saw
+   the opposite error (arm_ok low for the first microseconds). The capacitor is removed: the
+   same run settles at -0.60 V by 4 us (rails -0.598 V). A 0.3 pF capacitor still drifted by
+   about 70 mV between 4 and 12 us.
+
+Detector and reference slow after a fast supply ramp
+   With the capacitor gone, the detector still held arm_ok low for about 1.9 us after a 10 ns
+   ramp at tt (development deck, no clock): the sinks' 16 um long NMOS put about 4 pF of gate on
+   vb1, which a 50 nA diode settles over 2 to 3 us, and the reference's start-up device stayed
+   on for as long because its release transistor pulled the 5x5 um hold capacitor down with I/4.
+   The NMOS unit is now w=0.25u l=4u (the same W/L, a sixteenth of the gate) and the release
+   transistor carries about 8 I while the hold node is high: arm_ok rises at about 1.2 us.
+   The pump runs at its fast rate meanwhile and takes vnn from -0.58 to about -0.69 V. The
+   whole-circuit benches wait 1.6 us before their clock runs (2.5 us before).
+
+Solver stops at the detector's sense isolbox
+   sparam's rails run (bias blocks from a 1 us ramp, no tone) stopped with "timestep too small"
+   at the sense isolbox's diode at 0.6 to 6 us, at different times for different maximum steps
+   and options: ``gmin``, ``rshunt``, ``itl4``, ``abstol``, ``vntol``, trapezoidal integration
+   and removing the bv, ik or rs of the kit's diode model (in a copy) did not cure it; without
+   the isolbox the stop moved to the other sense isolbox. A charge tolerance of 1 fC
+   (``chgtol=1e-15``; the default is 10 fC) or backward Euler (``maxord=1``) ran through at
+   every maximum step tried. The rails and settling runs, which have no tone, now set
+   ``chgtol=1e-15``; in the whole-circuit runs with a tone it doubled the CPU time (frame at tt
+   592 s for 1.56 us), so they keep the default, and a stop there is still possible.
+
+Operating point of the AC deck at ss_1p08V_m40C
+   With the rails run through at ss_1p08V_m40C (vnn -0.714 V, vgon 0.940 V), the AC deck's
+   operating point fails: gmin stepping, source stepping and the transient operating point all
+   end in NaN, starting in the tie cells. Setting vnn to -0.6 V, vgon to VDD, trapezoidal
+   integration or bench sources in place of the tie cells did not help. This is open.
+
+A recovered singular matrix failed the run
+   ngspice prints "singular matrix" when the first Newton solve of an operating point fails and
+   then completes the point by gmin stepping. The command benches failed every such run
+   (sparam at ss_1p08V_125C). A singular matrix now fails a run only when no completed gmin or
+   source stepping follows it within three lines (tests/test_dsb_sparam.py).

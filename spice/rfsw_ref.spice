@@ -17,8 +17,9 @@ XMP3 ib_nvg vbp vdd vdd sg13_lv_pmos w=2u l=4u ng=1
 XMP4 ib_vgon vbp vdd vdd sg13_lv_pmos w=2u l=4u ng=1
 * start-up: x held high by leakage and coupling while the core is dead
 XMS vbp x vss vss sg13_lv_nmos w=0.5u l=1u ng=1
-* core alive: x pulled to vss by about I/4
-XMX x vbn vss vss sg13_lv_nmos w=0.5u l=4u ng=1
+* core alive: x pulled to vss by about 8 I, only while x is high (triode, no current once x is
+* down); at I/4 the start-up device kept ib high for 2 to 3 us after a fast supply ramp
+XMX x vbn vss vss sg13_lv_nmos w=2u l=1u ng=1
 * off PMOS leaker, pA, holds x high when dead
 XML x vdd vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 XCX vdd x cap_cmim w=5u l=5u

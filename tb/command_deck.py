@@ -9,6 +9,23 @@ ROOT = Path(__file__).resolve().parents[1]
 STDCELL = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 FAILURE = re.compile(r"^\s*(error|fatal)\b|error:|aborted|interrupted due to error|timestep too small|"
                      r"no such command|unable to open|undefined parameter|could not find|singular matrix", re.I)
+# a singular matrix in the first Newton solve of the operating point is a warning when ngspice's
+# gmin or source stepping then completes the operating point; any other is a failure
+SINGULAR = re.compile(r"^\s*warning: singular matrix", re.I)
+STEPPING_DONE = re.compile(r"^\s*note: (dynamic gmin|source) stepping completed", re.I)
+
+
+def failures(output):
+    """The lines of an ngspice run's output that fail it."""
+    lines = output.splitlines()
+    failed = []
+    for k, line in enumerate(lines):
+        if not FAILURE.search(line):
+            continue
+        if SINGULAR.search(line) and any(STEPPING_DONE.search(after) for after in lines[k + 1:k + 4]):
+            continue
+        failed.append(line)
+    return failed
 
 
 class DeckError(RuntimeError):
@@ -48,7 +65,7 @@ def run(folder, name, text):
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
     output = result.stdout + result.stderr
     (folder / f"{name}.log").write_text(output)
-    failed = [line for line in output.splitlines() if FAILURE.search(line)]
+    failed = failures(output)
     if result.returncode or failed:
         raise DeckError(f"ngspice failed on {name}: {failed[0].strip() if failed else 'exit ' + str(result.returncode)}"
                         f" (see {folder / (name + '.log')})")

@@ -18,7 +18,7 @@ import wrdata
 from frame import MeasureError
 
 # the deck's tstart: the clock starts once the bias blocks are up
-START_S = 2500e-9
+START_S = 1600e-9
 # burst starts and the state each must find; the last one follows the run of arm changes
 BURSTS = (
     (START_S + 40e-9, "pd"),

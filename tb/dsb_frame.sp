@@ -5,7 +5,7 @@
 .param ftone=28e9 atone=63.2m
 .param tper=10n tedge=50p
 * the bias blocks' start before the clock runs
-.param tstart=2.5u
+.param tstart=1.6u
 
 * supply up from 0 V in 10 ns; the reservoirs start at their levels by .ic (tb/dsb_blocks.inc),
 * every other node from 0 V, so the run starts from the initial conditions (uic)
@@ -72,7 +72,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=8
 * steps of up to 0.5 ns; the error control takes the tone's steps in the bursts
-tran 1p 3558n 0 0.5n uic
+tran 1p 2658n 0 0.5n uic
 wrdata frame.data v(vdd) v(tx) v(rx) v(gate) v(tone) v(sel_tx) v(xdut.vnn) v(xdut.vgon)
 + v(xdut.gt) v(xdut.gr) v(xdut.xseq.arm_ok_sync) v(xdut.seq_rst_n)
 + v(xdut.xrf.dt) v(xdut.xrf.st) v(xdut.xrf.dr) v(xdut.xrf.sr)

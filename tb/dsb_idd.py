@@ -29,7 +29,7 @@ COLUMNS = ("time", SUPPLY_CURRENT, "v(vdd)", "v(idle)", "v(xdut.vnn)", "v(xdut.v
 # the deck's states: clock stop, end of the state, from its tstart; the burst's window
 # starts SETTLE_S after the stop, and the quiet window QUIET_GAP_S after the burst's pump_en
 # falls, at most the last QUIET_S
-START_S = 2500e-9
+START_S = 1600e-9
 STATES = (("active", START_S + 110.2e-9, START_S + 2500e-9), ("pd", START_S + 2530.2e-9, START_S + 4130e-9))
 SETTLE_S = 5e-9
 BURST_TAIL_S = 20e-9

@@ -3,7 +3,7 @@
 
 .param tper=10n tedge=50p
 * the bias blocks' start before the clock runs
-.param tstart=2.5u
+.param tstart=1.6u
 
 * supply up from 0 V in 10 ns; the reservoirs start at their levels by .ic (tb/dsb_blocks.inc),
 * every other node from 0 V, so the run starts from the initial conditions (uic). Vdd feeds the
@@ -42,7 +42,7 @@ set wr_vecnames
 option numdgt=10
 * from each clock stop: a regulation cycle, then the drift of vnn between cycles; steps of 10 ns
 * at most
-tran 1n 6630n 0 10n uic
+tran 1n 5730n 0 10n uic
 wrdata idd.data vdd#branch v(vdd) v(idle) v(xdut.vnn) v(xdut.vgon) v(xdut.gt) v(xdut.gr) v(xdut.xnvg.pump_en)
 rusage all
 .endc

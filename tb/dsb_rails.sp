@@ -1,4 +1,9 @@
 * dsb_rails: the variant's bias blocks from power-up in the TX state, for the settled vnn and vgon
+* charge tolerance of the error control 1 fC, not the default 10 fC: the detector's sense nodes
+* carry a few fC (50 nA for tens of ns), and with the default the steps crossed the oscillator's
+* edges with those nodes unresolved and ngspice stopped (timestep too small at the sense isolbox);
+* this run has no tone, so the tighter tolerance costs little
+.option chgtol=1e-15
 .include spice/ind_q.spice
 .include spice/rfsw_rf.spice
 .include spice/rfsw_ref.spice

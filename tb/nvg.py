@@ -26,7 +26,7 @@ BLOCK_DECK = ROOT / "tb" / "nvg_block.sp"
 # the whole circuit; start-up and regulation for the generator alone
 RAMPS_S = (1e-6, 10e-6)
 AFTER_RAMP_S = 16e-6
-BLOCK_AFTER_RAMP_S = 70e-6
+BLOCK_AFTER_RAMP_S = 40e-6
 CHANGES = 10
 
 VNN = "v(xdut.vnn)"
@@ -38,9 +38,9 @@ COLUMNS = ("time", "v(vdd)", "v(vnn_ok)", "v(sel_tx)", "v(xdut.ready)", VNN, VGO
            "v(xdut.xnvg.pump_en)", "v(xdut.gt)", "v(xdut.gr)") + ARM_NODES
 LOGIC_VDD = 0.5
 MARGIN_TAIL_S = 300e-9
-# the generator alone: settled from 30 us after the ramp to the end (the detector's speed-up
-# capacitor settles through its 4 Mohm over the first tens of us)
-SETTLED_AFTER_RAMP_S = 30e-6
+# the generator alone: settled from 10 us after the ramp to the end (vnn is at its level about
+# 3 us after the ramp since the detector lost its speed-up capacitor)
+SETTLED_AFTER_RAMP_S = 10e-6
 DROOP_BEFORE_S = 50e-9
 DROOP_AFTER_S = 500e-9
 RECOVERY_S = 1e-6

@@ -1,4 +1,8 @@
 * nvg_block: the generator regulating alone from a supply ramp, loaded as in the top
+* charge tolerance of the error control 1 fC, not the default 10 fC: the detector's sense nodes
+* carry a few fC (50 nA for tens of ns), and with the default the steps crossed the oscillator's
+* edges with those nodes unresolved and ngspice stopped (timestep too small at the sense isolbox)
+.option chgtol=1e-15
 * tb/nvg.py runs it beside tb/nvg.sp for vnn and its ripple over whole regulation cycles, which
 * take about 10 us each and would cost the whole circuit most of its time
 .include spice/rfsw_ref.spice

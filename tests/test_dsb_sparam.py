@@ -56,3 +56,15 @@ def test_deck_text_tokens_and_includes(tmp_path):
 def test_run_fails_on_simulator_error(tmp_path):
     with pytest.raises(command_deck.DeckError, match="ngspice failed"):
         command_deck.run(tmp_path, "broken", "* broken\nR1 a 0 {undefined_value}\n.control\nop\n.endc\n.end\n")
+
+
+def test_singular_matrix_passes_only_when_stepping_completes():
+    recovered = ("rails -0.6 1.08 1.08 1.08\nWarning: singular matrix:  check node n.x1#GP\n"
+                 "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n")
+    assert command_deck.failures(recovered) == []
+    stuck = "Warning: singular matrix:  check node n.x1#GP\nNote: Starting dynamic gmin stepping\n"
+    assert command_deck.failures(stuck) == ["Warning: singular matrix:  check node n.x1#GP"]
+    # a stepping that completed for an earlier solve does not excuse a later singular matrix
+    later = "Note: Dynamic gmin stepping completed\n" + "x\n" * 5 + "Warning: singular matrix: check node a\n"
+    assert command_deck.failures(later) == ["Warning: singular matrix: check node a"]
+    assert command_deck.failures("doAnalyses: TRAN:  Timestep too small; time = 1e-06\n") != []

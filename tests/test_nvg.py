@@ -67,12 +67,12 @@ def nvg_columns():
 
 
 def block_columns():
-    """The generator alone: vnn at -0.55 V from 3 us, a sawtooth of 20 mV from 11 us to the end at
-    71 us (pump_en rising at each cycle's start)."""
-    time = np.arange(0, 71e-6, 2e-9)
+    """The generator alone: vnn at -0.55 V from 3 us, a sawtooth of 20 mV from 4 us to the end at
+    41 us (pump_en rising at each cycle's start)."""
+    time = np.arange(0, 41e-6, 2e-9)
     vdd = VDD * np.clip(time / RAMP, 0, 1)
-    phase = np.clip(time - 11e-6, 0, None) % PERIOD / PERIOD
-    cycling = time >= 11e-6
+    phase = np.clip(time - 4e-6, 0, None) % PERIOD / PERIOD
+    cycling = time >= 4e-6
     vnn = -0.55 * np.clip((time - 1e-6) / 2e-6, 0, 1) + np.where(cycling, HYSTERESIS * (phase - 0.5), 0.0)
     enable = np.where(cycling & (phase < 0.1), VDD, 0.0) + np.where(time < 3e-6, vdd, 0.0)
     return {"time": time, "v(vdd)": vdd, "v(vnn)": vnn, "v(xnvg.pump_en)": enable}
@@ -96,8 +96,8 @@ def test_block_figures():
     figures, notes = nvg.measure_block(block_columns(), RAMP)
     assert figures["vnn_v"] == pytest.approx(-0.55, abs=1e-3)
     assert figures["ripple_mv"] == pytest.approx(1e3 * HYSTERESIS, rel=0.02)
-    # rises of pump_en at 33, 35, ... 69 us in the window from 31 us (the first just before it)
-    assert "18 regulation cycles" in notes[0]
+    # rises of pump_en at 12, 14, ... 40 us in the window from 11 us
+    assert "14 regulation cycles" in notes[0]
 
 
 def test_margin_sign_and_window():
@@ -118,10 +118,10 @@ def test_margin_sign_and_window():
 def test_ripple_whole_cycles_takes_the_largest(first, second):
     columns = block_columns()
     time = columns["time"]
-    # two spikes at the same phase of the sawtooth, inside whole cycles from 13 us
-    for at, height in ((13.5e-6, first), (15.5e-6, second)):
+    # two spikes at the same phase of the sawtooth, inside whole cycles from 14 us
+    for at, height in ((14.5e-6, first), (16.5e-6, second)):
         columns["v(vnn)"] = columns["v(vnn)"] + height * ((time >= at) & (time < at + 10e-9))
-    level, peak_to_peak, cycles = nvg.ripple(columns, 12.5e-6, 18.5e-6, enable="v(xnvg.pump_en)", vnn="v(vnn)")
+    level, peak_to_peak, cycles = nvg.ripple(columns, 13.5e-6, 19.5e-6, enable="v(xnvg.pump_en)", vnn="v(vnn)")
     # spikes at a quarter cycle, 5 mV under the middle; the sawtooth 10 mV under it at its foot
     assert peak_to_peak == pytest.approx(0.04 - 0.005 + HYSTERESIS / 2, abs=1.5e-3)
     assert cycles == 2
@@ -129,7 +129,7 @@ def test_ripple_whole_cycles_takes_the_largest(first, second):
 
 def test_ripple_needs_whole_cycles():
     columns = block_columns()
-    columns["v(xnvg.pump_en)"] = np.where(columns["time"] > 33.5e-6, 0.0, columns["v(xnvg.pump_en)"])
+    columns["v(xnvg.pump_en)"] = np.where(columns["time"] > 12.5e-6, 0.0, columns["v(xnvg.pump_en)"])
     with pytest.raises(nvg.MeasureError):
         nvg.measure_block(columns, RAMP)
 
