@@ -692,9 +692,12 @@ Solver stops at the detector's sense isolbox
 
 Operating point of the AC deck at ss_1p08V_m40C
    With the rails run through at ss_1p08V_m40C (vnn -0.714 V, vgon 0.940 V), the AC deck's
-   operating point fails: gmin stepping, source stepping and the transient operating point all
-   end in NaN, starting in the tie cells. Setting vnn to -0.6 V, vgon to VDD, trapezoidal
-   integration or bench sources in place of the tie cells did not help. This is open.
+   operating point failed: gmin stepping, source stepping and ngspice's default transient
+   operating point all ended in NaN. Setting vnn to -0.6 V, vgon to VDD, trapezoidal
+   integration or bench sources in place of the tie cells did not help. Each driver alone
+   converged, any two together did not. The deck now sets ngspice's transient operating point
+   to ramp the supplies over 100 ns and run 1 us (``optran 0 1 1 1n 1u 100n``), used only where
+   the usual iterations fail; the four drivers then reach their rails in 7 s.
 
 A recovered singular matrix failed the run
    ngspice prints "singular matrix" when the first Newton solve of an operating point fails and

@@ -359,8 +359,9 @@ today's figures where the whole run gives them.
        point. The variant's configuration was never run whole, although the specification's
        check asks it of every configuration in signoff/.
      - The bench costs of W2, and ``make check`` running ``signoff run`` whole on each of the
-       three configurations, the variant on all cores but one and the other two in turn on the
-       last, so that the jobs add up to the cores.
+       three configurations one after another, each with every core to itself (the variant
+       last); run beside the other two, the variant's run left them one core and CI's
+       7,200 s ran out.
      - A clean-clone ``.ci/run``; ``make cpu``.
    * - W2
      - serious

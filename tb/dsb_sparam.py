@@ -11,9 +11,10 @@ import sparam
 ROOT = Path(__file__).resolve().parents[1]
 RAILS_DECK = ROOT / "tb" / "dsb_rails.sp"
 AC_DECK = ROOT / "tb" / "dsb_sparam.sp"
-# vnn settles within 5 us of a 1 us supply ramp; the rails are averaged over the last 2 us
-RAILS_STOP_S = 8e-6
-RAILS_FROM_S = 6e-6
+# from a 1 us supply ramp vgon reaches its level by about 12 us at ss_1p08V_m40C (0.88 V at
+# 8 us, 1.07 V at 10 us) and vnn by about 4 us elsewhere; the rails are averaged over the last 2 us
+RAILS_STOP_S = 14e-6
+RAILS_FROM_S = 12e-6
 TOLERANCE = 0.1           # of VDD, as the frame's control table
 
 

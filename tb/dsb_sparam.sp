@@ -44,6 +44,10 @@ RRX_R prx_r rx_r 50
 set wr_singlescale
 set wr_vecnames
 
+* at ss_1p08V_m40C the four drivers' operating point fails in gmin and source stepping (NaN) and
+* in ngspice's default transient operating point (2 ns); this one ramps the supplies over 100 ns
+* and runs 1 us, used only where the usual iterations fail
+optran 0 1 1 1n 1u 100n
 op
 echo "tx gt $&v(gt_t) ct 0 gr $&v(gr_t) cr 0" > sparam_levels.txt
 echo "rx gt $&v(gt_r) ct 0 gr $&v(gr_r) cr 0" >> sparam_levels.txt

@@ -185,7 +185,12 @@ def run_ramp(ramp, folder, header, netlist):
     if data.exists():
         data.unlink()
     output = command_deck.run(folder, tag, text)
-    figures, notes = measure(read_run(data))
+    # a measure that can't be taken leaves its figures out (their rows are then not measured)
+    # and the other run's figures stand
+    try:
+        figures, notes = measure(read_run(data))
+    except MeasureError as error:
+        figures, notes = {}, [f"whole circuit: no figures: {error}"]
     volts, device, pair = stress.worst(stress.read_pairs(output, expected=len(found)))
     figures["vstress_v"] = volts
     notes.append(f"largest pair {volts:.4f} V, {pair} of {device}")
@@ -195,7 +200,10 @@ def run_ramp(ramp, folder, header, netlist):
     if block.exists():
         block.unlink()
     command_deck.run(folder, f"{tag}_block", command_deck.deck_text(BLOCK_DECK, header, netlist, tokens))
-    settled, more = measure_block(read_run(block, BLOCK_COLUMNS), ramp)
+    try:
+        settled, more = measure_block(read_run(block, BLOCK_COLUMNS), ramp)
+    except MeasureError as error:
+        settled, more = {}, [f"generator alone: no vnn or ripple: {error}"]
     figures.update(settled)
     return figures, notes + more
 
@@ -218,7 +226,8 @@ def main(argv=None):
             print(f"* {ramp * 1e6:g} us ramp: {note}")
         results.append(figures)
     print("* each figure once a ramp: " + ", then ".join(f"{ramp * 1e6:g} us" for ramp in ramps))
-    for name in results[0]:
+    names = [name for name in results[0] if all(name in figures for figures in results)]
+    for name in names:
         for figures in results:
             print(f"{name} = {figures[name]:.4f}")
     return 0

@@ -214,3 +214,30 @@ def test_lowest_vgon_and_highest_vnn_either_order(deeper):
     assert figures["vnn_max_v"] == pytest.approx(-0.55 + max(first_droop + 0.015, DROOP), abs=1e-3)
     last_sag = SAG + 0.005
     assert figures["vgon_min_v"] == pytest.approx(1.18 - max(SAG + 0.015, last_sag + (0.015 if deeper else 0)), abs=1e-3)
+
+
+def test_run_ramp_keeps_the_other_runs_figures(tmp_path, monkeypatch):
+    # the whole-circuit measure fails, the generator alone and the stress still print
+    monkeypatch.setattr(nvg.command_deck, "deck_text", lambda *args, **kwargs: "deck")
+    monkeypatch.setattr(nvg.command_deck, "run", lambda *args: "output")
+    monkeypatch.setattr(nvg.stress, "probed", lambda text, path, within: (text, ["a"]))
+    monkeypatch.setattr(nvg.stress, "read_pairs", lambda output, expected: {})
+    monkeypatch.setattr(nvg.stress, "worst", lambda pairs: (1.25, "xdut.xm1", "gate-body"))
+    monkeypatch.setattr(nvg, "read_run", lambda path, names=None: block_columns())
+
+    def no_ready(columns):
+        raise nvg.MeasureError("v(xdut.ready) low at 6.070 us")
+    monkeypatch.setattr(nvg, "measure", no_ready)
+    figures, notes = nvg.run_ramp(RAMP, tmp_path, "header", "netlist")
+    assert set(figures) == {"vstress_v", "vnn_v", "ripple_mv"}
+    assert figures["vstress_v"] == 1.25
+    assert any("no figures: v(xdut.ready) low" in note for note in notes)
+
+    # and the other way round: no whole regulation cycle leaves vnn and ripple out
+    monkeypatch.setattr(nvg, "measure", lambda columns: ({"startup_us": 2.0}, ["start"]))
+    flat = block_columns()
+    flat["v(xnvg.pump_en)"] = np.zeros_like(flat["time"])
+    monkeypatch.setattr(nvg, "read_run", lambda path, names=None: flat)
+    figures, notes = nvg.run_ramp(RAMP, tmp_path, "header", "netlist")
+    assert set(figures) == {"startup_us", "vstress_v"}
+    assert any("no whole regulation cycle" in note for note in notes)

@@ -267,8 +267,8 @@ the drawing of the new blocks and the model's mode for it come later.
 
 | Block | File | What it holds |
 |---|---|---|
-| rfsw_ref | spice/rfsw_ref.spice | beta-multiplier nA reference (K = 8, 1.6 Mohm rhigh) with a start-up device held by leakage; two 50 nA PMOS outputs |
-| rfsw_nvg_det | spice/rfsw_nvg_det.spice | current comparison of a sense branch to vnn (two isolated NMOS, 4 Mohm and a 2.4 pF speed-up capacitor) against copies of ib: pump_en (-0.55 V), arm_ok and vnn_ok (-0.45 V) and lost (-0.27 V), with hysteresis |
+| rfsw_ref | spice/rfsw_ref.spice | beta-multiplier nA reference (K = 8, 1.6 Mohm rhigh) with a start-up device held by leakage and released by about 8 I once the core runs; two 50 nA PMOS outputs |
+| rfsw_nvg_det | spice/rfsw_nvg_det.spice | current comparison of a sense branch to vnn (two isolated NMOS and 4 Mohm, no speed-up capacitor) against copies of ib from short sinks (NMOS unit w=0.25u l=4u): pump_en (-0.55 V), arm_ok and vnn_ok (-0.45 V) and lost (-0.27 V), with hysteresis |
 | rfsw_nvg_osc | spice/rfsw_nvg_osc.spice | five-stage current-starved ring gated by pump_en, bursts at about 1 MHz in regulation, the fast rate while arm_ok is low or a burst has lasted 2.7 us, non-overlapping phases |
 | rfsw_nvg_pump | spice/rfsw_nvg_pump.spice | two 0.49 pF flying cap_cmim, cross-coupled PMOS and isolated NMOS switches with a body selector, C_RES an inversion NMOS of 4,000 um2 (47 pF at -0.55 V) in an isolbox whose n-well sits on VSS |
 | rfsw_nvg | spice/rfsw_nvg.spice | the three above |
@@ -391,9 +391,9 @@ the main benches (model, flow, logic, sparam, p1db, wake_tx, wake_rx, frame, idd
 corner side by side (no mismatch samples), then every bench of the dual-supply variant there
 (`make dsb`). It prints every figure and the rows missed, and fails only where a bench printed no
 figures. `make check` is the test command: it builds from source, runs the measurement tests
-with pytest and then `signoff run` whole on each configuration in signoff/: rfsw_dsb with all
-cores but one, and beside it rfsw_core and tinyrfswitch in turn on the last core, so that the
-jobs add up to the cores. Both install the Python packages they use (requirements.txt)
+with pytest and then `signoff run` whole on each configuration in signoff/, one after another
+with every core to itself (rfsw_core and tinyrfswitch first, rfsw_dsb last), so that the jobs
+never outnumber the cores. Both install the Python packages they use (requirements.txt)
 and the extractor's environment first.
 
 Outside CI: `make crossings` runs sparam, idd and wake_tx at the crossings of the
