@@ -686,8 +686,8 @@ Solver stops at the detector's sense isolbox
    and removing the bv, ik or rs of the kit's diode model (in a copy) did not cure it; without
    the isolbox the stop moved to the other sense isolbox. A charge tolerance of 1 fC
    (``chgtol=1e-15``; the default is 10 fC) or backward Euler (``maxord=1``) ran through at
-   every maximum step tried. The rails and settling runs, which have no tone, now set
-   ``chgtol=1e-15``; in the whole-circuit runs with a tone it doubled the CPU time (frame at tt
+   every maximum step tried. The rails, settling and generator-alone runs, which have no tone,
+   now set ``chgtol=1e-15``; in the whole-circuit runs with a tone it doubled the CPU time (frame at tt
    592 s for 1.56 us), so they keep the default, and a stop there is still possible.
 
 Operating point of the AC deck at ss_1p08V_m40C
@@ -704,3 +704,42 @@ A recovered singular matrix failed the run
    then completes the point by gmin stepping. The command benches failed every such run
    (sparam at ss_1p08V_125C). A singular matrix now fails a run only when no completed gmin or
    source stepping follows it within three lines (tests/test_dsb_sparam.py).
+
+Short sinks moved the regulation level
+   With the detector's NMOS unit at w=0.25u l=4u (from 1u/16u, the same W/L) the rails run's
+   vnn at tt went from -0.598 V to -0.644 V (clean-clone run of cf709c9; -0.667 V at
+   ff_1p32V_m40C and -0.767 V at ss_1p08V_m40C, under the -0.65 V of the vnn row there). The
+   hysteresis devices kept their 24 um length, so the short-channel threshold of the 4 um
+   units against them is the likely cause; not checked. The level wants trimming (the sense
+   resistor or the hysteresis length) with the corners.
+
+Generator alone finds no regulation cycle
+   With no speed-up capacitor, each burst ends below the level and vnn drifts back to the pump's
+   trip over more than 30 us, so nvg's generator-alone run (10 to 40 us after the ramp) saw 0
+   or 1 rise of pump_en and vnn and its ripple have no figure. That run's failure also voided
+   the whole-circuit figures of the same bench; tb/nvg.py now prints the figures of whichever
+   run can be measured and says why the other has none (tests/test_nvg.py).
+
+Measuring runs that stop at 13 ps
+   p1db's and stress_pd's measuring runs start from every node of the settling run and stop
+   with "timestep too small" at 12 to 13 ps, at the sequencer buffer's internal node xbt.net1
+   or at the driver input in_t, at tt and ss_1p08V_m40C (p1db) and at tt and ss_1p08V_125C
+   (stress_pd). Those nodes are not among the ones set by ``.ic``; the cause is not found.
+
+Whole-circuit benches' start
+   The wake, frame and idd benches now start their clock 1.6 us after the supply ramp (2.5 us
+   before). At tt arm_ok rises at about 1.2 us, and the wake and frame rows are met at three
+   corners. At ss_1p08V_m40C the frame's first states still find arm_ok low and the wakes'
+   envelopes do not settle. idd finds no pump burst that ends in its window at any corner,
+   because the fast rate during the detector's start takes vnn to about -0.69 V.
+
+CI's arrangement
+   Run beside the other two configurations, the variant had all cores but one and the other two
+   took turns on the last; the last CI run ran out of its 7,200 s. ``make check`` again runs
+   the three one after another with every core each, the variant last, and the variant's
+   longest benches first. The clean-clone run of cf709c9 took 4,762 s.
+
+A pending row without its separator
+   The fault's row in signoff/pending had lost the space between its key and its reason, so
+   signoff read a key that names nothing and found the fault itself unlisted (SIGNOFF FAIL in
+   the clean-clone run of cf709c9). The row is written again with its separator.

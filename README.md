@@ -241,7 +241,7 @@ minutes. signoff runs
 the benches in the order of the locked rows, so the model, logic and flow benches run last
 whatever their place in the configuration.
 
-## Dual-supply variant (second round, typical corner)
+## Dual-supply variant (third round)
 
 The cross-biased macro puts VDD of DC across its off arm's drain-body, gate-drain and
 gate-source pairs, so its devices leave the kit's 1.6 V above 3.25 dBm at ANT in TX and above
@@ -251,8 +251,10 @@ extracted core, the coils and the lead loads) and its sequencer, and biases it a
 switch of Park et al. (section 2): every channel sits at 0 V, an off gate sits at -VNN from an
 on-chip negative voltage generator, and the on gate at VGON = min(VDD, about 1.17 V) from a
 clamp. No state puts a channel at VDD, so an off device carries only VNN of DC. The variant is
-not finished: it does not yet meet its function row at typical (see below), and its corners,
-the drawing of the new blocks and the model's mode for it come later.
+not finished: it meets its function row at typical and at two other corners but not at
+ss_1p08V_m40C, its both-on margin is negative in the supply ramp, and its generator's regulation,
+its corners, the drawing of the new blocks and the model's mode for it come later (see "Whole
+run" below).
 
 ```
  clk rst_n pd sel_tx --> rfsw_seq (arm_ok, 2-flop sync) --+-- g_tx --> rfsw_gdrv --> gt: vgon | vnn
@@ -326,63 +328,65 @@ at every corner are under "Whole run".
 | Quiet supply current by block, TX / power-down (idd deck with an ammeter a block) | 0.83 / 0.79 uA in all: clamp 0.32, generator 0.26, reference 0.20, each driver 0.03, sequencer 0.004 | 0.015 uA | <= 2 uA (aim 1 uA): idd_active prints no figure (see below) |
 | The same at 125 C | 2.13 / 2.07 uA: clamp 0.96, generator 0.46, reference 0.38, sequencer 0.17 | 0.13 uA (pd) | pd <= 5 uA |
 
-In that development run (the blocks of 0fd2d6c) the frame's error came after its 21 arm changes every 20 ns: each off-going gate steps vnn up,
-the detector's speed-up capacitor passes the step to the sense branch at once, and arm_ok clears
-with vnn at -0.63 V, far below its level. The fast pump then takes vnn to -0.75 V with arm_ok
-still low, so the requested RX had not returned 416 ns after the last request. On the merged blocks the whole run below finds that state back in 106 ns, and its errors in the first states instead. The negative
-margin is in the 10 ns supply ramp, where both gates rise about 50 mV above their channels.
-idd prints no active figure because the generator's cold start leaves vnn near -0.87 V and the
-bench's two off-going gates don't bring it back to the pump's trip, so the measure finds no
-whole regulation cycle; the breakdown above leaves the pump's share out. The start-up benches
-show the same cold start: the detector's nA nodes take about 2 us to read vnn while the pump
-runs fast. These and the other open rows are in signoff/pending and "Dual-supply variant: second
-round at typical" in the design notes.
+In that development run (the blocks of 0fd2d6c) the frame's error came after its 21 arm changes
+every 20 ns: each off-going gate stepped vnn up, the detector's speed-up capacitor passed the
+step to the sense branch at once, and arm_ok cleared with vnn at -0.63 V. That capacitor is gone
+in this round; the whole run below has no mode error at tt and the RX state back 16.7 ns after
+the last request. The negative margin is in the 10 ns supply ramp, where both gates rise about
+50 mV above their channels. The open rows are in signoff/pending, and the design notes,
+"Dual-supply variant: third round, the clean-clone CI run", say what was changed and found.
 
 ### Whole run
 
-`.ci/run` in a clean clone of f96568f (the circuits and benches of this README), with an empty
-HOME, ran `signoff run -j 8` whole on signoff/rfsw_dsb.toml in 5,005 s of wall time for its
-rows; rfsw_core ended SIGNOFF OPEN before it. The variant ended SIGNOFF FAIL only on its planted
-fault, which can't be caught while its row fails on the clean design; the fault is now in
-signoff/pending, so the variant's run ends OPEN. Every figure is on the extracted core with
-every other block as transistors. "-" is a run that printed no figure; signoff/pending says why
-for each row.
+`.ci/run` in a clean clone of cf709c9 with an empty HOME ran `signoff run -j 8` whole on each
+configuration, one after another: rfsw_core and tinyrfswitch ended SIGNOFF OPEN as before, and
+the variant's rows took 3,788 s of wall time. Every figure is on the extracted core with every
+other block as transistors. "-" is a run that printed no figure; signoff/pending says why for
+each row. Commit 72ec822 then changed three benches, and the table gives their figures as they
+now stand: sparam's rails run is 14 us (was 8 us) and its AC deck has a transient operating
+point, so ss_1p08V_m40C comes from `signoff sim signoff/rfsw_dsb.toml sparam --corner
+ss_1p08V_m40C` on 72ec822; nvg and nvg_slow now print the figures of one run when the other
+can't be measured, so their figures are cf709c9's waveforms and stress output measured again
+by tb/nvg.py as it is now (that run's nvg benches printed nothing). The typical-corner table
+above is the second round's development runs, on the detector and reference before this round.
 
 | Row (bench) | tt_1p20V_27C | ss_1p08V_125C | ff_1p32V_m40C | ss_1p08V_m40C | Limit |
 |---|---|---|---|---|---|
-| IL / isolation / RL (sparam) | - | 2.93 / 31.4 / 11.2 dB | - | - | <= 3.0 / >= 18 / >= 10 dB |
-| P1dB, lower bounds (p1db) | >= 15 dBm | >= 15 dBm | >= 18 dBm | - | >= 12 dBm |
-| gain0 (p1db) | -2.393 dB | -2.837 dB | -2.654 dB | - | |
-| Stress at 12 dBm, TX and RX (p1db) | 1.548 V | 1.426 V | 1.385 V | - | <= 1.6 V |
-| Stress at 12 dBm, power-down (stress_pd) | 1.569 V | - | 1.488 V | - | <= 1.6 V |
-| Wake into TX / RX | - / - | - / - | 23.2 ns / - | - / - | <= 50 ns |
-| Mode errors / margin (frame) | 2 / -50.7 mV | 2 / -30.5 mV | 1 / -48.4 mV | 3 / -80.0 mV | 0 / >= 0 |
-| Margin, 10 mismatch samples (frame) | -9.9 to -55.6 mV | | | | >= 0 |
-| Recovery after the arm changes (frame) | 106 ns | 47 ns | | | |
+| IL / isolation / RL (sparam) | 2.49 / 29.5 / 11.6 dB | 2.93 / 30.6 / 11.2 dB | 2.69 / 30.0 / 12.2 dB | 27.45 / 49.7 / 0.67 dB | <= 3.0 / >= 18 / >= 10 dB |
+| Rails in sparam's run, vnn / vgon | -0.644 / 1.173 V | -0.621 / 1.080 V | -0.667 / 0.960 V | -0.767 / 1.080 V | |
+| P1dB, lower bounds (p1db) | - | >= 15 dBm | >= 18 dBm | - | >= 12 dBm |
+| gain0 (p1db) | - | -2.838 dB | -2.658 dB | - | |
+| Stress at 12 dBm, TX and RX (p1db) | - | 1.426 V | 1.385 V | - | <= 1.6 V |
+| Stress at 12 dBm, power-down (stress_pd) | - | - | 1.485 V | 1.482 V | <= 1.6 V |
+| Wake into TX / RX | 26.35 / 26.35 ns | 30.13 / 30.13 ns | 22.88 / 22.96 ns | - / - | <= 50 ns (aim 25 ns) |
+| Mode errors / margin (frame) | 0 / -50.65 mV | 0 / -30.47 mV | 0 / -48.41 mV | 3 / -79.95 mV | 0 / >= 0 |
+| Margin, 10 mismatch samples (frame) | -8.49 to -58.83 mV | | | | >= 0 |
+| Recovery after the arm changes (frame) | 16.7 ns | 18.1 ns | 16.0 ns | - | |
 | Idd active / power-down at 125 C (idd) | - / - | - | - | - | <= 2 / <= 5 uA |
-| Start-up to vnn_ok, 1 / 10 us ramp (nvg, nvg_slow) | 2.26 / 7.81 us | 2.22 / 7.96 us | - / 7.03 us | - / - | <= 20 us |
-| Both-on margin through start-up, 1 / 10 us ramp | -90.9 / -52.1 mV | -79.1 / -37.2 mV | - / -51.7 mV | - / - | >= 0 |
-| vnn / ripple (nvg, blocks alone) | -0.568 V / 23.3 mV | -0.555 V / 27.3 mV | - | - | -0.55 +- 0.10 V / <= 30 mV |
-| Highest vnn / vgon sag in the arm changes (nvg) | -0.420 V / 17.6 mV | -0.342 V / 10.5 mV | - | - | <= -0.45 V / <= 50 mV |
-| Largest vgon, 1 / 10 us ramp | 1.182 / 1.184 V | 1.080 / 1.080 V | - / 0.975 V | - / - | <= 1.23 V |
-| Largest device pair, start-up (nvg, nvg_slow) | 1.341 / 1.367 V | 1.204 / 1.223 V | - / 1.466 V | - / - | <= 1.6 V |
-| Driver rout up / down; largest pair (gdrv) | 331 / 151 ohm; 1.30 V | 479 / 222 ohm | 245 / 116 ohm; 1.41 V | 415 / 315 ohm | < 1 kohm; <= 1.6 V: met |
-| Reference start-up, 10 us / 50 ns ramp (ref) | | 5.89 us (worst) | | 0.83 us (worst) | <= 20 us: met |
+| Start-up to vnn_ok, 1 / 10 us ramp (nvg, nvg_slow) | 3.35 / 9.35 us | 3.60 / 9.87 us | - / - | - / - | <= 20 us |
+| Both-on margin through start-up, 1 / 10 us ramp | -90.9 / -52.0 mV | -79.5 / -37.1 mV | - / - | - / - | >= 0 |
+| vnn / ripple (nvg, generator alone) | - | - | - | - | -0.55 +- 0.10 V / <= 30 mV |
+| Highest vnn / vgon sag in the arm changes (nvg) | -0.517 V / 20.2 mV | -0.510 V / 11.3 mV | - | - | <= -0.45 V / <= 50 mV |
+| Largest vgon, 1 / 10 us ramp | 1.181 / 1.184 V | 1.080 / 1.080 V | - / - | - / - | <= 1.23 V |
+| Largest device pair, start-up (nvg, nvg_slow) | 1.421 / 1.431 V | 1.309 / 1.311 V | 1.537 V / - | 1.466 V / - | <= 1.6 V |
+| Driver rout up / down; largest pair (gdrv) | 331 / 151 ohm; 1.30 V | 479 / 222 ohm; 1.21 V | 245 / 116 ohm; 1.41 V | 415 / 315 ohm; 1.22 V | < 1 kohm; <= 1.6 V: met |
+| Reference start-up, 10 us / 50 ns ramp (ref) | 5.68 / 0.69 us | 5.98 / 0.70 us | 5.50 / 0.65 us | 4.55 / 0.81 us | <= 20 us: met |
 
-Most of the missing figures are ngspice stopping with "timestep too small" at an isolbox's
-p-well diode, in the detector's sense isolbox or in a core isolbox, at quiet moments. Every
-run of wake_tx, wake_rx, frame and idd starts with vnn set by `.ic` and the detector's sense
-node at 0 V. The detector's 2.4 pF speed-up capacitor then holds about 0.36 V more than in
-regulation and relaxes through its 4 Mohm in about 10 us, so arm_ok and ready are still low when
-the frame asks for its first states. This is our reading of the frame's waveforms at tt; no fix
-has been run. The wake benches' envelopes do not settle for the same reason.
+At ff_1p32V_m40C ready is still low and at ss_1p08V_m40C vnn_ok is still low when nvg's arm
+changes start (6.07 us), so the whole-circuit figures are missing there; nvg_slow stops with
+"timestep too small" at a core isolbox at both cold corners. The generator alone finds no whole
+regulation cycle in its 30 us window at any corner: without the speed-up capacitor each burst
+ends below the level and vnn drifts back more slowly. p1db's and stress_pd's measuring runs stop
+in their first 13 ps at two corners each, at a sequencer buffer's node. The design notes, "Dual-supply
+variant: third round, the clean-clone CI run", give the causes found and the ones not found.
 
-CPU: the variant's configuration took 5,005 s of wall time on 8 cores for its rows (at most about
-670 CPU minutes, eight cores over that time; `make cpu` was not run), against its 180 CPU-minute budget.
-The frame took about 770 CPU-s a run, against its 180 s budget, and nvg about 1,000 and nvg_slow
-about 1,300 against 240 s. `.ci/run` as a whole took 6,534 s of wall time and 727 CPU minutes, over the 30-minute aim
-and the 270 CPU-minute budget, with the three configurations one after another; `make check`
-has since run the variant beside the other two (not yet run that way).
+CPU, from the wall time of each run in that whole run (8 runs side by side on 8 cores, so about
+one core each): frame 440 to 630 s a run (budget 180 s), wake_tx and wake_rx 750 to 940 s, nvg
+670 to 890 s, nvg_slow up to about 900 s, idd 510 to 640 s (budgets 240 s), p1db 75 to 260 s,
+sparam 110 to 340 s, stress_pd 60 to 150 s, gdrv 25 to 29 s, ref 9 to 13 s. The variant's
+configuration took about 430 CPU minutes against its 180 CPU-minute budget; `make cpu` was not
+run. `.ci/run` as a whole took 4,762 s of wall time and 522 CPU minutes (aim 1,800 s, budget 270
+CPU minutes: both missed).
 
 ## Commands
 
