@@ -480,3 +480,25 @@ today's figures where the whole run gives them.
        and why.
      - One row a key, each with its figure and reason.
      - The pending list that ``.ci/run`` prints.
+
+Status after the third round, from the clean-clone ``.ci/run`` of cf709c9 (extracted core, every
+other block as transistors; the benches changed since are listed under "Whole run" in the
+README):
+
+- W1, W14: the three configurations run whole, one after another; the variant's rows took
+  3,788 s and the whole ``.ci/run`` 4,762 s (aim 1,800 s). signoff/pending holds one row a key.
+- W2: every transient bench is still over its budget (frame 440 to 630 CPU-s a run, the wakes
+  750 to 940, nvg 670 to 890); the variant took about 430 CPU minutes (budget 180).
+- W3: p1db prints its rails and gain0 at ss_1p08V_125C and ff_1p32V_m40C; at tt and
+  ss_1p08V_m40C its measuring run stops at 13 ps, so gain0 against S21 at tt has no figure.
+- W4: the benches' state comes from the circuit after a 10 ns ramp, with the reservoirs set by
+  ``.ic``; ready from the power-on reset and arm_ok.
+- W5: function_tt is met (0 mode errors, the RX state back 16.7 ns after the burst); the
+  detector lost its speed-up capacitor, which had held a wrong level for over 10 us. During one
+  change a microsecond vnn stays at or below -0.510 V at tt and ss_1p08V_125C.
+- W6, W7, W12, W13: built as in the second round; idd still prints no figure (no pump burst
+  ends in its window).
+- W8: the generator alone finds no whole regulation cycle in 30 us, so vnn's ripple has no
+  figure; open.
+- W9 to W11: open for the corners issue. At ss_1p08V_m40C the frame has 3 mode errors, the
+  wakes do not settle and sparam reads 27.45 dB of loss.
