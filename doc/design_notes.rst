@@ -699,6 +699,18 @@ Operating point of the AC deck at ss_1p08V_m40C
    to ramp the supplies over 100 ns and run 1 us (``optran 0 1 1 1n 1u 100n``), used only where
    the usual iterations fail; the four drivers then reach their rails in 7 s.
 
+   The AC from that point is not to be trusted: at ss_1p08V_m40C it reads 27.45 dB of loss and
+   0.67 dB of return loss, with TX and RX ports alike, whatever vgon (0.763 or 1.080 V), while
+   the operating point's node voltages are right (gate lines at their rails, channels and
+   p-wells at 0 V). Development runs of the AC deck alone, not committed: the transient
+   operating point without the failed Newton, gmin and source stepping before it (``optran 1
+   0 0``) gave 2.55 dB at ss_1p08V_m40C, but at ff_1p32V_m40C it gave 2.97 dB with a 1 ns
+   step and 3.22 dB with 0.1 ns against 2.66 dB from the Newton point, so it depends on its
+   own step; ``.nodeset`` of every node from it did not let Newton converge at ss_1p08V_m40C.
+   The committed deck keeps ``optran 0 1 1``: its figures at the other three corners come from
+   Newton's point, and ss_1p08V_m40C stands in signoff/pending. A DC point for four drivers at
+   the cold corner is open.
+
 A recovered singular matrix failed the run
    ngspice prints "singular matrix" when the first Newton solve of an operating point fails and
    then completes the point by gmin stepping. The command benches failed every such run
