@@ -338,22 +338,20 @@ the last request. The negative margin is in the 10 ns supply ramp, where both ga
 
 ### Whole run
 
-`.ci/run` in a clean clone of cf709c9 with an empty HOME ran `signoff run -j 8` whole on each
-configuration, one after another: rfsw_core and tinyrfswitch ended SIGNOFF OPEN as before, and
-the variant's rows took 3,788 s of wall time. Every figure is on the extracted core with every
-other block as transistors. "-" is a run that printed no figure; signoff/pending says why for
-each row. Commit 72ec822 then changed three benches, and the table gives their figures as they
-now stand: sparam's rails run is 14 us (was 8 us) and its AC deck has a transient operating
-point, so ss_1p08V_m40C comes from `signoff sim signoff/rfsw_dsb.toml sparam --corner
-ss_1p08V_m40C` on 72ec822; nvg and nvg_slow now print the figures of one run when the other
-can't be measured, so their figures are cf709c9's waveforms and stress output measured again
-by tb/nvg.py as it is now (that run's nvg benches printed nothing). The typical-corner table
-above is the second round's development runs, on the detector and reference before this round.
+`.ci/run` in a clean clone of 9ee4125 with an empty HOME ran `signoff run -j 8` whole on each
+configuration, one after another, and exited 0 after 5,262 s of wall time and 598 CPU minutes:
+rfsw_core, tinyrfswitch and rfsw_dsb each ended SIGNOFF OPEN, the variant's rows in 4,203 s.
+Every figure is on the extracted core with every other block as transistors, from that run
+unless a cell says otherwise. "-" is a run that printed no figure; signoff/pending says why for
+each row. An earlier clean-clone run of cf709c9 gave the same figures for every bench that did
+not change between the two (frame, wakes, idd, p1db, stress_pd, gdrv, ref). The
+typical-corner table above is the second round's development runs, on the detector and
+reference before this round.
 
 | Row (bench) | tt_1p20V_27C | ss_1p08V_125C | ff_1p32V_m40C | ss_1p08V_m40C | Limit |
 |---|---|---|---|---|---|
-| IL / isolation / RL (sparam) | 2.49 / 29.5 / 11.6 dB | 2.93 / 30.6 / 11.2 dB | 2.69 / 30.0 / 12.2 dB | 27.45 / 49.7 / 0.67 dB | <= 3.0 / >= 18 / >= 10 dB |
-| Rails in sparam's run, vnn / vgon | -0.644 / 1.173 V | -0.621 / 1.080 V | -0.667 / 0.960 V | -0.767 / 1.080 V | |
+| IL / isolation / RL (sparam) | 2.49 / 29.5 / 11.6 dB | 2.93 / 30.7 / 11.2 dB | 2.66 / 30.0 / 12.2 dB | 27.45 / 49.7 / 0.67 dB (not trusted: design notes) | <= 3.0 / >= 18 / >= 10 dB |
+| Rails in sparam's run, vnn / vgon | -0.627 / 1.175 V | -0.603 / 1.080 V | -0.642 / 0.973 V | -0.767 / 1.080 V | |
 | P1dB, lower bounds (p1db) | - | >= 15 dBm | >= 18 dBm | - | >= 12 dBm |
 | gain0 (p1db) | - | -2.838 dB | -2.658 dB | - | |
 | Stress at 12 dBm, TX and RX (p1db) | - | 1.426 V | 1.385 V | - | <= 1.6 V |
@@ -380,13 +378,13 @@ ends below the level and vnn drifts back more slowly. p1db's and stress_pd's mea
 in their first 13 ps at two corners each, at a sequencer buffer's node. The design notes, "Dual-supply
 variant: third round, the clean-clone CI run", give the causes found and the ones not found.
 
-CPU, from the wall time of each run in that whole run (8 runs side by side on 8 cores, so about
+CPU, from the wall time of each run in the whole run of cf709c9 (8 runs side by side on 8 cores, so about
 one core each): frame 440 to 630 s a run (budget 180 s), wake_tx and wake_rx 750 to 940 s, nvg
 670 to 890 s, nvg_slow up to about 900 s, idd 510 to 640 s (budgets 240 s), p1db 75 to 260 s,
 sparam 110 to 340 s, stress_pd 60 to 150 s, gdrv 25 to 29 s, ref 9 to 13 s. The variant's
 configuration took about 430 CPU minutes against its 180 CPU-minute budget; `make cpu` was not
-run. `.ci/run` as a whole took 4,762 s of wall time and 522 CPU minutes (aim 1,800 s, budget 270
-CPU minutes: both missed).
+run. `.ci/run` as a whole took 5,262 s of wall time and 598 CPU minutes on 9ee4125 (4,762 s and
+522 CPU minutes on cf709c9; aim 1,800 s, budget 270 CPU minutes: both missed).
 
 ## Commands
 
