@@ -748,8 +748,9 @@ Whole-circuit benches' start
 CI's arrangement
    Run beside the other two configurations, the variant had all cores but one and the other two
    took turns on the last; the last CI run ran out of its 7,200 s. ``make check`` again runs
-   the three one after another with every core each, the variant last, and the variant's
-   longest benches first. The clean-clone run of cf709c9 took 4,762 s.
+   the three one after another with every core each, the variant last. Listing the variant's
+   longest benches first in its configuration changed nothing (signoff ran them in the same order)
+   and was taken back. The clean-clone run of cf709c9 took 4,762 s.
 
 A pending row without its separator
    The fault's row in signoff/pending had lost the space between its key and its reason, so
