@@ -50,6 +50,12 @@ SOURCE_NODES = {"vsupply", "st_s", "sr_s", "st", "sr", "pant", "vnn_hold", "vgon
 # tie cells, not from the settling run's sources, and held they stop ngspice at its first step
 # at ss_1p08V_m40C
 FREE_PREFIXES = ("xbt.", "xbr.", "in_t", "in_r")
+# the RF network's nodes are left to the operating point too: every one has a DC path, and held
+# at the settling run's values, which differ by some 10 nV across its inductors, they set
+# amperes in the inductors' DC currents; released at t = 0 that rang ANT to -87 V within 80 fs
+# and stopped ngspice at 12 to 13 ps at tt_1p20V_27C (power-down, and TX)
+RF_NODES = {"ant", "tx", "rx"}
+RF_PREFIXES = ("xrf.",)
 
 
 def tone_schedule(levels, ramp_s=RAMP_S, step_s=STEP_S, keep_s=KEEP_S):
@@ -120,8 +126,8 @@ def read_raw(path):
         name, kind = fields[1].lower(), fields[2]
         if name.startswith("v(") and name.endswith(")"):
             name = name[2:-1]
-        if kind == "voltage" and "#" not in name and name not in SOURCE_NODES \
-                and not name.startswith(FREE_PREFIXES):
+        if kind == "voltage" and "#" not in name and name not in SOURCE_NODES | RF_NODES \
+                and not name.startswith(FREE_PREFIXES + RF_PREFIXES):
             nodes[name] = table[:, index]
     if not nodes:
         raise ValueError(f"{path}: no node voltages")

@@ -60,7 +60,7 @@ CASES = ROOT / "tests" / "cases"
 
 def test_read_raw_and_state_at_known():
     time, nodes = dsb_p1db.read_raw(CASES / "settle_small_raw.txt")
-    # currents, device-internal nodes and bench-source nodes are left out
+    # currents, device-internal nodes, bench-source nodes and the RF network's nodes are left out
     assert sorted(nodes) == ["gate_tx", "vnn"]
     assert time == pytest.approx([1e-6, 2e-6, 3e-6])
     # the last point not after the moment, not the next one
