@@ -48,29 +48,33 @@ set wr_vecnames
 * in ngspice's default transient operating point (2 ns); this one ramps the supplies over 100 ns
 * and runs 1 us, used only where the usual iterations fail
 optran 0 1 1 1n 1u 100n
+* each port's AC below starts with reset: a failed source stepping leaves ngspice's sources scaled
+* to zero, and the next analysis's own operating point, from gmin stepping, then solved the
+* circuit unpowered (every node at 0 V, both arms off: 27.45 dB of loss at ss_1p08V_m40C); after
+* reset each AC's operating point takes the first one's path, and the other ports' AC sources are
+* back at 0
 op
 echo "tx gt $&v(gt_t) ct 0 gr $&v(gr_t) cr 0" > sparam_levels.txt
 echo "rx gt $&v(gt_r) ct 0 gr $&v(gr_r) cr 0" >> sparam_levels.txt
 
 * port 1 (ANT)
+reset
 alter @vant_t[acmag] = 1
 alter @vant_r[acmag] = 1
 ac lin 161 20e9 40e9
 wrdata sparam_tx_ant.txt v(ant_t) v(tx_t) v(rx_t) i(vant_t) i(vtx_t) i(vrx_t)
 wrdata sparam_rx_ant.txt v(ant_r) v(tx_r) v(rx_r) i(vant_r) i(vtx_r) i(vrx_r)
-alter @vant_t[acmag] = 0
-alter @vant_r[acmag] = 0
 
 * port 2 (TX)
+reset
 alter @vtx_t[acmag] = 1
 alter @vtx_r[acmag] = 1
 ac lin 161 20e9 40e9
 wrdata sparam_tx_tx.txt v(ant_t) v(tx_t) v(rx_t) i(vant_t) i(vtx_t) i(vrx_t)
 wrdata sparam_rx_tx.txt v(ant_r) v(tx_r) v(rx_r) i(vant_r) i(vtx_r) i(vrx_r)
-alter @vtx_t[acmag] = 0
-alter @vtx_r[acmag] = 0
 
 * port 3 (RX)
+reset
 alter @vrx_t[acmag] = 1
 alter @vrx_r[acmag] = 1
 ac lin 161 20e9 40e9
