@@ -73,8 +73,10 @@ XIBY y vdd vss isolbox w=4u l=4u
 * inverter on it driving N1's gate, so the latch sees two small gates only
 XMNF vdd vcas vhl vhl sg13_lv_nmos w=4u l=0.13u
 XIBF vhl vdd vss isolbox w=5u l=5u
-* 2 pF: N1's gate charge (about 30 fC) droops vhl by 15 mV
-XCF vhl vnn cap_cmim w=36u l=36u
+* 2 pF: N1's gate charge (about 30 fC) droops vhl by 15 mV. On VSS, not vnn: on vnn, vhl's rise
+* in a 1 us supply ramp pushed its charge into vnn before the pump runs; vnn peaked at +58 mV,
+* and at +25 mV with the capacitor on VSS
+XCF vhl vss cap_cmim w=36u l=36u
 XMPD n1g y vhl vhl sg13_lv_pmos w=4u l=0.13u
 XMND n1g y vnn vnn sg13_lv_nmos w=2u l=0.13u
 
@@ -88,7 +90,10 @@ XMP2 g  vss mp   mp   sg13_lv_pmos w=12u l=0.13u ng=4
 XMN3 mp p1g vss vss sg13_lv_nmos w=4u l=0.13u ng=2
 XMN2 g  vcas mn  mn   sg13_lv_nmos w=8u l=0.13u ng=4
 XMN1 mn n1g vnn  vnn  sg13_lv_nmos w=16u l=0.13u ng=8
-XIBN2 mn vdd vss isolbox w=8u l=6u
+* N2's p-well in an n-well on vgon, not VDD: mn stays under vgon (at most vcas - Vth, about
+* 0.5 V), and vgon rises only once the pump runs; on VDD a 1 us supply ramp coupled through the
+* well into mn and the off gate while N1 was still off: the gate 109 mV over vnn at 0.7 us
+XIBN2 mn vgon vss isolbox w=8u l=6u
 * p-well at vnn: N1, the latch and the bottom bias diode; its n-well on VSS, not VDD, so
 * that a supply ramp does not couple into vnn through the well junction (VSS keeps the
 * junction reverse biased for any vnn at or below 0 V)
