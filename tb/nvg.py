@@ -23,10 +23,13 @@ ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "tb" / "nvg.sp"
 BLOCK_DECK = ROOT / "tb" / "nvg_block.sp"
 # ramp lengths, and the runs' ends after the ramp: 5 us of start-up and 10 us of arm changes for
-# the whole circuit; start-up and regulation for the generator alone
+# the whole circuit; start-up and regulation for the generator alone. The start-up burst ends
+# about 90 mV under the pump's trip, and vnn drifts back at about 2 mV/us: at tt the first
+# regulation burst comes about 50 us after the ramp and the next 22 us later, so the generator
+# alone runs 80 us for one whole cycle (40 us held none)
 RAMPS_S = (1e-6, 10e-6)
 AFTER_RAMP_S = 16e-6
-BLOCK_AFTER_RAMP_S = 40e-6
+BLOCK_AFTER_RAMP_S = 80e-6
 CHANGES = 10
 
 VNN = "v(xdut.vnn)"
@@ -38,8 +41,9 @@ COLUMNS = ("time", "v(vdd)", "v(vnn_ok)", "v(sel_tx)", "v(xdut.ready)", VNN, VGO
            "v(xdut.xnvg.pump_en)", "v(xdut.gt)", "v(xdut.gr)") + ARM_NODES
 LOGIC_VDD = 0.5
 MARGIN_TAIL_S = 300e-9
-# the generator alone: settled from 10 us after the ramp to the end (vnn is at its level about
-# 3 us after the ramp since the detector lost its speed-up capacitor)
+# the generator alone: settled from 10 us after the ramp to the end, over the whole regulation
+# cycles in it (vnn is at its level about 3 us after the ramp since the detector lost its
+# speed-up capacitor)
 SETTLED_AFTER_RAMP_S = 10e-6
 DROOP_BEFORE_S = 50e-9
 DROOP_AFTER_S = 500e-9

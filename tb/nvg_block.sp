@@ -4,7 +4,7 @@
 * edges with those nodes unresolved and ngspice stopped (timestep too small at the sense isolbox)
 .option chgtol=1e-15
 * tb/nvg.py runs it beside tb/nvg.sp for vnn and its ripple over whole regulation cycles, which
-* take about 10 us each and would cost the whole circuit most of its time
+* take about 20 us each at tt and would cost the whole circuit most of its time
 .include spice/rfsw_ref.spice
 .include spice/rfsw_nvg_det.spice
 .include spice/rfsw_nvg_osc.spice
