@@ -22,13 +22,13 @@ import wrdata
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "tb" / "nvg.sp"
 BLOCK_DECK = ROOT / "tb" / "nvg_block.sp"
-# ramp lengths, and the runs' ends after the ramp: 5 us of start-up and 10 us of arm changes for
+# ramp lengths, and the runs' ends after the ramp: 9 us of start-up and 10 us of arm changes for
 # the whole circuit; start-up and regulation for the generator alone. The start-up burst ends
 # about 90 mV under the pump's trip, and vnn drifts back at about 2 mV/us: at tt the first
 # regulation burst comes about 50 us after the ramp and the next 22 us later, so the generator
 # alone runs 80 us for one whole cycle (40 us held none)
 RAMPS_S = (1e-6, 10e-6)
-AFTER_RAMP_S = 16e-6
+AFTER_RAMP_S = 20e-6
 BLOCK_AFTER_RAMP_S = 80e-6
 CHANGES = 10
 

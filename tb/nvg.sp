@@ -17,9 +17,11 @@
 .param tramp=RAMP_S tper=100n tedge=50p
 * the clock at 10 MHz: each cycle costs the same time points at any rate, and nothing here
 * depends on the rate. Clock edges at 50 ns + k 100 ns; inputs move 20 ns after an edge.
-* start-up window 5 us after the ramp, with a TX-to-RX request 1 us after it; then one arm change
-* a microsecond for 10 us; then the clock stops and vnn regulates alone to the end
-.param treq={tramp+1u+70n} tchg={tramp+5u+70n} tquiet={tramp+15u}
+* start-up window 9 us after the ramp, with a TX-to-RX request 1 us after it; then one arm change
+* a microsecond for 10 us; then the clock stops and vnn regulates alone to the end. 9 us, not 5:
+* from a 1 us ramp ready rose between 6 and 7 us at ff_1p32V_m40C (vgon slow to its level) and
+* between 7 and 8 us at ss_1p08V_m40C (vnn slow), so a 5 us window gave no figure there
+.param treq={tramp+1u+70n} tchg={tramp+9u+70n} tquiet={tramp+19u}
 
 * supply from 0 V, nothing in the circuit set by .ic
 Vdd vdd 0 PWL(0 0 {tramp} {vdd})
