@@ -13,7 +13,11 @@
 .include spice/rfsw_por.spice
 .include spice/rfsw_dsb_top.spice
 
-* regulated levels of the reservoirs; every bench that includes this file starts regulating
-.param vnn0=-0.58 vgon0={min(vdd, 1.18)}
+* vnn's reservoir at its regulated level; every bench that includes this file starts regulating.
+* vgon is not set: with VDD at 0 V the clamp's dip sink (XMBK) drains vgon's reservoir within
+* 1 ps, and its start at 1.18 V only kicked every other node in the first femtoseconds (both arms'
+* gates 0.12 mV over their channels at 10 fs in the frame at tt); vgon starts at 0 V and the
+* clamp charges it before the clock runs
+.param vnn0=-0.58
 * nothing else by .ic: the benches start from a supply ramp, every other node at 0 V
-.ic v(xdut.vnn)={vnn0} v(xdut.vgon)={vgon0}
+.ic v(xdut.vnn)={vnn0}
