@@ -756,3 +756,87 @@ A pending row without its separator
    The fault's row in signoff/pending had lost the space between its key and its reason, so
    signoff read a key that names nothing and found the fault itself unlisted (SIGNOFF FAIL in
    the clean-clone run of cf709c9). The row is written again with its separator.
+
+Dual-supply variant: fourth round
+---------------------------------
+
+Figures below come from development runs on the extracted core, every other block as
+transistors: ``signoff sim signoff/rfsw_dsb.toml BENCH --corner NAME --samples 0`` where a line
+names a bench and corner, otherwise ngspice alone on a bench deck of the clean-clone run of
+9ee4125 with the block named changed (not committed). The whole run's figures are in the README,
+"Whole run".
+
+Measuring runs that stopped at 12 to 13 ps: cause found
+   p1db's and stress_pd's measuring runs held every node of the settling run by ``.ic``,
+   the RF network's too. Its nodes differ by some 10 nV across the coils, which are shorts in
+   the operating point, so the held point set amperes in the coils; released at t = 0 they rang
+   ANT to -87 V within 80 fs (stress_pd at tt, run to 12.4 ps with a 0.05 ps step), and ngspice
+   stopped at the node it was solving. The RF network's nodes (ANT, TX, RX and everything
+   inside rfsw_rf) are now left to the operating point; each has a DC path. p1db at tt: gain0
+   -2.393 dB against S21 at 28 GHz of -2.355 dB from the clean-clone run's sparam (0.038 dB),
+   P1dB at least 15 dBm, stress 1.548 V (gate-body of an arm device); stress_pd at tt 1.567 V;
+   p1db at ss_1p08V_m40C 1.445 V.
+
+The AC deck's loss at ss_1p08V_m40C: cause found
+   The first operating point fails Newton, gmin and source stepping there and comes from the
+   transient operating point. The failed source stepping leaves ngspice's sources scaled to
+   zero, and each AC's own operating point, which then completed by gmin stepping, solved the
+   circuit unpowered: every node at 0 V in a second ``op`` after the first, both arms off, so
+   27.45 dB of loss with TX and RX alike. The deck now resets the circuit before each port's
+   AC, so that each operating point takes the first one's path: 2.55 dB of loss, 29.4 dB of
+   isolation and 11.8 dB of return loss at ss_1p08V_m40C (sparam). The planted fault's row,
+   il_ant_tx, can now fail on the faulty copy alone.
+
+Off gates above their channels during a supply ramp
+   In nvg's 1 us ramp the least margin (-90.9 mV at tt, 0.77 us) had two parts. Before the pump
+   runs, vnn rose to +58 mV: each driver's 2 pF from vhl to vnn pushed vhl's charge into vnn as
+   vhl rose with VDD (vnn's own capacitance is only about 10 pF at 0 V). Then, with N1 still off
+   because vhl is too low to turn it on, N2's well (n-well on VDD) coupled the ramp into the off
+   gate, up to 109 mV over vnn at 0.7 us. vhl's capacitor now goes to VSS and N2's well to vgon,
+   which rises only once the pump runs: nvg at tt gave -23.5 mV, and startup at 3.06 us. The
+   60 fF on N1's gate (next entry) keeps the off gate at vnn; what remains is vnn itself, about
+   +25 mV at 0.53 us: -22.0 mV at tt in the whole run of 02c9563. The attempts and why the row is
+   out of reach in this circuit are in "Both-arms-on margin through start-up: recorded
+   attempts".
+
+The frame's margin in its 10 ns ramp
+   The frame at tt gave -50.65 mV at 6.8 ns: the off gates rose to +80 mV with vnn already at
+   -0.57 V, by the same couplings. With the two driver changes above, -0.12 mV, at 10 fs: the
+   bench set vgon to 1.18 V by ``.ic`` with VDD at 0 V, the clamp's dip sink drains it within
+   1 ps, and that start kicked every arm node by a fraction of a millivolt. vgon is no longer
+   set (the benches that include tb/dsb_blocks.inc); then the ramp gave -2.67 mV at 7.5 ns,
+   while N1's gate was still too low to hold the off gates at vnn. A 60 fF capacitor from VDD to
+   N1's gate now lifts it with VDD: the least is -0.0003 mV at 1.4 ps, from vnn's own ``.ic``
+   start, and the margin is positive from 10 ps on (+14 mV after 0.5 ns at tt, +23.5 mV at
+   ff_1p32V_m40C). The bench printed the margin to 0.01 mV, so that figure read -0.00 and
+   signoff took it as met; it now prints to 0.1 uV and the rows bbm and bbm_mismatch stay open
+   at -0.0003 mV. The capacitor's cost showed in the whole run of commit 02c9563: it puts about
+   0.05 pC more into vnn at each arm change, vnn peaked at -0.336 V after the frame's run of arm
+   changes at ss_1p08V_125C (-0.354 V before), over the table's -0.35 V, and the frame counted
+   a mode error there and in one mismatch sample at tt. Taking it out again was tried but not
+   run whole, so the capacitor stays and the trade is open. From a consistent
+   operating point at t = 0 instead of ``uic`` the margin at tt is 306 mV, set in the run of arm
+   changes, but that operating point fails at ss_1p08V_m40C (gmin, source stepping and the
+   transient operating point), so the bench keeps ``uic``.
+
+Regulation cycles and the ripple
+   Run 150 us from its ramp at tt, the generator alone regulates with a period of 22 us; vnn
+   from -0.582 to -0.547 V, 35.4 mV peak to peak, -0.564 V on average. The first regulation
+   burst comes only about 50 us after the ramp, because the start-up burst ends about 95 mV
+   under the pump's trip (-0.642 V); the bench's 40 us window held no whole cycle. It now runs
+   80 us. Each burst starts at about -0.547 V and ends at about -0.58 V: a gap of about 30 mV,
+   which neither the hysteresis devices at the sinks' width (w=0.25u l=40u: 35.3 mV; l=80u:
+   34.5 mV) nor twice the current in the pump_en comparator (32.2 mV, the bursts 2.2 us long
+   instead of 2.7 us) close. The ripple row stays open with its figure; the cause of the gap is
+   not found.
+
+Start-up window of nvg
+   From a 1 us ramp ready rose between 6 and 7 us at ff_1p32V_m40C, where vgon reaches only
+   0.95 V and slowly, and vnn_ok and ready between 7 and 8 us at ss_1p08V_m40C, where the
+   detector's levels sit about 0.2 V lower (W9). The bench's arm changes began at 6.07 us, so
+   those corners printed no whole-circuit figure. They now begin 9 us after the ramp.
+
+The cold corner's frame and wakes
+   At ss_1p08V_m40C the frame's first states find arm_ok low up to 2.5 us, with vnn at -0.70 V
+   and still falling: the detector's levels there are lower (sparam's rails settle at
+   -0.767 V), not its start slow. That is W9, the corners issue's.

@@ -74,9 +74,9 @@ Figures from the 1 us ramp at tt_1p20V_27C. "Ramp deck" is the nvg bench's deck 
        in the ramp (ramp deck)
      - -22.0
      - +26
-     - the off gate follows vnn, and vnn's own rise is the limit; in the frame's 10 ns ramp
-       (vnn already at -0.58 V) it kept both gates under their channels from 10 ps on. Not
-       kept: it puts about 0.05 pC more into vnn at each arm change (gdrv at tt: 0.17 against
-       0.12 pC as the gate rises), and in the frame's run of arm changes vnn then peaked at
-       -0.336 V at ss_1p08V_125C, over the -0.35 V that the state table asks (one mode error;
-       whole run of commit 02c9563)
+     - kept: the off gate follows vnn, and vnn's own rise is the limit. In the frame's 10 ns
+       ramp (vnn already at -0.58 V) it keeps both gates under their channels from 10 ps on.
+       Its cost: about 0.05 pC more into vnn at each arm change (gdrv at tt: 0.17 against
+       0.12 pC as the gate rises), so that after the frame's run of arm changes vnn peaked at
+       -0.336 V at ss_1p08V_125C, over the -0.35 V that the state table asks (one mode error,
+       whole run of commit 02c9563); that trade is open

@@ -79,6 +79,12 @@ XIBF vhl vdd vss isolbox w=5u l=5u
 XCF vhl vss cap_cmim w=36u l=36u
 XMPD n1g y vhl vhl sg13_lv_pmos w=4u l=0.13u
 XMND n1g y vnn vnn sg13_lv_nmos w=2u l=0.13u
+* 60 fF from VDD: while VDD ramps, vhl (a follower of vcas) is too low to turn N1 on, and the
+* off gates floated up over their channels although vnn was at -0.57 V (frame at tt, 10 ns
+* ramp: 2.7 mV at 7.5 ns). The capacitor, about twice N1's gate, lifts n1g with VDD, so that
+* N1 holds the gate at vnn early in the ramp (the same frame: the margin positive from 10 ps on).
+* Once up, XMPD clamps n1g at vhl or XMND holds it at vnn, so it adds only load
+XCKN vdd n1g cap_cmim w=6.3u l=6.3u
 
 * output: pull-up P1 from vgon, cascode P2 at VSS; pull-down N1 to vnn, cascode N2 at vcas
 * sized for under 1 kohm each way at ss, -40 C, vnn = -0.45 V

@@ -171,7 +171,9 @@ def main(argv=None):
     for line in lines:
         print(f"* {line}")
     print(f"mode_errors = {errors}")
-    print(f"margin_mv = {margin_mv:.2f}")
+    # to 0.1 uV: the margin can sit a fraction of a microvolt under 0 mV in the first
+    # picoseconds of the bench's start, and to 0.01 mV that printed as -0.00, which reads as met
+    print(f"margin_mv = {margin_mv:.4f}")
     if recovered is not None:
         print(f"recovery_ns = {recovered * 1e9:.1f}")
     return 0

@@ -221,7 +221,7 @@ def test_command_line(tmp_path):
     result = run(write(tmp_path / "frame.data", frame_columns()))
     assert result.returncode == 0, result.stderr
     assert "mode_errors = 0" in result.stdout
-    assert "margin_mv = 550.00" in result.stdout
+    assert "margin_mv = 550.0000" in result.stdout
     figures = dict(line.split(" = ") for line in result.stdout.splitlines() if " = " in line)
     assert float(figures["recovery_ns"]) == pytest.approx(119.8, abs=0.25)
 
