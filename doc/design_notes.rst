@@ -840,3 +840,18 @@ The cold corner's frame and wakes
    At ss_1p08V_m40C the frame's first states find arm_ok low up to 2.5 us, with vnn at -0.70 V
    and still falling: the detector's levels there are lower (sparam's rails settle at
    -0.767 V), not its start slow. That is W9, the corners issue's.
+
+New solver stops in the whole run
+   The whole run of 02c9563 stopped with "timestep too small" at the deep n-well diode of a core
+   isolbox (xrf.xcore.x_1) in wake_tx at ff_1p32V_m40C (0.94 us) and ss_1p08V_m40C (1.57 us),
+   wake_rx at tt_1p20V_27C (0.35 us), nvg at ff_1p32V_m40C (19.7 us) and nvg_slow at
+   ff_1p32V_m40C (5.5 us); the third round's run had such a stop only in nvg_slow. stress_pd at
+   ss_1p08V_125C, whose measuring run stopped at 12 ps before, now stops at 1.07 ns, with the
+   trouble node moving between in_t and the reference's vbn; gear integration, reltol 1e-4,
+   rshunt 1e12 and itl4 200 did not move it (development runs of that deck). Not found.
+
+The planted fault is still not counted
+   With sparam's loss right at ss_1p08V_m40C, il_ant_tx passes at every corner on the clean
+   design. On the faulty copy the rails run finds vnn_ok low (vnn +0.064 V at tt) and sparam
+   exits without figures; signoff counts a fault caught only when a row goes from pass to fail,
+   and a row without a value is neither. The fault stays in signoff/pending.

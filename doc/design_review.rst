@@ -502,3 +502,32 @@ README):
   figure; open.
 - W9 to W11: open for the corners issue. At ss_1p08V_m40C the frame has 3 mode errors, the
   wakes do not settle and sparam reads 27.45 dB of loss.
+
+Status after the fourth round, from the whole run of the variant at commit 02c9563 (``signoff
+run -j 8 signoff/rfsw_dsb.toml``, extracted core, every other block as transistors; README,
+"Whole run"):
+
+- W1, W14: unchanged; signoff/pending rewritten from that run, one row a key.
+- W2: still over budget: frame 370 to 610 s a run, the wakes 760 to 890 s, nvg 620 to 1,060 s,
+  nvg_slow up to 1,300 s (its generator-alone run is now 80 us long, for a whole regulation
+  cycle); the variant about 390 CPU minutes (budget 180).
+- W3: met at tt: p1db's measuring runs no longer stop (the RF network's nodes are left to the
+  operating point), gain0 -2.393 dB against S21 -2.355 dB at 28 GHz (0.038 dB); stress 1.548 V
+  in TX and RX, stress_pd 1.567 V, both within 1.6 V and over the 1.45 V aim. stress_pd has no
+  figure at ss_1p08V_125C (ngspice stops at 1.07 ns).
+- W4: the benches' vgon is no longer set by ``.ic`` (the clamp drained it within 1 ps); vnn still
+  starts at -0.58 V in the whole-circuit benches.
+- W5: function_tt met; function misses at ss_1p08V_125C by one mode error (vnn -0.336 V after
+  the frame's run of arm changes, with the 60 fF on N1's gate) and at ss_1p08V_m40C (W9).
+- W6: the drivers' vhl capacitor on VSS and N2's well on vgon: startup_margin -22.0 mV at tt
+  (-90.9 before), -14.0 mV from the 10 us ramp; out of reach in this circuit after six recorded
+  attempts ("Both-arms-on margin through start-up: recorded attempts").
+- W7, W12: built; gdrv met at every corner.
+- W8: the generator alone now prints its figures at tt and ss_1p08V_125C: ripple 35.3 and
+  27.5 mV, vnn -0.564 and -0.560 V; the ripple row misses at tt after three recorded attempts.
+- W13: idd still prints no figure (the start-up burst takes vnn 0.1 V under the trip, and no
+  burst ends in the window).
+- The planted fault: il_ant_tx now passes at every corner (sparam at ss_1p08V_m40C 2.56 dB, the
+  AC deck's operating point mended), but on the faulty copy sparam prints no figure, which
+  signoff does not count as a catch; open.
+- W9 to W11: open for the corners issue.

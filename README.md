@@ -241,7 +241,7 @@ minutes. signoff runs
 the benches in the order of the locked rows, so the model, logic and flow benches run last
 whatever their place in the configuration.
 
-## Dual-supply variant (third round)
+## Dual-supply variant (fourth round)
 
 The cross-biased macro puts VDD of DC across its off arm's drain-body, gate-drain and
 gate-source pairs, so its devices leave the kit's 1.6 V above 3.25 dBm at ANT in TX and above
@@ -251,8 +251,8 @@ extracted core, the coils and the lead loads) and its sequencer, and biases it a
 switch of Park et al. (section 2): every channel sits at 0 V, an off gate sits at -VNN from an
 on-chip negative voltage generator, and the on gate at VGON = min(VDD, about 1.17 V) from a
 clamp. No state puts a channel at VDD, so an off device carries only VNN of DC. The variant is
-not finished: it meets its function row at typical and at two other corners but not at
-ss_1p08V_m40C, its both-on margin is negative in the supply ramp, and its generator's regulation,
+not finished: it meets its function row at typical and at ff_1p32V_m40C but not at
+ss_1p08V_125C or ss_1p08V_m40C, its both-on margin is negative in the supply ramp, and its generator's regulation,
 its corners, the drawing of the new blocks and the model's mode for it come later (see "Whole
 run" below).
 
@@ -330,61 +330,62 @@ at every corner are under "Whole run".
 
 In that development run (the blocks of 0fd2d6c) the frame's error came after its 21 arm changes
 every 20 ns: each off-going gate stepped vnn up, the detector's speed-up capacitor passed the
-step to the sense branch at once, and arm_ok cleared with vnn at -0.63 V. That capacitor is gone
-in this round; the whole run below has no mode error at tt and the RX state back 16.7 ns after
-the last request. The negative margin is in the 10 ns supply ramp, where both gates rise about
-50 mV above their channels. The open rows are in signoff/pending, and the design notes,
-"Dual-supply variant: third round, the clean-clone CI run", say what was changed and found.
+step to the sense branch at once, and arm_ok cleared with vnn at -0.63 V. That capacitor went
+in the third round; the whole run below has no mode error at tt and the RX state back 16.8 ns
+after the last request. The open rows are in signoff/pending, and the design notes,
+"Dual-supply variant: third round, the clean-clone CI run" and "Dual-supply variant: fourth
+round", say what was changed and found.
 
 ### Whole run
 
-`.ci/run` in a clean clone of 9ee4125 with an empty HOME ran `signoff run -j 8` whole on each
-configuration, one after another, and exited 0 after 5,262 s of wall time and 598 CPU minutes:
-rfsw_core, tinyrfswitch and rfsw_dsb each ended SIGNOFF OPEN, the variant's rows in 4,203 s.
-Every figure is on the extracted core with every other block as transistors, from that run
-unless a cell says otherwise. "-" is a run that printed no figure; signoff/pending says why for
-each row. An earlier clean-clone run of cf709c9 gave the same figures for every bench that did
-not change between the two (frame, wakes, idd, p1db, stress_pd, gdrv, ref). The
-typical-corner table above is the second round's development runs, on the detector and
-reference before this round.
+`signoff run -j 8 signoff/rfsw_dsb.toml` in the working tree at commit 02c9563 (the fourth
+round's circuits and benches; the commits after it change the frame bench's printed precision
+of margin_mv, pending and the docs) ran the variant whole in 3,496 s: SIGNOFF FAIL only because
+signoff/pending still listed the third round's rows; it was rewritten from this run. Every
+figure is on the extracted core with every other block as transistors. "-" is a run that printed
+no figure; signoff/pending says why for each row.
 
 | Row (bench) | tt_1p20V_27C | ss_1p08V_125C | ff_1p32V_m40C | ss_1p08V_m40C | Limit |
 |---|---|---|---|---|---|
-| IL / isolation / RL (sparam) | 2.49 / 29.5 / 11.6 dB | 2.93 / 30.7 / 11.2 dB | 2.66 / 30.0 / 12.2 dB | 27.45 / 49.7 / 0.67 dB (not trusted: design notes) | <= 3.0 / >= 18 / >= 10 dB |
-| Rails in sparam's run, vnn / vgon | -0.627 / 1.175 V | -0.603 / 1.080 V | -0.642 / 0.973 V | -0.767 / 1.080 V | |
-| P1dB, lower bounds (p1db) | - | >= 15 dBm | >= 18 dBm | - | >= 12 dBm |
-| gain0 (p1db) | - | -2.838 dB | -2.658 dB | - | |
-| Stress at 12 dBm, TX and RX (p1db) | - | 1.426 V | 1.385 V | - | <= 1.6 V |
-| Stress at 12 dBm, power-down (stress_pd) | - | - | 1.485 V | 1.482 V | <= 1.6 V |
-| Wake into TX / RX | 26.35 / 26.35 ns | 30.13 / 30.13 ns | 22.88 / 22.96 ns | - / - | <= 50 ns (aim 25 ns) |
-| Mode errors / margin (frame) | 0 / -50.65 mV | 0 / -30.47 mV | 0 / -48.41 mV | 3 / -79.95 mV | 0 / >= 0 |
-| Margin, 10 mismatch samples (frame) | -8.49 to -58.83 mV | | | | >= 0 |
-| Recovery after the arm changes (frame) | 16.7 ns | 18.1 ns | 16.0 ns | - | |
+| IL / isolation / RL (sparam) | 2.49 / 29.6 / 11.6 dB | 2.93 / 30.7 / 11.2 dB | 2.66 / 30.0 / 12.2 dB | 2.56 / 29.3 / 11.8 dB | <= 3.0 / >= 18 / >= 10 dB: met |
+| Cross-biased macro, IL / isolation / RL at tt | 2.37 / 27.1 / 12.2 dB | | | | |
+| Rails in sparam's run, vnn / vgon | -0.619 / 1.175 V | -0.603 / 1.080 V | -0.646 / 0.973 V | -0.776 / 1.080 V | |
+| P1dB, lower bounds (p1db) | >= 15 dBm | >= 15 dBm | >= 18 dBm | >= 15 dBm | >= 12 dBm: met |
+| gain0 (p1db) / S21 at 28 GHz (sparam, tt, clean-clone run of 9ee4125) | -2.393 / -2.355 dB | -2.837 dB | -2.659 dB | -2.442 dB | within 0.05 dB: met at tt |
+| Rails in p1db's kept window, vnn / vgon | -0.559 / 1.172 V | -0.555 / 1.080 V | -0.550 / 0.946 V | -0.556 / 1.080 V | |
+| Stress at 12 dBm, TX and RX (p1db) | 1.548 V | 1.427 V | 1.385 V | 1.445 V | <= 1.6 V: met (aim 1.45 V) |
+| Stress at 12 dBm, power-down (stress_pd) | 1.567 V | - | 1.485 V | 1.484 V | <= 1.6 V |
+| Wake into TX / RX | 26.33 / - ns | 30.14 / 30.14 ns | - / 22.88 ns | - / - | <= 50 ns (aim 25 ns) |
+| Mode errors / margin (frame) | 0 / -0.0003 mV | 1 / -0.0003 mV | 0 / -0.0003 mV | 3 / -0.0001 mV | 0 / >= 0 |
+| Margin, 10 mismatch samples (frame) | -0.0003 mV each (1 mode error in one) | | | | >= 0 |
+| Recovery after the arm changes (frame) | 16.8 ns | - | 16.0 ns | - | |
 | Idd active / power-down at 125 C (idd) | - / - | - | - | - | <= 2 / <= 5 uA |
-| Start-up to vnn_ok, 1 / 10 us ramp (nvg, nvg_slow) | 3.35 / 9.35 us | 3.60 / 9.87 us | - / - | - / - | <= 20 us |
-| Both-on margin through start-up, 1 / 10 us ramp | -90.9 / -52.0 mV | -79.5 / -37.1 mV | - / - | - / - | >= 0 |
-| vnn / ripple (nvg, generator alone) | - | - | - | - | -0.55 +- 0.10 V / <= 30 mV |
-| Highest vnn / vgon sag in the arm changes (nvg) | -0.517 V / 20.2 mV | -0.510 V / 11.3 mV | - | - | <= -0.45 V / <= 50 mV |
-| Largest vgon, 1 / 10 us ramp | 1.181 / 1.184 V | 1.080 / 1.080 V | - / - | - / - | <= 1.23 V |
-| Largest device pair, start-up (nvg, nvg_slow) | 1.421 / 1.431 V | 1.309 / 1.311 V | 1.537 V / - | 1.466 V / - | <= 1.6 V |
-| Driver rout up / down; largest pair (gdrv) | 331 / 151 ohm; 1.30 V | 479 / 222 ohm; 1.21 V | 245 / 116 ohm; 1.41 V | 415 / 315 ohm; 1.22 V | < 1 kohm; <= 1.6 V: met |
-| Reference start-up, 10 us / 50 ns ramp (ref) | 5.68 / 0.69 us | 5.98 / 0.70 us | 5.50 / 0.65 us | 4.55 / 0.81 us | <= 20 us: met |
+| Start-up to vnn_ok, 1 / 10 us ramp (nvg, nvg_slow) | 3.06 / 8.97 us | 3.24 / 9.42 us | - / - | 6.71 / 13.50 us | <= 20 us: met (aim 5 us) |
+| Both-on margin through start-up, 1 / 10 us ramp | -22.0 / -14.0 mV | -17.4 / -11.2 mV | - / - | -31.2 / -18.8 mV | >= 0 |
+| vnn / ripple (nvg, generator alone) | -0.564 V / 35.3 mV | -0.560 V / 27.5 mV | - | - | -0.55 +- 0.10 V / <= 30 mV |
+| Highest vnn / vgon sag in the arm changes (nvg) | -0.512 V / 18.1 mV | -0.508 V / 11.2 mV | - | -0.619 V / 5.7 mV | <= -0.45 V / <= 50 mV |
+| Largest vgon, 1 / 10 us ramp | 1.182 / 1.184 V | 1.080 / 1.080 V | - / - | 1.080 / 1.080 V | <= 1.23 V |
+| Largest device pair, start-up (nvg, nvg_slow) | 1.413 / 1.410 V | 1.297 / 1.303 V | - / - | 1.477 / 1.468 V | <= 1.6 V |
+| Driver rout up / down; largest pair (gdrv) | 331 / 152 ohm; 1.30 V | 479 / 224 ohm | 245 / 117 ohm; 1.41 V | 416 / 323 ohm | < 1 kohm; <= 1.6 V: met |
+| Reference start-up, slowest of the four corners (ref) | 5.98 us from a 10 us ramp (ss_1p08V_125C), 0.81 us from a 50 ns ramp (ss_1p08V_m40C) | | | | <= 20 us: met |
 
-At ff_1p32V_m40C ready is still low and at ss_1p08V_m40C vnn_ok is still low when nvg's arm
-changes start (6.07 us), so the whole-circuit figures are missing there; nvg_slow stops with
-"timestep too small" at a core isolbox at both cold corners. The generator alone finds no whole
-regulation cycle in its 30 us window at any corner: without the speed-up capacitor each burst
-ends below the level and vnn drifts back more slowly. p1db's and stress_pd's measuring runs stop
-in their first 13 ps at two corners each, at a sequencer buffer's node. The design notes, "Dual-supply
-variant: third round, the clean-clone CI run", give the causes found and the ones not found.
+The p1db and stress_pd runs that stopped in their first 13 ps, and sparam's 27.45 dB at
+ss_1p08V_m40C, had causes in the benches (design notes, "Dual-supply variant: fourth round").
+New in this run, ngspice stops with "timestep too small" at the deep n-well diode of a core
+isolbox in wake_tx (ff_1p32V_m40C, ss_1p08V_m40C), wake_rx (tt_1p20V_27C), nvg and nvg_slow
+(ff_1p32V_m40C); the cause is not found. The frame's margin is a fraction of a microvolt under
+0 mV in the first picoseconds of its start from vnn set by ``.ic`` and positive after 10 ps; its
+error at ss_1p08V_125C comes from the 60 fF on each driver's N1 gate (vnn over the table's
+-0.35 V after the run of arm changes). At ss_1p08V_m40C the detector's levels sit about 0.2 V
+low (W9), so the frame and the wakes find arm_ok low and the generator alone finds no regulation
+burst in its window.
 
-CPU, from the wall time of each run in the whole run of cf709c9 (8 runs side by side on 8 cores, so about
-one core each): frame 440 to 630 s a run (budget 180 s), wake_tx and wake_rx 750 to 940 s, nvg
-670 to 890 s, nvg_slow up to about 900 s, idd 510 to 640 s (budgets 240 s), p1db 75 to 260 s,
-sparam 110 to 340 s, stress_pd 60 to 150 s, gdrv 25 to 29 s, ref 9 to 13 s. The variant's
-configuration took about 430 CPU minutes against its 180 CPU-minute budget; `make cpu` was not
-run. `.ci/run` as a whole took 5,262 s of wall time and 598 CPU minutes on 9ee4125 (4,762 s and
-522 CPU minutes on cf709c9; aim 1,800 s, budget 270 CPU minutes: both missed).
+CPU, from the wall time of each run in that whole run (8 runs side by side on 8 cores, so
+about one core each): frame 370 to 610 s a run (budget 180 s), wake_tx and wake_rx 760 to 890 s
+where they ran through, nvg 620 to 1,060 s, nvg_slow 1,060 to 1,300 s, idd 430 to 520 s (budgets
+240 s), p1db 180 to 270 s, sparam 140 to 230 s, stress_pd 50 to 130 s, gdrv 19 to 23 s, ref 6 to
+7 s; about 390 CPU minutes in all against the variant's 180 CPU-minute budget. `make cpu` was not
+run. The clean-clone `.ci/run` of this round is under "Commands" below.
 
 ## Commands
 
