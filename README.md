@@ -385,7 +385,11 @@ about one core each): frame 370 to 610 s a run (budget 180 s), wake_tx and wake_
 where they ran through, nvg 620 to 1,060 s, nvg_slow 1,060 to 1,300 s, idd 430 to 520 s (budgets
 240 s), p1db 180 to 270 s, sparam 140 to 230 s, stress_pd 50 to 130 s, gdrv 19 to 23 s, ref 6 to
 7 s; about 390 CPU minutes in all against the variant's 180 CPU-minute budget. `make cpu` was not
-run. The clean-clone `.ci/run` of this round is under "Commands" below.
+run. `.ci/run` in a clean clone of 830922e (the same circuits and benches, and the frame's finer
+print) with an empty HOME exited 0 after 5,473 s of wall time and 602.7 CPU minutes (aim
+1,800 s, budget 270 CPU minutes: both missed): rfsw_core, tinyrfswitch and rfsw_dsb each ended
+SIGNOFF OPEN, the variant's rows in 4,558 s, every figure the same as in the run of 02c9563
+except bbm and bbm_mismatch, now printed as -0.0003 mV.
 
 ## Commands
 
