@@ -83,7 +83,9 @@ XMND n1g y vnn vnn sg13_lv_nmos w=2u l=0.13u
 * off gates floated up over their channels although vnn was at -0.57 V (frame at tt, 10 ns
 * ramp: 2.7 mV at 7.5 ns). The capacitor, about twice N1's gate, lifts n1g with VDD, so that
 * N1 holds the gate at vnn early in the ramp (the same frame: the margin positive from 10 ps on).
-* Once up, XMPD clamps n1g at vhl or XMND holds it at vnn, so it adds only load
+* Once up, XMPD clamps n1g at vhl or XMND holds it at vnn. Its cost: each turn-on dumps its
+* charge into vnn, about 0.05 pC more a change, and after the frame's run of arm changes every
+* 20 ns vnn ends at -0.336 V at ss_1p08V_125C, over the table's -0.35 V (an open trade)
 XCKN vdd n1g cap_cmim w=6.3u l=6.3u
 
 * output: pull-up P1 from vgon, cascode P2 at VSS; pull-down N1 to vnn, cascode N2 at vcas
