@@ -100,7 +100,8 @@ The pins are those of rfsw_top, the core with its coils and its sequencer.
    * - rst_n
      - input
      - CMOS, active low
-     - asynchronous reset; turns both arms off at once and restarts the dead-time count
+     - asynchronous reset; turns both arms off at once and restarts the dead-time count. Must
+       be held low while VDD ramps up; without it the sequencer can power up with both arms on
    * - pd
      - input
      - CMOS, active high, synchronous to clk
@@ -112,8 +113,8 @@ The pins are those of rfsw_top, the core with its coils and its sequencer.
    * - idle
      - output
      - CMOS
-     - high in power-down once the dead time has run; the clock may be stopped only while it
-       is high
+     - rises in power-down at the clock edge that ends the dead count, which for N_DEAD = 1 is
+       the edge that turns the last arm off; the clock may be stopped only while it is high
    * - vdd
      - supply
      - 1.08 to 1.32 V
@@ -165,10 +166,12 @@ The sequencer samples pd and sel_tx at each rising edge of clk, which runs at 10
 that is no longer requested turns off at that edge. The requested arm turns on only after both
 arms have been off for one full clock period (N_DEAD = 1), so that the two arms are never on
 together. A change from TX to RX or back therefore takes two edges, and a wake from power-down
-takes one, so every request is served at the first or the second edge after it. The wake-up
-time in the table below runs from the falling edge of pd, in the worst case that the sequencer
-allows (power-down held for one cycle after the other arm was on, pd falling 0.2 ns after a
-clock edge), to the moment the 28 GHz transmission is within 0.2 dB of its final value.
+takes one, so every request is served at the first or the second edge after it. After rst_n
+rises, the first turn-on comes at the third clock edge, so the wake-up time holds for a wake by
+pd only: arm_ok, tied high in this macro, reaches the logic through two flops that rst_n clears.
+The wake-up time in the table below runs from the falling edge of pd, in the worst case that the
+sequencer allows (power-down held for one cycle after the other arm was on, pd falling 0.2 ns
+after a clock edge), to the moment the 28 GHz transmission is within 0.2 dB of its final value.
 
 The clock may be stopped in power-down only while idle is high, and it must run again at least
 one period before pd falls. The sequencer acts only at clock edges, so a wake with the clock
@@ -232,6 +235,13 @@ sources are:
    signoff/) in a clean clone of commit 034af38 on 2026-12-23. signoff labels the rows of
    signoff/tinyrfswitch.toml "on the schematic" because the kit cells and the sequencer have no
    layout, but rfsw_core in them is the extracted core.
+
+[idd, flow]
+   The static-current and slack rows: ``signoff sim signoff/tinyrfswitch.toml idd --corner C
+   --samples 0 --at temp=125`` at each corner for power-down, the same command without ``--at``
+   at tt_1p20V_27C for the active row, and ``signoff sim signoff/tinyrfswitch.toml flow
+   --samples 0``, at commit 44bd93b on 2026-12-24: the shipped sequencer, with its arm_ok
+   synchroniser, and the extracted core.
 
 [sheet]
    ``make touchstone`` and ``make plots`` at commit 3438a9c on 2026-12-23 (sparam at each
@@ -335,17 +345,17 @@ sources are:
    * - Static supply current, active
      - TX state, clock stopped, tt_1p20V_27C only
      -
-     - 0.015
+     - 0.016
      -
      - uA
-     - [CI], limit 2
+     - [idd, flow], limit 2
    * - Static supply current, power-down
      - clock stopped, 125 C at each corner's supply and process
-     - 0.021 (ss, 1.08 V)
-     - 0.13
-     - 0.72 (ff, 1.32 V)
+     - 0.027 (ss, 1.08 V)
+     - 0.17
+     - 0.93 (ff, 1.32 V)
      - uA
-     - [CI], limit 5
+     - [idd, flow], limit 5
    * - Model: 28 GHz insertion loss against the transistors
      - magnitude of the difference, TX and RX states
      - 0.0000 (ff_1p32V_m40C)
@@ -354,7 +364,7 @@ sources are:
      - dB
      - [CI], limit 0.3; model against the extracted core
    * - Model: IIP3, ANT to TX
-     - 28 GHz, two-tone run of the model
+     - 28 GHz, two-tone run of the model; from AM-AM alone, not a figure of the macro
      - 30.5 (ss_1p08V_125C)
      - 36.2
      - 40.9 (ff_1p32V_m40C)
@@ -369,18 +379,18 @@ sources are:
      - [CI]; model
    * - Sequencer setup slack
      - routed, worst of the kit's slow and fast Liberty, 5% derate
-     - 7.33 (slow)
+     - 7.32 (slow)
      -
      -
      - ns
-     - [CI], limit 0; routed gate netlist
+     - [idd, flow], limit 0; routed gate netlist
    * - Sequencer hold slack
      - routed, worst of the kit's slow and fast Liberty, 5% derate
-     - 0.12 (fast)
+     - 0.028 (fast)
      -
      -
      - ns
-     - [CI], limit 0; routed gate netlist
+     - [idd, flow], limit 0; routed gate netlist
 
 The compression bench stops at the first level where ngspice stops with "timestep too small"
 (18 dBm at tt and at both ss corners, 21 dBm at ff_1p32V_m40C), so the 1 dB compression point
@@ -460,10 +470,11 @@ extracted core at the corner in hand, runs the model in Icarus and compares it w
 transistors' 28 GHz insertion loss; nothing in it is fitted to the top's S21.
 
 The model is a small-signal phasor model at one frequency, so it carries no phase and no
-harmonics, its IIP3 is from AM-AM alone, and its elements hold for 28 GHz only. It wakes 6 to
-9% sooner than the transistors (26.8 against 28.8 ns at tt_1p20V_27C, 35.8 against 39.2 ns at
-ss_1p08V_m40C), because the floated bodies, which sit up to 0.2 V below their channels for
-some 10 ns after a turn-on, are not in its two time constants. The RX arm's swing terms and
+harmonics, and its elements hold for 28 GHz only. The model's IIP3 comes from AM-AM alone and
+reads higher than a two-tone run of the transistors, so it is not a figure of the macro. It
+wakes 6 to 9% sooner than the transistors (26.8 against 28.8 ns at tt_1p20V_27C, 35.8 against
+39.2 ns at ss_1p08V_m40C), because the floated bodies, which sit up to 0.2 V below their
+channels for some 10 ns after a turn-on, are not in its two time constants. The RX arm's swing terms and
 time constants are taken from the TX arm, its mirror image, and power-down is not
 characterised on its own.
 

@@ -372,12 +372,15 @@ Isolation coil resonant above the band
    so 3.1 nH stays, with 9 dB of isolation margin, and the comment now says so.
 
 Hold slack under its design target
-   The routed sequencer's worst hold slack is 0.12 ns at the fast corner with a 5% derate
-   (flow bench), against a design target of 1 ns; the limit of 0 ns is met. The path is the
-   dead-count flop back through two gates to its own D, with no clock skew because the four
-   flops share one clock net. About 1 ns more would take two or three kit delay cells in
-   front of each of the four flops, whose transistors every whole-circuit bench would carry,
-   so none were added and the target stands missed.
+   The routed sequencer's worst hold slack is 0.028 ns at the fast corner with a 5% derate
+   (``signoff sim signoff/tinyrfswitch.toml flow --samples 0`` at commit 44bd93b), against a
+   design target of 1 ns; the limit of 0 ns is met. The path is the arm_ok synchroniser's flop
+   pair, arm_ok_meta's Q straight to arm_ok_sync's D with no gate between. The dead-count
+   flop's loop, back through two gates to its own D, comes next at 0.14 ns (OpenROAD's
+   report_checks to each flop's D on the same routed database, fast Liberty, same derate).
+   The six flops share one clock net with no tree, so there is almost no clock skew. About 1 ns
+   more would take two or three kit delay cells in front of each flop, whose transistors every
+   whole-circuit bench would carry, so none were added and the target stands missed.
 
 Logic bench at the end of the CI run
    In the first clean-clone CI run with every part built (commit 42566b3), the model, flow and

@@ -26,7 +26,7 @@ export DONT_BUFFER_PORTS = 1
 export SKIP_CTS_REPAIR_TIMING = 1
 export SKIP_INCREMENTAL_REPAIR = 1
 
-# the clock step builds no tree on the four flops' clock net
+# the clock step builds no tree on the six flops' clock net
 export PRE_CTS_TCL = $(FLOW_PROJECT)/flow/clock_tree.tcl
 
 # tracks on the cells' grid

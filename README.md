@@ -111,7 +111,7 @@ netlist.
 
 `make flow` (scripts/flow.sh, settings in flow/) takes the same gate netlist through the kit's
 stock OpenROAD flow in build/flow: a 100 x 100 um die, every cell and net dont_touch, no port
-buffered, and no clock tree on the four flops' clock net, so the routed netlist is the simulated
+buffered, and no clock tree on the six flops' clock net, so the routed netlist is the simulated
 one. The script times the routed design with its extracted parasitics at the kit's slow
 (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty, each with a 5% derate, counts the router's and
 the flow's violations, and compares the routed netlist with build/rfsw_seq.spice cell by cell
@@ -133,7 +133,11 @@ top's S21.
 ## Results
 
 Every figure below comes from `make check` (`signoff run` on signoff/rfsw_core.toml and
-signoff/tinyrfswitch.toml) run by `.ci/run` on 2026-12-23 in a clean clone of commit 034af38.
+signoff/tinyrfswitch.toml) run by `.ci/run` on 2026-12-23 in a clean clone of commit 034af38,
+except the static-current and slack rows. Those come from the shipped sequencer with its arm_ok
+synchroniser, at commit 44bd93b on 2026-12-24: `signoff sim signoff/tinyrfswitch.toml idd
+--corner C --samples 0 --at temp=125` at each corner for power-down, the same without `--at` at
+tt_1p20V_27C for the active row, and `signoff sim signoff/tinyrfswitch.toml flow --samples 0`.
 In every bench rfsw_core is the extracted core; the sequencer and the kit cells are their
 transistor netlists. `signoff` labels the rows of signoff/tinyrfswitch.toml "on the schematic"
 because the kit cells and the sequencer have no layout, though the core in them is the extracted
@@ -155,14 +159,14 @@ rows from Icarus and OpenROAD, at no process corner. "Worst" is the worst of the
 | Frame mode errors | 0 | 0 | 0, every corner | |
 | Both-arms-on margin | >= 0 mV | 819 mV | 549 mV, ss_1p08V_m40C | >= 300 mV: met |
 | Both-arms-on margin, 10 mismatch samples at tt | >= 0 mV | 792 to 815 mV | 792 mV, sample 8 | >= 300 mV: met |
-| Static current, active, clock stopped | <= 2 uA (tt) | 0.015 uA | | <= 1 uA: met |
-| Static current, power-down, 125 C | <= 5 uA | 0.13 uA | 0.72 uA, ff_1p32V_m40C | <= 2.5 uA: met |
+| Static current, active, clock stopped | <= 2 uA (tt) | 0.016 uA | | <= 1 uA: met |
+| Static current, power-down, 125 C | <= 5 uA | 0.17 uA | 0.93 uA, ff_1p32V_m40C | <= 2.5 uA: met |
 | Model against transistors, 28 GHz insertion loss, TX and RX (model) | <= 0.3 dB | 0.0001 dB | 0.0002 dB, ss_1p08V_125C and ss_1p08V_m40C | <= 0.1 dB: met |
 | Model IIP3, ANT-TX, 28 GHz (model, stretch) | >= 30 dBm | 36.2 dBm | 30.5 dBm, ss_1p08V_125C | >= 35 dBm: missed at both ss corners |
 | Logic bench failures, N_DEAD = 1 and 2 (Icarus, around the model) | 0 | 0 | | |
 | Unknown outputs in the reset test, RTL and gate netlist (Icarus) | 0 | 0 | | |
-| Setup slack, routed sequencer, slow and fast Liberty, 5% derate | >= 0 ns | 7.33 ns (slow) | | >= 1 ns: met |
-| Hold slack, routed sequencer, slow and fast Liberty, 5% derate | >= 0 ns | 0.12 ns (fast) | | >= 1 ns: missed |
+| Setup slack, routed sequencer, slow and fast Liberty, 5% derate | >= 0 ns | 7.32 ns (slow) | | >= 1 ns: met |
+| Hold slack, routed sequencer, slow and fast Liberty, 5% derate | >= 0 ns | 0.028 ns (fast) | | >= 1 ns: missed |
 | Router and flow violations | 0 | 0 | | |
 
 The insertion-loss row at the crossing comes from signoff/rfsw_core.toml, whose own rows hold
@@ -176,8 +180,8 @@ and 2.345 dB, the same in both states. Its IIP3 is 36.2, 30.5, 40.9 and 31.6 dBm
 wake into TX 26.8, 31.0, 22.9 and 35.8 ns against the transistors' 28.8, 33.3, 24.3 and 39.2 ns:
 the model wakes 6 to 9% early, because its two time constants leave out the floated bodies
 ("The model's wake is 2 ns early" in the design notes). The hold slack misses its design target
-of 1 ns ("Hold slack under its design target" in the design notes). The routed netlist matches
-build/rfsw_seq.spice cell for cell.
+of 1 ns on the arm_ok synchroniser's flop pair ("Hold slack under its design target" in the
+design notes). The routed netlist matches build/rfsw_seq.spice cell for cell.
 
 Four planted faults are caught, each a patch applied to a copy:
 
@@ -325,8 +329,8 @@ at every corner are under "Whole run".
 | Frame mode errors / both-on margin (frame) | 1 / -50.7 mV | 0 / 819 mV | 0 / >= 0: missed |
 | Gate driver, ss_1p08V_m40C, vnn -0.45 V: rout up / down; largest pair (gdrv) | 415 / 315 ohm; 1.221 V | | < 1 kohm; <= 1.6 V: met |
 | Gate driver in a VDD dip to 0.6 V, vgon held: P1's source-gate, charge into vnn (gdrv) | 2.7 uV, -0.10 pC | | P1 off |
-| Quiet supply current by block, TX / power-down (idd deck with an ammeter a block) | 0.83 / 0.79 uA in all: clamp 0.32, generator 0.26, reference 0.20, each driver 0.03, sequencer 0.004 | 0.015 uA | <= 2 uA (aim 1 uA): idd_active prints no figure (see below) |
-| The same at 125 C | 2.13 / 2.07 uA: clamp 0.96, generator 0.46, reference 0.38, sequencer 0.17 | 0.13 uA (pd) | pd <= 5 uA |
+| Quiet supply current by block, TX / power-down (idd deck with an ammeter a block) | 0.83 / 0.79 uA in all: clamp 0.32, generator 0.26, reference 0.20, each driver 0.03, sequencer 0.004 | 0.016 uA | <= 2 uA (aim 1 uA): idd_active prints no figure (see below) |
+| The same at 125 C | 2.13 / 2.07 uA: clamp 0.96, generator 0.46, reference 0.38, sequencer 0.17 | 0.17 uA (pd) | pd <= 5 uA |
 
 In that development run (the blocks of 0fd2d6c) the frame's error came after its 21 arm changes
 every 20 ns: each off-going gate stepped vnn up, the detector's speed-up capacitor passed the
